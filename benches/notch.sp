@@ -1,0 +1,41 @@
+Dantrap notch bench: whole circuit at the default code, fs = 250 MHz
+
+*-------------------------------------------------------------------------------
+* Run parameters
+*-------------------------------------------------------------------------------
+
+.param fs        = 250e6
+.param code      = 8
+.param tone_dbm  = -20
+.param tone_freq = {fs}
+.param tone_phase= 0
+.param pass_dbm  = -20
+.param pass_freq = {1.5*fs}
+.param settle    = 80n
+.param window    = {2/fs}
+
+*-------------------------------------------------------------------------------
+* Design and fixture
+*-------------------------------------------------------------------------------
+
+.include $ROOT/cells/divider.spice
+.include $ROOT/cells/notch.spice
+.include $ROOT/benches/fixture.spice
+
+.tran 2p {settle+window} {settle-1n} 10p
+
+.control
+save v(rf_out) v(port) v(src) i(vsupply)
++ v(xdut.xcore.g0) v(xdut.xcore.g1) v(xdut.xcore.g2) v(xdut.xcore.g3)
++ v(xdut.xcore.g4) v(xdut.xcore.g5) v(xdut.xcore.g6) v(xdut.xcore.g7)
+set wr_singlescale
+set wr_vecnames
+run
+wrdata phase0.dat v(rf_out) v(port) v(src) i(vsupply) v(xdut.xcore.g0) v(xdut.xcore.g1) v(xdut.xcore.g2) v(xdut.xcore.g3) v(xdut.xcore.g4) v(xdut.xcore.g5) v(xdut.xcore.g6) v(xdut.xcore.g7)
+alterparam tone_phase = 180
+reset
+run
+wrdata phase180.dat v(rf_out) v(port) v(src) i(vsupply) v(xdut.xcore.g0) v(xdut.xcore.g1) v(xdut.xcore.g2) v(xdut.xcore.g3) v(xdut.xcore.g4) v(xdut.xcore.g5) v(xdut.xcore.g6) v(xdut.xcore.g7)
+.endc
+
+.end

@@ -1,0 +1,13 @@
+*-------------------------------------------------------------------------------
+* dantrap.spice  Dantrap macro with its sequencer
+*-------------------------------------------------------------------------------
+
+* ctrl is the sequencer in kit standard cells. Its netlist is not built yet,
+* so the benches drive notch with bypass held at its settled level.
+
+.subckt dantrap rf_in rf_out clk8 rst_n enable trim0 trim1 trim2 trim3 ready vdd vss
+
+xnotch   rf_in rf_out clk8 rst_n enable bypass trim0 trim1 trim2 trim3 q3 vdd vss   notch
+xctrl    q3 rst_n enable bypass ready vdd vss                                        ctrl
+
+.ends dantrap

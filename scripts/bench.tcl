@@ -1,0 +1,192 @@
+#-------------------------------------------------------------------------------
+# bench.tcl  Figures of one whole-circuit notch run
+#-------------------------------------------------------------------------------
+
+package provide dantrap::bench 1.0
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval bench {
+    variable gates {v(xdut.xcore.g0) v(xdut.xcore.g1) v(xdut.xcore.g2) v(xdut.xcore.g3)
+                    v(xdut.xcore.g4) v(xdut.xcore.g5) v(xdut.xcore.g6) v(xdut.xcore.g7)}
+    # A filter whose switches never close looks like a deep notch
+    variable loss_void_db 6.0
+    # Periods of fs over which the phase order is checked
+    variable phase_periods 4
+}
+
+# Coherent window of the fs and 1.5 fs tones, which holds fs/2 too
+proc bench::window {fs} {
+    expr {2.0 / $fs}
+}
+
+proc bench::column {data name} {
+    if {![dict exists $data $name]} {
+        error "bench: the waveform file has no column $name"
+    }
+    dict get $data $name
+}
+
+# The eight phases must run one-hot in order, checked over the first periods
+# of the window
+proc bench::check_phases {data fs start vdd} {
+    variable gates
+    variable phase_periods
+    set stop [expr {$start + $phase_periods / $fs}]
+    set times {}
+    set waves [lrepeat [llength $gates] {}]
+    set columns [lmap gate $gates {column $data $gate}]
+    set index 0
+    foreach t [column $data time] {
+        if {$t >= $start && $t <= $stop} {
+            lappend times $t
+            for {set g 0} {$g < [llength $gates]} {incr g} {
+                lset waves $g end+1 [lindex $columns $g $index]
+            }
+        }
+        incr index
+    }
+    measure::check_phases $times $waves [expr {0.5 * $vdd}]
+}
+
+proc bench::phasor {data name frequency start window} {
+    measure::tone [column $data time] [column $data $name] $frequency $start \
+        [expr {$start + $window}]
+}
+
+# Run with the tone at fs at 0 and 180 degrees beside a passband tone at
+# 1.5 fs. Returns rejection at fs, loss and S11 at 1.5 fs, the harmonic-mixing
+# images of the passband tone at 0.5 fs and 2.5 fs, and the supply power.
+proc bench::analyse_pair {file0 file180 logs fs start window vdd} {
+    variable loss_void_db
+    foreach log $logs {
+        measure::check_log $log
+    }
+    set run0 [measure::read_wrdata $file0]
+    set run180 [measure::read_wrdata $file180]
+    set edges [check_phases $run0 $fs $start $vdd]
+    check_phases $run180 $fs $start $vdd
+
+    # Rejection at fs, clock feedthrough removed
+    set out [measure::residue [phasor $run0 v(rf_out) $fs $start $window] \
+                              [phasor $run180 v(rf_out) $fs $start $window]]
+    set source [measure::residue [phasor $run0 v(src) $fs $start $window] \
+                                 [phasor $run180 v(src) $fs $start $window]]
+    set rejection [measure::rejection_db [measure::s21 $out $source]]
+
+    # Passband at 1.5 fs, the same in both runs
+    set pass [expr {1.5 * $fs}]
+    set out [measure::cscale [measure::cadd [phasor $run0 v(rf_out) $pass $start $window] \
+                                            [phasor $run180 v(rf_out) $pass $start $window]] 0.5]
+    set port [measure::cscale [measure::cadd [phasor $run0 v(port) $pass $start $window] \
+                                             [phasor $run180 v(port) $pass $start $window]] 0.5]
+    set source [measure::cscale [measure::cadd [phasor $run0 v(src) $pass $start $window] \
+                                               [phasor $run180 v(src) $pass $start $window]] 0.5]
+    set loss [measure::loss_db [measure::s21 $out $source]]
+    if {$loss > $loss_void_db} {
+        error "bench: loss at 1.5 fs is [format %.2f $loss] dB, over $loss_void_db dB, so the switches do not close"
+    }
+    set s11 [measure::s11_db [measure::s11 $port $source]]
+
+    # Images of the passband tone, relative to it at the output
+    set carrier [measure::cabs $out]
+    set images {}
+    foreach multiple {0.5 2.5} {
+        set image [measure::cscale [measure::cadd \
+            [phasor $run0 v(rf_out) [expr {$multiple * $fs}] $start $window] \
+            [phasor $run180 v(rf_out) [expr {$multiple * $fs}] $start $window]] 0.5]
+        lappend images [measure::db [expr {[measure::cabs $image] / $carrier}]]
+    }
+
+    set current [measure::mean [column $run0 time] [column $run0 i(vsupply)] $start [expr {$start + $window}]]
+    set power [expr {-1e3 * $vdd * $current}]
+
+    dict create rejection $rejection loss $loss s11 $s11 \
+        image_low [lindex $images 0] image_high [lindex $images 1] \
+        power_mw $power edges $edges
+}
+
+# Run with one tone off the notch at 0 and 180 degrees. The window holds whole
+# cycles of that tone only, which is enough because everything that does not
+# change sign with it (clock spurs, the passband tone) cancels in the residue.
+proc bench::analyse_offset {file0 file180 logs frequency fs start window vdd} {
+    foreach log $logs {
+        measure::check_log $log
+    }
+    set run0 [measure::read_wrdata $file0]
+    set run180 [measure::read_wrdata $file180]
+    check_phases $run0 $fs $start $vdd
+    set out [measure::residue [phasor $run0 v(rf_out) $frequency $start $window] \
+                              [phasor $run180 v(rf_out) $frequency $start $window]]
+    set source [measure::residue [phasor $run0 v(src) $frequency $start $window] \
+                                 [phasor $run180 v(src) $frequency $start $window]]
+    measure::rejection_db [measure::s21 $out $source]
+}
+
+# Whole cycles of a tone nearest to two periods of fs
+proc bench::offset_window {frequency fs} {
+    set cycles [expr {max(1, round(2.0 * $frequency / $fs))}]
+    expr {$cycles / $frequency}
+}
+
+#-------------------------------------------------------------------------------
+# Decks
+#-------------------------------------------------------------------------------
+
+# Number with a SPICE scale suffix (80n, 1.5meg)
+proc bench::spice_number {text} {
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*$} $text -> mantissa suffix]} {
+        error "bench: '$text' is no SPICE number"
+    }
+    set scale [dict create t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15]
+    set factor 1.0
+    if {$suffix ne ""} {
+        set factor [dict get $scale [string tolower $suffix]]
+    }
+    expr {$mantissa * $factor}
+}
+
+# Value of a plain ".param name = value" line of a deck
+proc bench::deck_param {text name} {
+    if {![regexp -line "^\\.param\\s+$name\\s*=\\s*(\\S+)\\s*$" $text -> value]} {
+        error "bench: the deck sets no plain value for $name"
+    }
+    spice_number $value
+}
+
+# Replaces the value of each ".param name = value" line of a deck
+proc bench::set_params {text values} {
+    dict for {name value} $values {
+        set pattern "(?n)^\\.param\\s+$name\\s*=.*$"
+        if {[regsub -- $pattern $text ".param $name = $value" text] != 1} {
+            error "bench: the deck has no single .param line for $name"
+        }
+    }
+    return $text
+}
+
+proc bench::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+#-------------------------------------------------------------------------------
+# Linearity
+#-------------------------------------------------------------------------------
+
+# Two tones at f1 = 1.5 fs and f2 = f1 + spacing. The intercept is read from
+# the upper product 2 f2 - f1, because the lower one, 2 f1 - f2, equals
+# 3 fs - f2 and so also holds that tone's third-harmonic mixing image.
+proc bench::analyse_linearity {file logs fs spacing input_dbm start window vdd} {
+    foreach log $logs {
+        measure::check_log $log
+    }
+    set run [measure::read_wrdata $file]
+    check_phases $run $fs $start $vdd
+    set f1 [expr {1.5 * $fs}]
+    set f2 [expr {$f1 + $spacing}]
+    set fundamental [measure::db [measure::cabs [phasor $run v(rf_out) $f2 $start $window]]]
+    set product [measure::db [measure::cabs [phasor $run v(rf_out) [expr {2.0 * $f2 - $f1}] $start $window]]]
+    measure::iip3_dbm $input_dbm $fundamental $product
+}

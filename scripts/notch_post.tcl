@@ -1,0 +1,34 @@
+#-------------------------------------------------------------------------------
+# notch_post.tcl  Figures of the notch bench
+#-------------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] bench.tcl]
+
+if {![info exists env(SIGNOFF_DIR)] || ![info exists env(SIGNOFF_VDD)]} {
+    puts stderr "notch_post: SIGNOFF_DIR and SIGNOFF_VDD must be set"
+    exit 1
+}
+set dir $env(SIGNOFF_DIR)
+
+if {[catch {
+    set deck [bench::read_file [file join $dir run.sp]]
+    set fs [bench::deck_param $deck fs]
+    set settle [bench::deck_param $deck settle]
+} message]} {
+    puts stderr "notch_post: $message"
+    exit 1
+}
+set window [bench::window $fs]
+
+if {[catch {
+    bench::analyse_pair [file join $dir phase0.dat] [file join $dir phase180.dat] \
+        [list [file join $dir run.log]] $fs $settle $window $env(SIGNOFF_VDD)
+} figures]} {
+    puts stderr "notch_post: run void: $figures"
+    exit 1
+}
+
+puts [format "rejection_db = %.3f" [dict get $figures rejection]]
+puts [format "loss_db = %.3f" [dict get $figures loss]]
+puts [format "s11_db = %.3f" [dict get $figures s11]]
+puts [format "supply_power_mw = %.4f" [dict get $figures power_mw]]

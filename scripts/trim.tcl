@@ -1,0 +1,389 @@
+#-------------------------------------------------------------------------------
+# trim.tcl  Production trim of the notch, as a tester steps it
+#-------------------------------------------------------------------------------
+
+# Usage: tclsh scripts/trim.tcl trim|mixing
+#
+# Runs under signoff as a command bench: the corner's models come from
+# SIGNOFF_HEADER and the cells from SIGNOFF_NETLIST. Figures go to standard
+# output, the step log to standard error and to trim.log in SIGNOFF_DIR.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts bench.tcl]
+
+#-------------------------------------------------------------------------------
+# Settings
+#-------------------------------------------------------------------------------
+
+namespace eval trim {
+    variable target_db      21.0
+    variable loss_max_db    3.5
+    variable s11_max_db     -10.0
+    # Codes kept past the first passing one, against the gap's drift from the
+    # trim conditions to the corner's own supply and temperature
+    variable guard_codes    1
+    variable default_code   8
+    variable trim_vdd       1.2
+    variable trim_temp      27
+    variable offset_hz      6e6
+    variable blocker_dbm    -10
+    variable fs_list        {100e6 250e6}
+    variable template       [file join $::root benches notch.sp]
+    variable jobs_at_once   1
+    variable log            {}
+}
+
+proc trim::say {text} {
+    variable log
+    puts stderr $text
+    if {$log ne {}} {
+        puts $log $text
+        flush $log
+    }
+}
+
+proc trim::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "trim: $name is not set"
+    }
+    set ::env($name)
+}
+
+# Simulations side by side: a third of the cores, because signoff runs the
+# three corners together
+proc trim::pool_size {} {
+    set cores 1
+    catch {set cores [exec nproc]}
+    expr {max(1, $cores / 3)}
+}
+
+#-------------------------------------------------------------------------------
+# Decks
+#-------------------------------------------------------------------------------
+
+# The corner's header, at the trim or the judging conditions
+proc trim::header {conditions} {
+    set text [bench::read_file [env SIGNOFF_HEADER]]
+    if {$conditions eq "trim"} {
+        variable trim_vdd
+        variable trim_temp
+        if {[regsub -line {^\.temp\s+\S+\s*$} $text ".temp $trim_temp" text] != 1
+                || [regsub -line {^\.param\s+vdd\s*=\s*\S+\s*$} $text ".param vdd=$trim_vdd" text] != 1} {
+            error "trim: the header has no single .temp and .param vdd line"
+        }
+    }
+    return $text
+}
+
+proc trim::vdd {conditions} {
+    variable trim_vdd
+    if {$conditions eq "trim"} {
+        return $trim_vdd
+    }
+    env SIGNOFF_VDD
+}
+
+# One run of the notch bench deck with its parameters replaced
+proc trim::deck {conditions values} {
+    variable template
+    set body [bench::read_file $template]
+    set body [string map [list {$ROOT} $::root] $body]
+    set body [bench::set_params $body $values]
+    set lines [split $body "\n"]
+    # title line first, then models, cells and the bench
+    join [list [lindex $lines 0] [header $conditions] ".include [env SIGNOFF_NETLIST]" \
+              {*}[lrange $lines 1 end]] "\n"
+}
+
+#-------------------------------------------------------------------------------
+# Pool of ngspice runs, one folder each
+#-------------------------------------------------------------------------------
+
+# runs: list of {name deck_text}. Returns a dict from name to its folder.
+# A run that exits non-zero stops the bench.
+proc trim::simulate {runs} {
+    variable jobs_at_once
+    variable pending $runs
+    variable running 0
+    variable failures {}
+    variable folders [dict create]
+    set base [env SIGNOFF_DIR]
+
+    proc launch {base} {
+        variable pending
+        variable running
+        variable folders
+        variable jobs_at_once
+        while {$running < $jobs_at_once && [llength $pending] > 0} {
+            set pending [lassign $pending run]
+            lassign $run name text
+            set folder [file join $base runs $name]
+            file delete -force $folder
+            file mkdir $folder
+            set channel [open [file join $folder run.sp] w]
+            puts $channel $text
+            close $channel
+            dict set folders $name $folder
+            set pipe [open [list | sh -c "cd '$folder' && exec ngspice -b run.sp -o run.log" 2>@1] r]
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list [namespace current]::finished $pipe $name $base]
+            incr running
+        }
+    }
+
+    proc finished {pipe name base} {
+        variable running
+        variable failures
+        read $pipe
+        if {![eof $pipe]} {
+            return
+        }
+        fconfigure $pipe -blocking 1
+        if {[catch {close $pipe} message]} {
+            lappend failures "$name: ngspice failed: [string range $message 0 200]"
+        }
+        incr running -1
+        launch $base
+    }
+
+    launch $base
+    while {$running > 0} {
+        vwait [namespace current]::running
+    }
+    if {[llength $failures] > 0} {
+        error "trim: [join $failures {; }]"
+    }
+    return $folders
+}
+
+#-------------------------------------------------------------------------------
+# Measurements
+#-------------------------------------------------------------------------------
+
+proc trim::main_values {fs code tone_dbm} {
+    dict create fs $fs code $code tone_dbm $tone_dbm tone_freq "{fs}" tone_phase 0 \
+        pass_dbm -20 pass_freq "{1.5*fs}" settle 80n window "{2/fs}"
+}
+
+proc trim::run_name {conditions kind fs code} {
+    format %s_%s_fs%d_code%02d $conditions $kind [expr {int($fs / 1e6)}] $code
+}
+
+# Main runs (fs tone at 0 and 180 degrees, passband tone) for a list of
+# {conditions kind fs code tone_dbm}; returns a dict from run name to figures
+proc trim::main_runs {requests} {
+    set runs {}
+    foreach request $requests {
+        lassign $request conditions kind fs code tone_dbm
+        lappend runs [list [run_name $conditions $kind $fs $code] \
+            [deck $conditions [main_values $fs $code $tone_dbm]]]
+    }
+    set folders [simulate $runs]
+    set results [dict create]
+    foreach request $requests {
+        lassign $request conditions kind fs code tone_dbm
+        set name [run_name $conditions $kind $fs $code]
+        set folder [dict get $folders $name]
+        if {[catch {
+            bench::analyse_pair [file join $folder phase0.dat] [file join $folder phase180.dat] \
+                [list [file join $folder run.log]] $fs [bench::spice_number 80n] [bench::window $fs] \
+                [vdd $conditions]
+        } figures]} {
+            error "trim: run $name void: $figures"
+        }
+        dict set results $name $figures
+    }
+    return $results
+}
+
+proc trim::offset_runs {conditions code} {
+    variable fs_list
+    variable offset_hz
+    set runs {}
+    foreach fs $fs_list {
+        set frequency [expr {$fs + $offset_hz}]
+        set values [dict create fs $fs code $code tone_dbm -20 tone_freq $frequency \
+            tone_phase 0 pass_dbm -20 pass_freq "{1.5*fs}" settle 80n \
+            window [bench::offset_window $frequency $fs]]
+        lappend runs [list [run_name $conditions offset $fs $code] [deck $conditions $values]]
+    }
+    set folders [simulate $runs]
+    set results [dict create]
+    foreach fs $fs_list {
+        set frequency [expr {$fs + $offset_hz}]
+        set name [run_name $conditions offset $fs $code]
+        set folder [dict get $folders $name]
+        if {[catch {
+            bench::analyse_offset [file join $folder phase0.dat] [file join $folder phase180.dat] \
+                [list [file join $folder run.log]] $frequency $fs [bench::spice_number 80n] \
+                [bench::offset_window $frequency $fs] [vdd $conditions]
+        } rejection]} {
+            error "trim: run $name void: $rejection"
+        }
+        dict set results $fs $rejection
+    }
+    return $results
+}
+
+#-------------------------------------------------------------------------------
+# Trim search
+#-------------------------------------------------------------------------------
+
+# Steps up from the smallest gap at the trim conditions. Returns the kept code
+# and the list of steps.
+proc trim::search {} {
+    variable fs_list
+    variable target_db
+    variable guard_codes
+    variable loss_max_db
+    variable s11_max_db
+
+    say "trim at [trim::vdd trim] V, $trim::trim_temp C, process [env SIGNOFF_PROCESS]"
+    say [format "%-5s %10s %10s %9s %9s %10s" code rej100_dB rej250_dB loss100 loss250 s11_250]
+    set steps {}
+    set first -1
+    for {set code 0} {$code < 16} {incr code} {
+        set requests [lmap fs $fs_list {list trim step $fs $code -20}]
+        set figures [main_runs $requests]
+        set at100 [dict get $figures [run_name trim step 100e6 $code]]
+        set at250 [dict get $figures [run_name trim step 250e6 $code]]
+        set step [dict create code $code \
+            rejection_fs100 [dict get $at100 rejection] rejection_fs250 [dict get $at250 rejection] \
+            loss_fs100 [dict get $at100 loss] loss_fs250 [dict get $at250 loss] \
+            s11_fs250 [dict get $at250 s11] \
+            image_fs100 [expr {max([dict get $at100 image_low], [dict get $at100 image_high])}] \
+            image_fs250 [expr {max([dict get $at250 image_low], [dict get $at250 image_high])}] \
+            results [list 100e6 $at100 250e6 $at250]]
+        lappend steps $step
+        say [format "%-5d %10.2f %10.2f %9.2f %9.2f %10.2f" $code \
+            [dict get $step rejection_fs100] [dict get $step rejection_fs250] \
+            [dict get $step loss_fs100] [dict get $step loss_fs250] [dict get $step s11_fs250]]
+        if {$first < 0 && [dict get $step rejection_fs100] >= $target_db
+                && [dict get $step rejection_fs250] >= $target_db} {
+            set first $code
+        }
+        if {$first >= 0 && $code >= $first + $guard_codes} {
+            break
+        }
+    }
+    set kept [measure::pick_code $steps $target_db $guard_codes $loss_max_db $s11_max_db]
+    if {$kept < 0} {
+        say "no code reaches $target_db dB at both fs: the part fails trim"
+    } else {
+        say "kept code $kept (first passing code $first, guard $guard_codes)"
+    }
+    list $kept $steps
+}
+
+proc trim::step_of {steps code} {
+    foreach step $steps {
+        if {[dict get $step code] == $code} {
+            return $step
+        }
+    }
+    return {}
+}
+
+# True when the corner's own supply and temperature are the trim conditions
+proc trim::same_conditions {} {
+    variable trim_vdd
+    variable trim_temp
+    expr {abs([env SIGNOFF_VDD] - $trim_vdd) < 1e-9 && abs([env SIGNOFF_TEMP] - $trim_temp) < 1e-9}
+}
+
+#-------------------------------------------------------------------------------
+# Benches
+#-------------------------------------------------------------------------------
+
+proc trim::judge {kept steps} {
+    variable fs_list
+    variable default_code
+    variable blocker_dbm
+
+    # At the corner's own supply and temperature
+    set conditions [expr {[same_conditions] ? "trim" : "own"}]
+    say "judged at [env SIGNOFF_VDD] V, [env SIGNOFF_TEMP] C"
+
+    set requests {}
+    foreach fs $fs_list {
+        if {$conditions eq "own" || [step_of $steps $kept] eq {}} {
+            lappend requests [list $conditions step $fs $kept -20]
+        }
+        if {$conditions eq "own" || [step_of $steps $default_code] eq {}} {
+            lappend requests [list $conditions step $fs $default_code -20]
+        }
+        lappend requests [list $conditions blocker $fs $kept $blocker_dbm]
+    }
+    set figures [main_runs [lsort -unique $requests]]
+    set offsets [offset_runs $conditions $kept]
+
+    foreach fs $fs_list {
+        set tag fs[expr {int($fs / 1e6)}]
+        set name [run_name $conditions step $fs $kept]
+        if {[dict exists $figures $name]} {
+            set main [dict get $figures $name]
+        } else {
+            set main [dict get [dict get [step_of $steps $kept] results] $fs]
+        }
+        set name [run_name $conditions step $fs $default_code]
+        if {[dict exists $figures $name]} {
+            set untrimmed [dict get $figures $name]
+        } else {
+            set untrimmed [dict get [dict get [step_of $steps $default_code] results] $fs]
+        }
+        set blocker [dict get $figures [run_name $conditions blocker $fs $kept]]
+        set offset [dict get $offsets $fs]
+
+        say [format "%s: rejection %.2f dB, offset %.2f dB, loss %.2f dB, S11 %.2f dB, blocker %.2f dB, untrimmed %.2f dB" \
+            $tag [dict get $main rejection] $offset [dict get $main loss] [dict get $main s11] \
+            [dict get $blocker rejection] [dict get $untrimmed rejection]]
+        puts [format "rejection_%s_db = %.3f" $tag [dict get $main rejection]]
+        puts [format "offset_rejection_%s_db = %.3f" $tag $offset]
+        puts [format "loss_%s_db = %.3f" $tag [dict get $main loss]]
+        if {$fs == 250e6} {
+            puts [format "s11_%s_db = %.3f" $tag [dict get $main s11]]
+        }
+        puts [format "blocker_rejection_%s_db = %.3f" $tag [dict get $blocker rejection]]
+        puts [format "untrimmed_rejection_%s_db = %.3f" $tag [dict get $untrimmed rejection]]
+    }
+    puts "code = $kept"
+}
+
+# Harmonic mixing after trim: the images of the 1.5 fs tone at 0.5 fs and
+# 2.5 fs, taken from the kept code's own trim runs
+proc trim::mixing {kept steps} {
+    set step [step_of $steps $kept]
+    set product [measure::worst [list [dict get $step image_fs100] [dict get $step image_fs250]] max]
+    say [format "images at the kept code: %.2f dBc at 100 MHz, %.2f dBc at 250 MHz" \
+        [dict get $step image_fs100] [dict get $step image_fs250]]
+    puts [format "product_dbc = %.3f" $product]
+    puts "code = $kept"
+}
+
+proc trim::main {mode} {
+    variable log
+    variable jobs_at_once
+    if {$mode ni {trim mixing}} {
+        error "trim: mode must be trim or mixing, not '$mode'"
+    }
+    set jobs_at_once [pool_size]
+    set log [open [file join [env SIGNOFF_DIR] trim.log] w]
+    say "corner [env SIGNOFF_CORNER], seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : {none}}], $jobs_at_once runs at once"
+
+    lassign [search] kept steps
+    if {$kept < 0} {
+        error "trim: the part fails trim"
+    }
+    if {$mode eq "trim"} {
+        judge $kept $steps
+    } else {
+        mixing $kept $steps
+    }
+    close $log
+    set log {}
+}
+
+if {[catch {trim::main [lindex $argv 0]} message]} {
+    puts stderr $message
+    exit 1
+}

@@ -1,0 +1,161 @@
+#-------------------------------------------------------------------------------
+# test_bench.tcl  Whole-run analysis on synthetic notch runs
+#-------------------------------------------------------------------------------
+
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [info script]] .. scripts bench.tcl]
+
+set pi [expr {acos(-1.0)}]
+set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : {/tmp}}] dantrap_bench_[pid]]
+file mkdir $work
+set cases [file join [file dirname [info script]] cases]
+
+#-------------------------------------------------------------------------------
+# Synthetic runs
+#-------------------------------------------------------------------------------
+
+# Closed-form notch: parallel RLC tank between the 50 ohm source and load
+proc tank_impedance {f r c f0} {
+    global pi
+    set inductance [expr {1.0 / (pow(2.0 * $pi * $f0, 2) * $c)}]
+    set omega [expr {2.0 * $pi * $f}]
+    measure::cdiv {1.0 0.0} [list [expr {1.0 / $r}] [expr {$omega * $c - 1.0 / ($omega * $inductance)}]]
+}
+
+proc phasor_value {phasor omega t} {
+    expr {[lindex $phasor 0] * cos($omega * $t) - [lindex $phasor 1] * sin($omega * $t)}
+}
+
+# Writes one run as ngspice's wrdata would: the fs tone at phase degrees and
+# the 1.5 fs tone, each 63.2 mV peak, the gates in the order given (one slot a
+# master period), a clock spur at fs and a supply current
+proc write_run {path fs r c f0 phase order {spur 0.002} {gate_high 1.2}} {
+    global pi
+    set amplitude 0.0632
+    set master [expr {1.0 / (8.0 * $fs)}]
+    set start 80e-9
+    set stop [expr {$start + 2.0 / $fs}]
+    set tones {}
+    foreach f [list $fs [expr {1.5 * $fs}]] degrees [list $phase 0.0] {
+        set source [list [expr {$amplitude * cos($degrees * $pi / 180.0)}] \
+                         [expr {$amplitude * sin($degrees * $pi / 180.0)}]]
+        set zin [measure::cadd [tank_impedance $f $r $c $f0] {50.0 0.0}]
+        set port [measure::cdiv [measure::cmul $source $zin] [measure::cadd $zin {50.0 0.0}]]
+        set out [measure::cdiv [measure::cscale $source 50.0] [measure::cadd $zin {50.0 0.0}]]
+        lappend tones [list [expr {2.0 * $pi * $f}] $source $port $out]
+    }
+    set channel [open $path w]
+    puts $channel "time v(rf_out) v(port) v(src) i(vsupply) [join $bench::gates { }]"
+    for {set t $start} {$t <= $stop + 1e-15} {set t [expr {$t + 2e-12}]} {
+        set values [list $t]
+        foreach column {3 2 1} {
+            set v 0.0
+            foreach tone $tones {
+                set v [expr {$v + [phasor_value [lindex $tone $column] [lindex $tone 0] $t]}]
+            }
+            lappend values $v
+        }
+        lset values 1 [expr {[lindex $values 1] + $spur * cos(2.0 * $pi * $fs * $t + 0.7)}]
+        lappend values -2.5e-3
+        set slot [expr {int(floor(($t - $start) / $master + 1e-6)) % 8}]
+        for {set g 0} {$g < 8} {incr g} {
+            lappend values [expr {[lindex $order $slot] == $g ? $gate_high : 0.0}]
+        }
+        puts $channel [join [lmap v $values {format %.9e $v}] " "]
+    }
+    close $channel
+}
+
+proc write_log {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
+proc pair {name fs r c f0 {order {0 1 2 3 4 5 6 7}} {gate_high 1.2}} {
+    global work
+    write_run [file join $work ${name}_0.dat] $fs $r $c $f0 0.0 $order 0.002 $gate_high
+    write_run [file join $work ${name}_180.dat] $fs $r $c $f0 180.0 $order 0.002 $gate_high
+    write_log [file join $work ${name}.log] "No. of Data Rows : 4001"
+    bench::analyse_pair [file join $work ${name}_0.dat] [file join $work ${name}_180.dat] \
+        [list [file join $work ${name}.log]] $fs 80e-9 [bench::window $fs] 1.2
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+#-------------------------------------------------------------------------------
+# Whole runs
+#-------------------------------------------------------------------------------
+
+test pair-ideal-tank {the ideal tank reads 26.0 dB, its loss, S11 and power} -body {
+    set figures [pair ideal 250e6 1900.0 28e-12 250e6]
+    set zin [measure::cadd [tank_impedance 375e6 1900.0 28e-12 250e6] {50.0 0.0}]
+    set s11 [measure::cdiv [measure::csub $zin {50.0 0.0}] [measure::cadd $zin {50.0 0.0}]]
+    set loss [expr {-20.0 * log10(100.0 / [measure::cabs [measure::cadd $zin {50.0 0.0}]])}]
+    list [format %.2f [dict get $figures rejection]] [near [dict get $figures loss] $loss 0.01] \
+         [near [dict get $figures s11] [measure::s11_db $s11] 0.05] \
+         [format %.2f [dict get $figures power_mw]]
+} -result {26.02 1 1 3.00}
+
+test pair-misplaced {a centre at 1.1 fs reads shallower at 100 MHz} -body {
+    set figures [pair misplaced 100e6 1900.0 28e-12 110e6]
+    set zin [measure::cadd [tank_impedance 100e6 1900.0 28e-12 110e6] {50.0 0.0}]
+    set expected [expr {-20.0 * log10(100.0 / [measure::cabs [measure::cadd $zin {50.0 0.0}]])}]
+    list [near [dict get $figures rejection] $expected 0.02] [expr {[dict get $figures rejection] < 18.0}]
+} -result {1 1}
+
+test pair-depth-halved {a 13 dB tank reads 13 dB} -body {
+    set r [expr {100.0 * pow(10.0, 13.0 / 20.0) - 100.0}]
+    format %.2f [dict get [pair halved 250e6 $r 28e-12 250e6] rejection]
+} -result 13.00
+
+test pair-open-switches {a passband loss over 6 dB voids the run} -body {
+    # a 20 kohm tank at 1.5 fs stands for switches that never close
+    pair open 250e6 20000.0 0.3e-12 375e6
+} -returnCodes error -match glob -result {*switches do not close*}
+
+test pair-out-of-order {gates out of order void the run} -body {
+    pair order 250e6 1900.0 28e-12 250e6 {0 2 1 3 4 5 6 7}
+} -returnCodes error -match glob -result {*out of order*}
+
+test pair-gates-low {gates that never reach half the supply void the run} -body {
+    pair low 250e6 1900.0 28e-12 250e6 {0 1 2 3 4 5 6 7} 0.5
+} -returnCodes error -match glob -result {*do not run*}
+
+test pair-transient-op {a transient operating point voids the run} -body {
+    write_run [file join $work top_0.dat] 250e6 1900.0 28e-12 250e6 0.0 {0 1 2 3 4 5 6 7}
+    write_run [file join $work top_180.dat] 250e6 1900.0 28e-12 250e6 180.0 {0 1 2 3 4 5 6 7}
+    bench::analyse_pair [file join $work top_0.dat] [file join $work top_180.dat] \
+        [list [file join $cases log_transient_op.log]] 250e6 80e-9 8e-9 1.2
+} -returnCodes error -match glob -result {*fell back*}
+
+test pair-missing-file {a missing second run fails} -body {
+    bench::analyse_pair [file join $work ideal_0.dat] [file join $work none_180.dat] \
+        [list [file join $work ideal.log]] 250e6 80e-9 8e-9 1.2
+} -returnCodes error -match glob -result {*no waveform file*}
+
+#-------------------------------------------------------------------------------
+# Deck helpers
+#-------------------------------------------------------------------------------
+
+test spice-numbers {SPICE suffixes scale, and text that is no number fails} -body {
+    list [format %.3g [bench::spice_number 80n]] [bench::spice_number 1.5meg] \
+         [bench::spice_number 250e6] [catch {bench::spice_number {{2/fs}}}]
+} -result {8e-08 1500000.0 250000000.0 1}
+
+test deck-params {plain values are read and replaced, a missing one fails} -body {
+    set deck ".param fs        = 250e6\n.param code = 8\n.param window = {2/fs}\n"
+    set changed [bench::set_params $deck {fs 100e6 code 3}]
+    list [bench::deck_param $changed fs] [bench::deck_param $changed code] \
+         [catch {bench::deck_param $changed window}] [catch {bench::set_params $deck {settle 80n}}]
+} -result {100000000.0 3.0 1 1}
+
+test offset-window {the offset window holds whole cycles of the tone} -body {
+    list [format %.4e [bench::offset_window 256e6 250e6]] [format %.4e [bench::offset_window 106e6 100e6]]
+} -result {7.8125e-09 1.8868e-08}
+
+cleanupTests
+file delete -force $work
