@@ -84,6 +84,10 @@ set failed = 0
 
 * Legal loop, coded with Q0 as the most significant bit (1000 is 8)
 let legal_codes = vector(8)
+
+* The state after each edge is read 10 ps before the next edge of the
+* buffered clock, where the flip-flops take it in. A fixed point within the
+* master period counted the ss_cold clock-to-output delay as wrong states.
 compose legal_codes values 0 8 12 14 15 7 3 1
 let recovery_worst = 0
 
@@ -104,9 +108,10 @@ foreach start 0100 1010 1101 0110 1011 0101 0010 1001
   alterparam s2 = $&b2
   alterparam s3 = $&b3
   reset
-  tran 25p 6.2n
+  tran 25p 6.8n
 
-  linearize v(q0) v(q1) v(q2) v(q3) v(vdd_dut)
+  linearize v(q0) v(q1) v(q2) v(q3) v(vdd_dut) v(clk)
+  let vmid = 0.5*v(vdd_dut)[0]
   let vlow = 0.2*v(vdd_dut)[0]
   let vhigh = 0.8*v(vdd_dut)[0]
   let state = (v(q0) gt vhigh)*8 + (v(q1) gt vhigh)*4 + (v(q2) gt vhigh)*2 + (v(q3) gt vhigh)
@@ -119,7 +124,15 @@ foreach start 0100 1010 1101 0110 1011 0101 0010 1001
     if k eq 0
       let index = 4
     else
-      let index = 25 + 20*(k-1)
+      let next_edge = -1
+      let edge_number = k + 1
+      meas tran next_edge when v(clk)=$&vmid rise=$&edge_number
+      if next_edge le 0
+        echo no buffered clock edge $&edge_number
+        set failed = 1
+        let next_edge = 1e-9
+      end
+      let index = floor((next_edge - 10e-12)/25e-12)
     end
     let now = state[index]
     if k eq 0
@@ -176,7 +189,7 @@ foreach frequency 2e9 2.5e9
   let period = 1/$frequency
   let release = 200e-12 + 5.6*period
   let tstep = period/20
-  let tstop = 200e-12 + 26*period
+  let tstop = 200e-12 + 27.5*period
   alterparam fclk = $frequency
   alterparam rst_start = 0
   alterparam trelease = $&release
@@ -215,7 +228,8 @@ foreach frequency 2e9 2.5e9
     set power_now = $&power_now
   end
 
-  linearize v(q0) v(q1) v(q2) v(q3) v(vdd_dut)
+  linearize v(q0) v(q1) v(q2) v(q3) v(vdd_dut) v(clk)
+  let vmid = 0.5*v(vdd_dut)[0]
   let vlow = 0.2*v(vdd_dut)[0]
   let vhigh = 0.8*v(vdd_dut)[0]
   let state = (v(q0) gt vhigh)*8 + (v(q1) gt vhigh)*4 + (v(q2) gt vhigh)*2 + (v(q3) gt vhigh)
@@ -229,7 +243,15 @@ foreach frequency 2e9 2.5e9
     if k eq 0
       let index = offset/2
     else
-      let index = offset + 20*(k-1) + 17
+      let next_edge = -1
+      let edge_number = k + 1
+      meas tran next_edge when v(clk)=$&vmid rise=$&edge_number
+      if next_edge le 0
+        echo no buffered clock edge $&edge_number
+        set failed = 1
+        let next_edge = tstop
+      end
+      let index = floor((next_edge - 10e-12)/tstep)
     end
     let want = 0
     if k ge 7

@@ -90,28 +90,32 @@ rload    rf_out  0      50
 .control
 save v(xcore.g0) v(xcore.g1) v(vdd) i(vsense) i(vdac)
 let gap = vector(16)
+let lost = vector(16)*0
+let lost_count = 0
 let result = vector(2)
 let index = 0
 while index < 16
   alterparam code = $&index
   reset
-  tran 2p 12n 0 10p
+  tran 2p 14n 0 10p
   let half = v(vdd)[0]/2
   let t_fall = -1
   let t_rise = -1
   meas tran t_fall when v(xcore.g0)=$&half fall=1 td=9n
   meas tran t_rise when v(xcore.g1)=$&half rise=1 td=9n
-  if t_fall < 0
-    echo "error: g0 never falls at code $&index"
-    quit 1
+
+  * A starved ramp too slow to reach its threshold within the phase drops
+  * the phase, and every figure that rests on that code fails.
+  if t_fall < 0 or t_rise < 0
+    echo "code $&index loses its phase"
+    let lost[index] = 1
+    let lost_count = lost_count + 1
+  else
+    let this_gap = (t_rise - t_fall)*1e12
+    let gap[index] = this_gap
+    echo "code $&index gap $&this_gap ps"
   end
-  if t_rise < 0
-    echo "error: g1 never rises at code $&index"
-    quit 1
-  end
-  let this_gap = (t_rise - t_fall)*1e12
-  let gap[index] = this_gap
-  echo "code $&index gap $&this_gap ps"
+
   if index = 8
     let i_bias = -1
     let i_dac = 1
@@ -132,7 +136,7 @@ while index < 16
 end
 
 let max_step = 0
-let nonmonotonic = 0
+let wrong_steps = 0
 let index = 1
 while index < 16
   let step = gap[index] - gap[index-1]
@@ -140,23 +144,47 @@ while index < 16
     let max_step = abs(step)
   end
   if step <= 0
-    let nonmonotonic = nonmonotonic + 1
+    let wrong_steps = wrong_steps + 1
   end
   let index = index + 1
 end
 
-let gap0 = gap[0]
-let gap4 = gap[4]
-let gap8 = gap[8]
-let gap15 = gap[15]
+* Figures, each name printed once so that a failed one stands alone
+set gap0_text = failed
+set gap4_text = failed
+set gap8_text = failed
+set gap15_text = failed
+set step_text = failed
+set monotonic_text = failed
+if lost[0] = 0
+  let gap_here = gap[0]
+  set gap0_text = $&gap_here
+end
+if lost[4] = 0
+  let gap_here = gap[4]
+  set gap4_text = $&gap_here
+end
+if lost[8] = 0
+  let gap_here = gap[8]
+  set gap8_text = $&gap_here
+end
+if lost[15] = 0
+  let gap_here = gap[15]
+  set gap15_text = $&gap_here
+end
+if lost_count = 0
+  set step_text = $&max_step
+  set monotonic_text = $&wrong_steps
+end
+echo "gap_code0_ps = $gap0_text"
+echo "gap_code4_ps = $gap4_text"
+echo "gap_code8_ps = $gap8_text"
+echo "gap_code15_ps = $gap15_text"
+echo "max_step_ps = $step_text"
+echo "nonmonotonic = $monotonic_text"
 let ibias_ua = result[0]
 let dac_power_uw = result[1]
-echo "gap_code0_ps = $&gap0"
-echo "gap_code4_ps = $&gap4"
-echo "gap_code8_ps = $&gap8"
-echo "gap_code15_ps = $&gap15"
-echo "max_step_ps = $&max_step"
-echo "nonmonotonic = $&nonmonotonic"
+echo "lost_codes = $&lost_count"
 echo "ibias_ua = $&ibias_ua"
 echo "dac_power_uw = $&dac_power_uw"
 .endc

@@ -26,6 +26,16 @@ proc bench::column {data name} {
     dict get $data $name
 }
 
+# Raised when the circuit itself fails to do what is measured, so the run is
+# void with a failed figure; any other error means the run could not be read
+proc bench::void {reason} {
+    return -code error -errorcode {DANTRAP VOID} "bench: $reason"
+}
+
+proc bench::is_void {options} {
+    expr {[lrange [dict get $options -errorcode] 0 1] eq {DANTRAP VOID}}
+}
+
 # The eight phases must run one-hot in order, checked over the first periods
 # of the window
 proc bench::check_phases {data fs start vdd} {
@@ -45,7 +55,10 @@ proc bench::check_phases {data fs start vdd} {
         }
         incr index
     }
-    measure::check_phases $times $waves [expr {0.5 * $vdd}]
+    if {[catch {measure::check_phases $times $waves [expr {0.5 * $vdd}]} result]} {
+        void $result
+    }
+    return $result
 }
 
 proc bench::phasor {data name frequency start window} {
@@ -83,7 +96,7 @@ proc bench::analyse_pair {file0 file180 logs fs start window vdd} {
                                                [phasor $run180 v(src) $pass $start $window]] 0.5]
     set loss [measure::loss_db [measure::s21 $out $source]]
     if {$loss > $loss_void_db} {
-        error "bench: loss at 1.5 fs is [format %.2f $loss] dB, over $loss_void_db dB, so the switches do not close"
+        void "loss at 1.5 fs is [format %.2f $loss] dB, over $loss_void_db dB, so the switches do not close"
     }
     set s11 [measure::s11_db [measure::s11 $port $source]]
 

@@ -21,9 +21,16 @@ if {[catch {
         lappend figures $tag [bench::analyse_linearity [file join $dir linearity_$tag.dat] \
             [list [file join $dir run.log]] $fs 5e6 $input $settle $window $env(SIGNOFF_VDD)]
     }
-} message]} {
+} message options]} {
+    if {![bench::is_void $options]} {
+        puts stderr "linearity_post: $message"
+        exit 1
+    }
     puts stderr "linearity_post: run void: $message"
-    exit 1
+    foreach tag {fs100 fs250} {
+        puts "iip3_${tag}_dbm = failed"
+    }
+    exit 0
 }
 
 foreach {tag iip3} $figures {

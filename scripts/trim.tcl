@@ -49,12 +49,14 @@ proc trim::env {name} {
     set ::env($name)
 }
 
-# Simulations side by side: a third of the cores, because signoff runs the
-# three corners together
-proc trim::pool_size {} {
-    set cores 1
-    catch {set cores [exec nproc]}
-    expr {max(1, $cores / 3)}
+# Simulations side by side. signoff runs the three corners, or the five
+# mismatch samples, of a bench together and limits each of its own runs to one
+# thread, so plain nproc prints 1 here and the machine's count is shared out.
+proc trim::pool_size {side_by_side} {
+    if {[catch {exec nproc --all} cores] || ![string is integer -strict $cores] || $cores < 1} {
+        error "trim: the number of cores is unknown ($cores)"
+    }
+    expr {max(1, ($cores + $side_by_side - 1) / $side_by_side)}
 }
 
 #-------------------------------------------------------------------------------
@@ -160,6 +162,14 @@ proc trim::simulate {runs} {
 # Measurements
 #-------------------------------------------------------------------------------
 
+# A run the circuit voided stays void, with the run's name added
+proc trim::failed_run {name message options} {
+    if {[bench::is_void $options]} {
+        bench::void "run $name: $message"
+    }
+    error "trim: run $name could not be read: $message"
+}
+
 proc trim::main_values {fs code tone_dbm} {
     dict create fs $fs code $code tone_dbm $tone_dbm tone_freq "{fs}" tone_phase 0 \
         pass_dbm -20 pass_freq "{1.5*fs}" settle 80n window "{2/fs}"
@@ -188,8 +198,8 @@ proc trim::main_runs {requests} {
             bench::analyse_pair [file join $folder phase0.dat] [file join $folder phase180.dat] \
                 [list [file join $folder run.log]] $fs [bench::spice_number 80n] [bench::window $fs] \
                 [vdd $conditions]
-        } figures]} {
-            error "trim: run $name void: $figures"
+        } figures options]} {
+            failed_run $name $figures $options
         }
         dict set results $name $figures
     }
@@ -217,8 +227,8 @@ proc trim::offset_runs {conditions code} {
             bench::analyse_offset [file join $folder phase0.dat] [file join $folder phase180.dat] \
                 [list [file join $folder run.log]] $frequency $fs [bench::spice_number 80n] \
                 [bench::offset_window $frequency $fs] [vdd $conditions]
-        } rejection]} {
-            error "trim: run $name void: $rejection"
+        } rejection options]} {
+            failed_run $name $rejection $options
         }
         dict set results $fs $rejection
     }
@@ -360,19 +370,36 @@ proc trim::mixing {kept steps} {
     puts "code = $kept"
 }
 
+# Figures of each mode, printed as failed when the part fails trim or the
+# circuit voids a run
+proc trim::figure_names {mode} {
+    if {$mode eq "mixing"} {
+        return {product_dbc code}
+    }
+    set names {}
+    foreach tag {fs100 fs250} {
+        lappend names rejection_${tag}_db offset_rejection_${tag}_db loss_${tag}_db
+        if {$tag eq "fs250"} {
+            lappend names s11_${tag}_db
+        }
+        lappend names blocker_rejection_${tag}_db untrimmed_rejection_${tag}_db
+    }
+    lappend names code
+}
+
 proc trim::main {mode} {
     variable log
     variable jobs_at_once
     if {$mode ni {trim mixing}} {
         error "trim: mode must be trim or mixing, not '$mode'"
     }
-    set jobs_at_once [pool_size]
+    set jobs_at_once [pool_size [expr {$mode eq "trim" ? 3 : 5}]]
     set log [open [file join [env SIGNOFF_DIR] trim.log] w]
     say "corner [env SIGNOFF_CORNER], seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : {none}}], $jobs_at_once runs at once"
 
     lassign [search] kept steps
     if {$kept < 0} {
-        error "trim: the part fails trim"
+        bench::void "the part fails trim"
     }
     if {$mode eq "trim"} {
         judge $kept $steps
@@ -383,7 +410,14 @@ proc trim::main {mode} {
     set log {}
 }
 
-if {[catch {trim::main [lindex $argv 0]} message]} {
-    puts stderr $message
-    exit 1
+set mode [lindex $argv 0]
+if {[catch {trim::main $mode} message options]} {
+    if {![bench::is_void $options]} {
+        puts stderr $message
+        exit 1
+    }
+    trim::say "run void: $message"
+    foreach name [trim::figure_names $mode] {
+        puts "$name = failed"
+    }
 }

@@ -137,6 +137,22 @@ test pair-missing-file {a missing second run fails} -body {
         [list [file join $work ideal.log]] 250e6 80e-9 8e-9 1.2
 } -returnCodes error -match glob -result {*no waveform file*}
 
+test void-kinds {a circuit failure voids the run, a missing or garbled input does not} -body {
+    set kinds {}
+    foreach run {
+        {pair open 250e6 20000.0 0.3e-12 375e6}
+        {pair order 250e6 1900.0 28e-12 250e6 {0 2 1 3 4 5 6 7}}
+        {bench::analyse_pair [file join $work ideal_0.dat] [file join $work none_180.dat]
+            [list [file join $work ideal.log]] 250e6 80e-9 8e-9 1.2}
+        {bench::analyse_pair [file join $cases wave_nan.dat] [file join $cases wave_nan.dat]
+            [list [file join $work ideal.log]] 250e6 80e-9 8e-9 1.2}
+    } {
+        catch [string map {"\n" " "} $run] message options
+        lappend kinds [bench::is_void $options]
+    }
+    set kinds
+} -result {1 1 0 0}
+
 #-------------------------------------------------------------------------------
 # Deck helpers
 #-------------------------------------------------------------------------------
