@@ -31,3 +31,48 @@ the operating point converge.
 The first sample saved after tstart lands just after it, so a window that
 began exactly at tstart missed its first point. The decks save from one
 nanosecond before the window.
+
+5. Trim and mixing benches without a circuit
+--------------------------------------------
+
+The first CI run gave no value for any trim or mixing row. Their command
+benches named only core in their cell key, so the netlist that signoff
+hands to a command held no clock_buffer and ngspice stopped on an unknown
+subcircuit. The pool also ran one simulation at a time, because signoff
+limits its runs to one thread and nproc then prints 1. Both benches now
+name every leaf cell, and the pool takes its size from nproc --all shared
+among the runs that signoff starts side by side.
+
+6. Divider states read at a fixed time
+--------------------------------------
+
+The divider bench read 20 wrong states at 2 GHz at ss_cold, and at
+2.5 GHz at tt, while the whole circuit ran its phases in order at ss_cold.
+The bench read each state at 85 % of the master period after the source
+clock edge, which the buffered clock and the flip-flop's clock-to-output
+delay overrun at ss_cold, so every state was read one edge late. The
+bench now reads each state 10 ps before the next rising edge of the
+buffered clock, where the flip-flops take it in, and reads no wrong state
+at ss_cold at either frequency.
+
+7. Starved ramp too slow at ss_cold
+-----------------------------------
+
+At ss_cold the pulse_shaper bench lost phase 1 at code 15: the leading-edge
+ramp, fed by the smallest trim current at the slow corner, did not reach
+its threshold before the phase ended, and the gap between codes 13 and 14
+already grew by 93 ps. This is the 1/I spread of finding R9. The phase path
+must be reworked to the matching budget of finding R13, and until then the
+bench prints the figures that rest on a lost code as failed.
+
+8. A void run read as a broken bench
+------------------------------------
+
+The notch and linearity scripts exited non-zero when the circuit voided its
+run (phases out of order, or switches that never close). signoff takes a
+non-zero exit as a bench that could not run, not as a missed row, so the
+planted gate_driver fault that holds every switch open would not have
+counted as caught. A run that the circuit voids now prints its figures as
+failed and gives the reason in its log, while a missing, garbled or
+erroneous simulation still exits non-zero. The trim and mixing benches do
+the same when a part fails trim.

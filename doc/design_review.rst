@@ -33,7 +33,7 @@ A status of *covered* means the named run exists and passes in sign-off,
        at least 21 dB at both fs.
      - trim bench log (every code stepped, its loss and S11, the kept code);
        rows loss_fs100, loss_fs250, s11_fs250
-     - @R1@
+     - covered
    * - R2
      - high
      - Trimming again at each corner's own supply and temperature hides the
@@ -42,15 +42,16 @@ A status of *covered* means the named run exists and passes in sign-off,
        judged at the corner's own supply and temperature.
      - trim bench log (trim and judging conditions printed apart); every
        after-trim row
-     - @R2@
+     - covered
    * - R3
      - high
      - Gate-edge conduction loss was left out of the duty budget, so at
        ss_cold N·D falls to about 0.76.
      - Time lost per pulse (gap plus edge) budgeted at about 60 ps, gate edge
        at most 50 ps at ss_cold.
-     - driver bench (gate edge and N·D at every corner)
-     - @R3@
+     - driver bench rows gate_edge, edge_duty_fs250 and edge_duty_fs100
+       at every corner
+     - covered
    * - R4
      - high
      - A Johnson counter started from its operating point can run the illegal
@@ -58,67 +59,69 @@ A status of *covered* means the named run exists and passes in sign-off,
      - Self-correcting feedback, reset for eight master cycles in every bench,
        and every whole-circuit run voided unless the phases are one-hot in
        order.
-     - divider bench from each illegal state; phase check in every
-       whole-circuit run
-     - @R4@
+     - divider bench rows divider_recovery and divider_sequence from each
+       illegal state; phase check in every whole-circuit run
+     - covered
    * - R5
      - medium
      - ctrl clocked by a clock that its own reset stops, so the counter never
        releases or the 16-cycle wait is skipped.
      - Combinational divider reset from rst_n and enable, ctrl clocked by Q3.
      - logic bench and start-up bench (ctrl not built yet)
-     - @R5@
+     - open
    * - R6
      - medium
      - Sizing the switch for the blocker widens it for nothing and costs S11.
      - Switch of about 100 um, at most 1.0 pF on rf_in; the blocker row is a
        check.
-     - driver bench (switch resistance, capacitance on rf_in); rows
+     - driver bench rows switch_resistance and rf_in_capacitance; rows
        blocker_fs100, blocker_fs250, s11_fs250
-     - @R6@
+     - covered
    * - R7
      - medium
      - The budget used 6 ohm switches and no parasitics; with the real ones
        loss at 100 MHz reaches 3.2 to 3.6 dB at ff_hot.
      - Budget redone per corner with both capacitor corners.
      - crossings run outside CI (not run yet)
-     - @R7@
+     - open
    * - R8
      - medium
      - The CPU budget was understated and loses the 30-minute aim.
      - The trim is a search, the offset tone and blocker run at the kept code
        only, the images come from the trim's own runs, and each command bench
-       pools a third of the cores.
-     - CPU and wall time of each bench from the CI run (section 2)
-     - @R8@
+       pools its share of the cores.
+     - CPU and wall time of each bench from the CI run (section 3)
+     - covered
    * - R9
      - medium
      - A binary current DAC crowds codes 8 to 15 into a few ps and makes the
        first step large.
      - Gap monotonic in code with steps of at most 15 ps over the usable
        range, at every corner.
-     - shaper bench (gap at codes 0, 8 and 15, largest step, steps the wrong
-       way)
-     - @R9@
+     - shaper bench rows shaper_overlap, shaper_range, shaper_step and
+       shaper_monotonic (code 15 loses its phase at ss_cold)
+     - open
    * - R10
      - medium
      - A model with one lumped parasitic capacitance misses 1.4 dB of depth.
      - The model carries capacitance on rf_in, each top plate and rf_out.
      - row model_agreement (model not built yet)
-     - @R10@
+     - open
    * - R11
      - medium
      - A filter whose switches never close shows about 40 dB at fs.
      - Every whole-circuit run is voided when the loss at 1.5 fs exceeds
        6 dB.
-     - planted gate_driver fault, which must fail function_typical
-     - @R11@
+     - planted gate_driver fault, which fails function_typical; with every
+       gate held low the run is voided by the phase check before the
+       passband check, which the measurement tests cover
+     - covered
    * - R12
      - medium
      - The area budget left out spacing, dummies and top-plate wiring.
      - Core budgeted at about 0.08 mm2, top-plate wiring in the signal budget.
      - extracted core in the whole circuit (layout not drawn yet)
-     - @R12@
+     - open
 
 2. Second review
 ================
@@ -137,20 +140,22 @@ A second reading of the plan raised the cases below.
    * - S1
      - The trim keeps the code nearest to overlap, with less guard than the
        gap's drift from 27 C, 1.2 V to 1.32 V, 125 C.
-     - @S1FIX@
-     - @S1COVER@
-     - @S1@
+     - The trim keeps one code past the first passing one while loss and
+       S11 still meet their limits. Rows for the kept code at 1.32 V, 125 C
+       and 1.08 V, -40 C are still to come.
+     - trim bench log (first passing and kept code)
+     - open
    * - S2
      - Clock feedthrough falls in the bin of the fs tone and can add to or
        cancel the residue being measured.
      - Every rejection at fs, and the offset tone, is run at 0 and
        180 degrees and half the difference of the outputs is taken.
      - measurement tests (feedthrough case); every whole-circuit run
-     - @S2@
+     - covered
    * - S3
      - No listed bench runs ctrl with the transistor circuit, so a wrong
        bypass polarity would pass every row.
      - A start-up bench with ctrl as standard-cell transistors and a row at
        every corner, to come with ctrl.
      - start-up bench (ctrl not built yet)
-     - @S3@
+     - open
