@@ -91,7 +91,7 @@ A status of *covered* means the named run exists and passes in sign-off,
        only, the images come from the trim's own runs, and each command bench
        pools its share of the cores.
      - CPU and wall time of each bench from the CI run (section 3)
-     - covered
+     - open
    * - R9
      - medium
      - A binary current DAC crowds codes 8 to 15 into a few ps and makes the
@@ -159,3 +159,52 @@ A second reading of the plan raised the cases below.
        every corner, to come with ctrl.
      - start-up bench (ctrl not built yet)
      - open
+
+3. Simulation cost
+==================
+
+One run of .ci/run on a fresh clone of commit 240f53a, on 8 cores, took
+84 minutes of wall time and 426 minutes of CPU. For its first 28 minutes
+two simulations left from an earlier mixing run still shared the
+machine. The 30-minute aim of finding R8 is missed, and the trim and
+mixing searches take most of the time. The wall time of each bench point,
+from its first to its last file, is listed in the table below, with the
+simulations that each trim search ran.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 14 12
+
+   * - Bench
+     - Corner or sample
+     - Wall time, min
+     - Simulations
+   * - notch
+     - each of tt, ss_cold, ff_hot and samples 1 to 5
+     - 4.6 to 5.9
+     - 1
+   * - trim
+     - tt, ss_cold, ff_hot
+     - 48.5, 43.6, 49.3
+     - 14, 12, 16
+   * - mixing
+     - samples 1 to 5
+     - 42.0, 16.9, 75.5, 34.2, 24.8
+     - 10, 4, 32, 8, 6
+   * - linearity
+     - tt
+     - 21.6
+     - 1
+   * - divider, shaper, driver
+     - each corner
+     - 0.2 to 5.2
+     - 1
+   * - planted fault
+     - tt
+     - 2.6
+     - 1
+
+Each simulation of the whole circuit holds the fs tone at 0 and at
+180 degrees, so it is two transient runs of 88 ns (fs = 250 MHz) or
+100 ns (fs = 100 MHz). Sample 3 fails trim, so its search steps through
+all sixteen codes and sets the length of the whole run.
