@@ -84,12 +84,12 @@ set failed = 0
 
 * Legal loop, coded with Q0 as the most significant bit (1000 is 8)
 let legal_codes = vector(8)
+compose legal_codes values 0 8 12 14 15 7 3 1
+let recovery_worst = 0
 
 * The state after each edge is read 10 ps before the next edge of the
 * buffered clock, where the flip-flops take it in. A fixed point within the
 * master period counted the ss_cold clock-to-output delay as wrong states.
-compose legal_codes values 0 8 12 14 15 7 3 1
-let recovery_worst = 0
 
 *-------------------------------------------------------------------------------
 * Recovery from each illegal state at 2 GHz

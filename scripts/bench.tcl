@@ -36,6 +36,20 @@ proc bench::is_void {options} {
     expr {[lrange [dict get $options -errorcode] 0 1] eq {DANTRAP VOID}}
 }
 
+# Ends a post script whose analysis failed: a run the circuit voided prints
+# its figures as failed, and any other failure exits non-zero
+proc bench::finish_failed {tool message options names} {
+    if {![is_void $options]} {
+        puts stderr "$tool: $message"
+        exit 1
+    }
+    puts stderr "$tool: run void: $message"
+    foreach name $names {
+        puts "$name = failed"
+    }
+    exit 0
+}
+
 # The eight phases must run one-hot in order, checked over the first periods
 # of the window
 proc bench::check_phases {data fs start vdd} {

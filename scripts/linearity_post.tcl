@@ -22,15 +22,7 @@ if {[catch {
             [list [file join $dir run.log]] $fs 5e6 $input $settle $window $env(SIGNOFF_VDD)]
     }
 } message options]} {
-    if {![bench::is_void $options]} {
-        puts stderr "linearity_post: $message"
-        exit 1
-    }
-    puts stderr "linearity_post: run void: $message"
-    foreach tag {fs100 fs250} {
-        puts "iip3_${tag}_dbm = failed"
-    }
-    exit 0
+    bench::finish_failed linearity_post $message $options {iip3_fs100_dbm iip3_fs250_dbm}
 }
 
 foreach {tag iip3} $figures {

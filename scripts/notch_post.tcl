@@ -20,20 +20,11 @@ if {[catch {
 }
 set window [bench::window $fs]
 
-set names {rejection_db loss_db s11_db supply_power_mw}
 if {[catch {
     bench::analyse_pair [file join $dir phase0.dat] [file join $dir phase180.dat] \
         [list [file join $dir run.log]] $fs $settle $window $env(SIGNOFF_VDD)
 } figures options]} {
-    if {![bench::is_void $options]} {
-        puts stderr "notch_post: $figures"
-        exit 1
-    }
-    puts stderr "notch_post: run void: $figures"
-    foreach name $names {
-        puts "$name = failed"
-    }
-    exit 0
+    bench::finish_failed notch_post $figures $options {rejection_db loss_db s11_db supply_power_mw}
 }
 
 puts [format "rejection_db = %.3f" [dict get $figures rejection]]

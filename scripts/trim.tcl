@@ -412,12 +412,8 @@ proc trim::main {mode} {
 
 set mode [lindex $argv 0]
 if {[catch {trim::main $mode} message options]} {
-    if {![bench::is_void $options]} {
-        puts stderr $message
-        exit 1
+    if {[bench::is_void $options] && $trim::log ne {}} {
+        puts $trim::log "run void: $message"
     }
-    trim::say "run void: $message"
-    foreach name [trim::figure_names $mode] {
-        puts "$name = failed"
-    }
+    bench::finish_failed trim $message $options [trim::figure_names $mode]
 }
