@@ -4,11 +4,12 @@ Dantrap shaper bench: trim sweep of the non-overlap gap at fs = 250 MHz
 * shaper.sp  Non-overlap gap over the sixteen trim codes
 *-------------------------------------------------------------------------------
 
+.include $ROOT/cells/divider.spice
+
 .param fs     = 250e6
 .param code   = 8
 .param master = {1/(8*fs)}
-.param edge   = 37.5p
-.param start  = 1n
+.param edge   = 40p
 
 *-------------------------------------------------------------------------------
 * Supplies
@@ -32,37 +33,34 @@ rtrim2   trim2_source trim2 1k
 rtrim3   trim3_source trim3 1k
 
 *-------------------------------------------------------------------------------
-* Counter outputs for phases 0 and 1, 30 ps edges through 300 ohm
+* Master clock through 50 ohm, reset for eight cycles
 *-------------------------------------------------------------------------------
 
-* qb0 falls and q0 rises together at start + 8k master periods, which ends
-* phase 0 and begins phase 1.
-vq0      q0_source  0 pulse(0     {vdd} {start}          {edge} {edge} {4*master-edge} {8*master})
-vqb0     qb0_source 0 pulse({vdd} 0     {start}          {edge} {edge} {4*master-edge} {8*master})
-vqb1     qb1_source 0 pulse({vdd} 0     {start+master}   {edge} {edge} {4*master-edge} {8*master})
-vqb3     qb3_source 0 pulse(0     {vdd} {start-master}   {edge} {edge} {4*master-edge} {8*master})
-rq0      q0_source  q0  300
-rqb0     qb0_source qb0 300
-rqb1     qb1_source qb1 300
-rqb3     qb3_source qb3 300
+* The real clock buffer and divider drive the shapers, so the gap holds the
+* skew of the counter's true and complement outputs.
+vclock   clock_source 0 pulse(0 {vdd} {0.25*master} {edge} {edge} {0.5*master-edge} {master})
+rclock   clock_source clk8 50
+vreset   reset_source 0 pwl(0 0 {8*master} 0 {8*master+edge} {vdd})
+rreset   reset_source rst_n 1k
+venable  enable_source 0 {vdd}
+renable  enable_source enable 1k
+
+xclock   clk8 clk vdd 0   clock_buffer
+xdivider clk rst_n enable q0 q1 q2 q3 qb0 qb1 qb2 qb3 vdd 0   divider
 
 *-------------------------------------------------------------------------------
 * Trim DAC and shapers
 *-------------------------------------------------------------------------------
 
-xdac     trim0 trim1 trim2 trim3 i0 i1 i2 i3 i4 i5 i6 i7 vdd_dac 0   trim_dac
-vsense   ibias0 i0 0
-
-xshape0  qb3 qb0 ibias0 p0 vdd 0   pulse_shaper
-xshape1  q0  qb1 i1     p1 vdd 0   pulse_shaper
-
-* idle shapers load the other six outputs
-xidle2   0 vdd i2 idle2 vdd 0      pulse_shaper
-xidle3   0 vdd i3 idle3 vdd 0      pulse_shaper
-xidle4   0 vdd i4 idle4 vdd 0      pulse_shaper
-xidle5   0 vdd i5 idle5 vdd 0      pulse_shaper
-xidle6   0 vdd i6 idle6 vdd 0      pulse_shaper
-xidle7   0 vdd i7 idle7 vdd 0      pulse_shaper
+xdac     trim0 trim1 trim2 trim3 nbias vdd_dac 0   trim_dac
+xshape0  qb3 qb0 nbias p0 vdd 0   pulse_shaper
+xshape1  q0  qb1 nbias p1 vdd 0   pulse_shaper
+xshape2  q1  qb2 nbias p2 vdd 0   pulse_shaper
+xshape3  q2  qb3 nbias p3 vdd 0   pulse_shaper
+xshape4  q3  q0  nbias p4 vdd 0   pulse_shaper
+xshape5  qb0 q1  nbias p5 vdd 0   pulse_shaper
+xshape6  qb1 q2  nbias p6 vdd 0   pulse_shaper
+xshape7  qb2 q3  nbias p7 vdd 0   pulse_shaper
 
 *-------------------------------------------------------------------------------
 * Gate drivers and core
@@ -85,10 +83,10 @@ rload    rf_out  0      50
 * Sweep
 *-------------------------------------------------------------------------------
 
-* The gap is read at the third phase 0 to 1 handover (start + 8 ns), after
-* the bias nodes have settled from the operating point.
+* The gap is read at the third phase 0 to 1 handover after reset (near
+* 12 ns), once the bias nodes have settled from the operating point.
 .control
-save v(xcore.g0) v(xcore.g1) v(vdd) i(vsense) i(vdac)
+save v(xcore.g0) v(xcore.g1) v(vdd) v(nbias) i(vdac)
 let gap = vector(16)
 let lost = vector(16)*0
 let lost_count = 0
@@ -117,31 +115,44 @@ while index < 16
   end
 
   if index = 8
-    let i_bias = -1
+    let v_bias = -1
     let i_dac = 1
-    meas tran i_bias avg i(vsense) from=5n to=9n
+    meas tran v_bias avg v(nbias) from=5n to=9n
     meas tran i_dac avg i(vdac) from=5n to=9n
-    if i_bias < 0
-      echo "error: no bias current"
+    if v_bias < 0
+      echo "error: no bias voltage"
       quit 1
     end
     if i_dac > 0
       echo "error: no DAC supply current"
       quit 1
     end
-    let result[0] = i_bias*1e6
+    let result[0] = v_bias*1e3
     let result[1] = -i_dac*v(vdd)[0]*1e6
   end
   let index = index + 1
 end
 
+* Steps are judged over the usable range, from code 0 up to the first code
+* whose gap reaches 40 ps. Past it the 1/I steps grow, but the trim never
+* keeps such a wide gap.
 let max_step = 0
+let max_step_all = 0
 let wrong_steps = 0
+let usable = 1
 let index = 1
 while index < 16
   let step = gap[index] - gap[index-1]
-  if abs(step) > max_step
-    let max_step = abs(step)
+  if abs(step) > max_step_all
+    let max_step_all = abs(step)
+  end
+  if usable = 1
+    if abs(step) > max_step
+      let max_step = abs(step)
+    end
+    if gap[index] >= 40
+      let usable = 0
+    end
   end
   if step <= 0
     let wrong_steps = wrong_steps + 1
@@ -155,6 +166,7 @@ set gap4_text = failed
 set gap8_text = failed
 set gap15_text = failed
 set step_text = failed
+set step_all_text = failed
 set monotonic_text = failed
 if lost[0] = 0
   let gap_here = gap[0]
@@ -174,6 +186,7 @@ if lost[15] = 0
 end
 if lost_count = 0
   set step_text = $&max_step
+  set step_all_text = $&max_step_all
   set monotonic_text = $&wrong_steps
 end
 echo "gap_code0_ps = $gap0_text"
@@ -181,11 +194,12 @@ echo "gap_code4_ps = $gap4_text"
 echo "gap_code8_ps = $gap8_text"
 echo "gap_code15_ps = $gap15_text"
 echo "max_step_ps = $step_text"
+echo "max_step_all_ps = $step_all_text"
 echo "nonmonotonic = $monotonic_text"
-let ibias_ua = result[0]
+let bias_mv = result[0]
 let dac_power_uw = result[1]
 echo "lost_codes = $&lost_count"
-echo "ibias_ua = $&ibias_ua"
+echo "bias_mv = $&bias_mv"
 echo "dac_power_uw = $&dac_power_uw"
 .endc
 

@@ -36,35 +36,64 @@ xff3   s2    clk   rst   s3    sb3   vdd  vss  tspc_dff
 xwclk  clk   vss   cparasitic  c=10f
 
 *-------------------------------------------------------------------------------
-* Output inverters, one size for all eight
+* Complementary outputs, both taken from s
 *-------------------------------------------------------------------------------
-xmpo0  q0    sb0   vdd   vdd  sg13_lv_pmos  w=2.0u  l=0.13u  ng=1
-xmno0  q0    sb0   vss   vss  sg13_lv_nmos  w=1.0u  l=0.13u  ng=1
-xmpo1  q1    sb1   vdd   vdd  sg13_lv_pmos  w=2.0u  l=0.13u  ng=1
-xmno1  q1    sb1   vss   vss  sg13_lv_nmos  w=1.0u  l=0.13u  ng=1
-xmpo2  q2    sb2   vdd   vdd  sg13_lv_pmos  w=2.0u  l=0.13u  ng=1
-xmno2  q2    sb2   vss   vss  sg13_lv_nmos  w=1.0u  l=0.13u  ng=1
-xmpo3  q3    sb3   vdd   vdd  sg13_lv_pmos  w=2.0u  l=0.13u  ng=1
-xmno3  q3    sb3   vss   vss  sg13_lv_nmos  w=1.0u  l=0.13u  ng=1
 
-* q0 to q3 come one inverter later than qb0 to qb3 inside the flip-flop, so
-* each qb output takes a pass gate first to line its edges up with q.
+* A handover starts on one of q and qb and ends on the other, so their skew
+* goes straight into the gap. Both come from the same node through one
+* inverter delay each, the true side as two small inverters and the
+* complement as a pass gate and an inverter, and a cross-coupled pair pulls
+* the two outputs through their crossing together.
+xmpm0  m0    s0    vdd   vdd  sg13_lv_pmos  w=2.0u  l=0.13u  ng=1
+xmnm0  m0    s0    vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+xmpq0  q0    m0    vdd   vdd  sg13_lv_pmos  w=2.0u  l=0.13u  ng=1
+xmnq0  q0    m0    vss   vss  sg13_lv_nmos  w=1.0u  l=0.13u  ng=1
 xmpt0  t0    vss   s0    vdd  sg13_lv_pmos  w=1.0u  l=0.13u  ng=1
 xmnt0  t0    vdd   s0    vss  sg13_lv_nmos  w=1.0u  l=0.13u  ng=1
+xmpb0  qb0   t0    vdd   vdd  sg13_lv_pmos  w=2.0u  l=0.13u  ng=1
+xmnb0  qb0   t0    vss   vss  sg13_lv_nmos  w=1.0u  l=0.13u  ng=1
+xmpx0  qb0   q0    vdd   vdd  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1  $ cross-coupled pair, three quarters of the output
+xmnx0  qb0   q0    vss   vss  sg13_lv_nmos  w=0.75u  l=0.13u  ng=1
+xmpy0  q0    qb0   vdd   vdd  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1
+xmny0  q0    qb0   vss   vss  sg13_lv_nmos  w=0.75u  l=0.13u  ng=1
+
+xmpm1  m1    s1    vdd   vdd  sg13_lv_pmos  w=2.0u  l=0.13u  ng=1
+xmnm1  m1    s1    vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+xmpq1  q1    m1    vdd   vdd  sg13_lv_pmos  w=2.0u  l=0.13u  ng=1
+xmnq1  q1    m1    vss   vss  sg13_lv_nmos  w=1.0u  l=0.13u  ng=1
 xmpt1  t1    vss   s1    vdd  sg13_lv_pmos  w=1.0u  l=0.13u  ng=1
 xmnt1  t1    vdd   s1    vss  sg13_lv_nmos  w=1.0u  l=0.13u  ng=1
+xmpb1  qb1   t1    vdd   vdd  sg13_lv_pmos  w=2.0u  l=0.13u  ng=1
+xmnb1  qb1   t1    vss   vss  sg13_lv_nmos  w=1.0u  l=0.13u  ng=1
+xmpx1  qb1   q1    vdd   vdd  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1  $ cross-coupled pair, three quarters of the output
+xmnx1  qb1   q1    vss   vss  sg13_lv_nmos  w=0.75u  l=0.13u  ng=1
+xmpy1  q1    qb1   vdd   vdd  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1
+xmny1  q1    qb1   vss   vss  sg13_lv_nmos  w=0.75u  l=0.13u  ng=1
+
+xmpm2  m2    s2    vdd   vdd  sg13_lv_pmos  w=2.0u  l=0.13u  ng=1
+xmnm2  m2    s2    vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+xmpq2  q2    m2    vdd   vdd  sg13_lv_pmos  w=2.0u  l=0.13u  ng=1
+xmnq2  q2    m2    vss   vss  sg13_lv_nmos  w=1.0u  l=0.13u  ng=1
 xmpt2  t2    vss   s2    vdd  sg13_lv_pmos  w=1.0u  l=0.13u  ng=1
 xmnt2  t2    vdd   s2    vss  sg13_lv_nmos  w=1.0u  l=0.13u  ng=1
+xmpb2  qb2   t2    vdd   vdd  sg13_lv_pmos  w=2.0u  l=0.13u  ng=1
+xmnb2  qb2   t2    vss   vss  sg13_lv_nmos  w=1.0u  l=0.13u  ng=1
+xmpx2  qb2   q2    vdd   vdd  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1  $ cross-coupled pair, three quarters of the output
+xmnx2  qb2   q2    vss   vss  sg13_lv_nmos  w=0.75u  l=0.13u  ng=1
+xmpy2  q2    qb2   vdd   vdd  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1
+xmny2  q2    qb2   vss   vss  sg13_lv_nmos  w=0.75u  l=0.13u  ng=1
+
+xmpm3  m3    s3    vdd   vdd  sg13_lv_pmos  w=2.0u  l=0.13u  ng=1
+xmnm3  m3    s3    vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+xmpq3  q3    m3    vdd   vdd  sg13_lv_pmos  w=2.0u  l=0.13u  ng=1
+xmnq3  q3    m3    vss   vss  sg13_lv_nmos  w=1.0u  l=0.13u  ng=1
 xmpt3  t3    vss   s3    vdd  sg13_lv_pmos  w=1.0u  l=0.13u  ng=1
 xmnt3  t3    vdd   s3    vss  sg13_lv_nmos  w=1.0u  l=0.13u  ng=1
-
-xmpo4  qb0   t0    vdd   vdd  sg13_lv_pmos  w=2.0u  l=0.13u  ng=1
-xmno4  qb0   t0    vss   vss  sg13_lv_nmos  w=1.0u  l=0.13u  ng=1
-xmpo5  qb1   t1    vdd   vdd  sg13_lv_pmos  w=2.0u  l=0.13u  ng=1
-xmno5  qb1   t1    vss   vss  sg13_lv_nmos  w=1.0u  l=0.13u  ng=1
-xmpo6  qb2   t2    vdd   vdd  sg13_lv_pmos  w=2.0u  l=0.13u  ng=1
-xmno6  qb2   t2    vss   vss  sg13_lv_nmos  w=1.0u  l=0.13u  ng=1
-xmpo7  qb3   t3    vdd   vdd  sg13_lv_pmos  w=2.0u  l=0.13u  ng=1
-xmno7  qb3   t3    vss   vss  sg13_lv_nmos  w=1.0u  l=0.13u  ng=1
+xmpb3  qb3   t3    vdd   vdd  sg13_lv_pmos  w=2.0u  l=0.13u  ng=1
+xmnb3  qb3   t3    vss   vss  sg13_lv_nmos  w=1.0u  l=0.13u  ng=1
+xmpx3  qb3   q3    vdd   vdd  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1  $ cross-coupled pair, three quarters of the output
+xmnx3  qb3   q3    vss   vss  sg13_lv_nmos  w=0.75u  l=0.13u  ng=1
+xmpy3  q3    qb3   vdd   vdd  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1
+xmny3  q3    qb3   vss   vss  sg13_lv_nmos  w=0.75u  l=0.13u  ng=1
 
 .ends divider

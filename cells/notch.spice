@@ -16,15 +16,15 @@ xdivider clk rst_n enable q0 q1 q2 q3 qb0 qb1 qb2 qb3 vdd vss   divider
 *-------------------------------------------------------------------------------
 
 * every counter output drives exactly two shaper inputs
-xdac     trim0 trim1 trim2 trim3 i0 i1 i2 i3 i4 i5 i6 i7 vdd vss trim_dac
-xshape0  qb3 qb0 i0 p0 vdd vss   pulse_shaper
-xshape1  q0  qb1 i1 p1 vdd vss   pulse_shaper
-xshape2  q1  qb2 i2 p2 vdd vss   pulse_shaper
-xshape3  q2  qb3 i3 p3 vdd vss   pulse_shaper
-xshape4  q3  q0  i4 p4 vdd vss   pulse_shaper
-xshape5  qb0 q1  i5 p5 vdd vss   pulse_shaper
-xshape6  qb1 q2  i6 p6 vdd vss   pulse_shaper
-xshape7  qb2 q3  i7 p7 vdd vss   pulse_shaper
+xdac     trim0 trim1 trim2 trim3 nbias vdd vss   trim_dac
+xshape0  qb3 qb0 nbias p0 vdd vss   pulse_shaper
+xshape1  q0  qb1 nbias p1 vdd vss   pulse_shaper
+xshape2  q1  qb2 nbias p2 vdd vss   pulse_shaper
+xshape3  q2  qb3 nbias p3 vdd vss   pulse_shaper
+xshape4  q3  q0  nbias p4 vdd vss   pulse_shaper
+xshape5  qb0 q1  nbias p5 vdd vss   pulse_shaper
+xshape6  qb1 q2  nbias p6 vdd vss   pulse_shaper
+xshape7  qb2 q3  nbias p7 vdd vss   pulse_shaper
 
 *-------------------------------------------------------------------------------
 * Gate drivers
