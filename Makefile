@@ -14,11 +14,13 @@ setup:
 test: setup
 	tclsh tests/run.tcl
 
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG)
 
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 clean:
 	rm -rf build
+
+include layout/layout.mk

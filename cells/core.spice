@@ -5,40 +5,6 @@
 .subckt core rf_in rf_out gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 vdd vss
 
 *-------------------------------------------------------------------------------
-* Estimated wire loads
-*-------------------------------------------------------------------------------
-
-* These stand for routing until the core is drawn. Each top plate carries its
-* crossing of the array (the switch source adds about 60 fF), rf_out carries
-* the bottom plates to substrate, and each phase line spans the array.
-xwire_in    rf_in   vss     cparasitic    c=200f
-xwire_out   rf_out  vss     cparasitic    c=400f
-xwire_t0    t0      vss     cparasitic    c=70f
-xwire_t1    t1      vss     cparasitic    c=70f
-xwire_t2    t2      vss     cparasitic    c=70f
-xwire_t3    t3      vss     cparasitic    c=70f
-xwire_t4    t4      vss     cparasitic    c=70f
-xwire_t5    t5      vss     cparasitic    c=70f
-xwire_t6    t6      vss     cparasitic    c=70f
-xwire_t7    t7      vss     cparasitic    c=70f
-xwire_gb0   gb0     vss     cparasitic    c=30f
-xwire_gb1   gb1     vss     cparasitic    c=30f
-xwire_gb2   gb2     vss     cparasitic    c=30f
-xwire_gb3   gb3     vss     cparasitic    c=30f
-xwire_gb4   gb4     vss     cparasitic    c=30f
-xwire_gb5   gb5     vss     cparasitic    c=30f
-xwire_gb6   gb6     vss     cparasitic    c=30f
-xwire_gb7   gb7     vss     cparasitic    c=30f
-xwire_g0    g0      vss     cparasitic    c=10f
-xwire_g1    g1      vss     cparasitic    c=10f
-xwire_g2    g2      vss     cparasitic    c=10f
-xwire_g3    g3      vss     cparasitic    c=10f
-xwire_g4    g4      vss     cparasitic    c=10f
-xwire_g5    g5      vss     cparasitic    c=10f
-xwire_g6    g6      vss     cparasitic    c=10f
-xwire_g7    g7      vss     cparasitic    c=10f
-
-*-------------------------------------------------------------------------------
 * Path 0
 *-------------------------------------------------------------------------------
 
