@@ -41,34 +41,17 @@ xbuf   clk8  clk  vdd_dut  0  clock_buffer
 xdiv   clk   rst_n  enable  q0 q1 q2 q3  qb0 qb1 qb2 qb3  vdd_dut  0  divider
 
 *-------------------------------------------------------------------------------
-* Stand-in phase decode, two NAND2 inputs on every output
+* Pulse shapers and their bias, the divider's own load
 *-------------------------------------------------------------------------------
-.subckt nand_load a b vdd vss
-xmpa   y  a  vdd  vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
-xmpb   y  b  vdd  vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
-xmna   y  a  n    vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
-xmnb   n  b  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
-xwy    y  vss  cparasitic  c=2f
-.ends nand_load
-
-xph0   qb3  qb0  vdd_load  0  nand_load
-xph1   q0   qb1  vdd_load  0  nand_load
-xph2   q1   qb2  vdd_load  0  nand_load
-xph3   q2   qb3  vdd_load  0  nand_load
-xph4   q3   q0   vdd_load  0  nand_load
-xph5   qb0  q1   vdd_load  0  nand_load
-xph6   qb1  q2   vdd_load  0  nand_load
-xph7   qb2  q3   vdd_load  0  nand_load
-
-* Route from each divider output to its two pulse shapers
-xwq0   q0   0  cparasitic  c=5f
-xwq1   q1   0  cparasitic  c=5f
-xwq2   q2   0  cparasitic  c=5f
-xwq3   q3   0  cparasitic  c=5f
-xwqb0  qb0  0  cparasitic  c=5f
-xwqb1  qb1  0  cparasitic  c=5f
-xwqb2  qb2  0  cparasitic  c=5f
-xwqb3  qb3  0  cparasitic  c=5f
+xdac   0 0 0 0  nbias  vdd_load  0  trim_dac
+xph0   qb3  qb0  nbias  p0  vdd_load  0  pulse_shaper
+xph1   q0   qb1  nbias  p1  vdd_load  0  pulse_shaper
+xph2   q1   qb2  nbias  p2  vdd_load  0  pulse_shaper
+xph3   q2   qb3  nbias  p3  vdd_load  0  pulse_shaper
+xph4   q3   q0   nbias  p4  vdd_load  0  pulse_shaper
+xph5   qb0  q1   nbias  p5  vdd_load  0  pulse_shaper
+xph6   qb1  q2   nbias  p6  vdd_load  0  pulse_shaper
+xph7   qb2  q3   nbias  p7  vdd_load  0  pulse_shaper
 
 *-------------------------------------------------------------------------------
 * Start state
@@ -79,7 +62,7 @@ xwqb3  qb3  0  cparasitic  c=5f
 .ic v(xdiv.xff2.qn)={vdd*(1-s2)} v(xdiv.xff3.qn)={vdd*(1-s3)}
 
 .control
-save v(q0) v(q1) v(q2) v(q3) v(clk) v(vdd_dut) i(vdut)
+save v(xdiv.s0) v(xdiv.s1) v(xdiv.s2) v(xdiv.s3) v(clk) v(vdd_dut) i(vdut)
 set failed = 0
 
 * Legal loop, coded with Q0 as the most significant bit (1000 is 8)
@@ -90,6 +73,10 @@ let recovery_worst = 0
 * The state after each edge is read 10 ps before the next edge of the
 * buffered clock, where the flip-flops take it in. A fixed point within the
 * master period counted the ss_cold clock-to-output delay as wrong states.
+* The state is taken on the flip-flop outputs (s0 to s3), because the
+* complementary output stage adds nearly a 2.5 GHz period of delay at
+* ss_cold. The phase order at the outputs is checked in every whole-circuit
+* bench.
 
 *-------------------------------------------------------------------------------
 * Recovery from each illegal state at 2 GHz
@@ -110,12 +97,12 @@ foreach start 0100 1010 1101 0110 1011 0101 0010 1001
   reset
   tran 25p 6.8n
 
-  linearize v(q0) v(q1) v(q2) v(q3) v(vdd_dut) v(clk)
+  linearize v(xdiv.s0) v(xdiv.s1) v(xdiv.s2) v(xdiv.s3) v(vdd_dut) v(clk)
   let vmid = 0.5*v(vdd_dut)[0]
   let vlow = 0.2*v(vdd_dut)[0]
   let vhigh = 0.8*v(vdd_dut)[0]
-  let state = (v(q0) gt vhigh)*8 + (v(q1) gt vhigh)*4 + (v(q2) gt vhigh)*2 + (v(q3) gt vhigh)
-  let undecided = ((v(q0) gt vlow) and (v(q0) lt vhigh)) or ((v(q1) gt vlow) and (v(q1) lt vhigh)) or ((v(q2) gt vlow) and (v(q2) lt vhigh)) or ((v(q3) gt vlow) and (v(q3) lt vhigh))
+  let state = (v(xdiv.s0) gt vhigh)*8 + (v(xdiv.s1) gt vhigh)*4 + (v(xdiv.s2) gt vhigh)*2 + (v(xdiv.s3) gt vhigh)
+  let undecided = ((v(xdiv.s0) gt vlow) and (v(xdiv.s0) lt vhigh)) or ((v(xdiv.s1) gt vlow) and (v(xdiv.s1) lt vhigh)) or ((v(xdiv.s2) gt vlow) and (v(xdiv.s2) lt vhigh)) or ((v(xdiv.s3) gt vlow) and (v(xdiv.s3) lt vhigh))
   let state = state - 100*undecided
 
   let recovered = -1
@@ -228,12 +215,12 @@ foreach frequency 2e9 2.5e9
     set power_now = $&power_now
   end
 
-  linearize v(q0) v(q1) v(q2) v(q3) v(vdd_dut) v(clk)
+  linearize v(xdiv.s0) v(xdiv.s1) v(xdiv.s2) v(xdiv.s3) v(vdd_dut) v(clk)
   let vmid = 0.5*v(vdd_dut)[0]
   let vlow = 0.2*v(vdd_dut)[0]
   let vhigh = 0.8*v(vdd_dut)[0]
-  let state = (v(q0) gt vhigh)*8 + (v(q1) gt vhigh)*4 + (v(q2) gt vhigh)*2 + (v(q3) gt vhigh)
-  let undecided = ((v(q0) gt vlow) and (v(q0) lt vhigh)) or ((v(q1) gt vlow) and (v(q1) lt vhigh)) or ((v(q2) gt vlow) and (v(q2) lt vhigh)) or ((v(q3) gt vlow) and (v(q3) lt vhigh))
+  let state = (v(xdiv.s0) gt vhigh)*8 + (v(xdiv.s1) gt vhigh)*4 + (v(xdiv.s2) gt vhigh)*2 + (v(xdiv.s3) gt vhigh)
+  let undecided = ((v(xdiv.s0) gt vlow) and (v(xdiv.s0) lt vhigh)) or ((v(xdiv.s1) gt vlow) and (v(xdiv.s1) lt vhigh)) or ((v(xdiv.s2) gt vlow) and (v(xdiv.s2) lt vhigh)) or ((v(xdiv.s3) gt vlow) and (v(xdiv.s3) lt vhigh))
   let state = state - 100*undecided
   let offset = 200e-12/tstep
 

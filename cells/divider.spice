@@ -35,6 +35,16 @@ xff3   s2    clk   rst   s3    sb3   vdd  vss  tspc_dff
 * Clock net wire load across the four flip-flops
 xwclk  clk   vss   cparasitic  c=10f
 
+* Route from each output to its two pulse shapers
+xwq0   q0    vss   cparasitic  c=5f
+xwq1   q1    vss   cparasitic  c=5f
+xwq2   q2    vss   cparasitic  c=5f
+xwq3   q3    vss   cparasitic  c=5f
+xwqb0  qb0   vss   cparasitic  c=5f
+xwqb1  qb1   vss   cparasitic  c=5f
+xwqb2  qb2   vss   cparasitic  c=5f
+xwqb3  qb3   vss   cparasitic  c=5f
+
 *-------------------------------------------------------------------------------
 * Complementary outputs, both taken from s
 *-------------------------------------------------------------------------------

@@ -36,8 +36,8 @@ xmn7   n4    d     vss   vss  sg13_lv_nmos  w=1.5u  l=0.13u  ng=1
 * Output buffers
 *-------------------------------------------------------------------------------
 * q leads qb by one inverter. The divider takes both of its outputs from q.
-xmp8   q     qn    vdd   vdd  sg13_lv_pmos  w=2.4u  l=0.13u  ng=2
-xmn10  q     qn    vss   vss  sg13_lv_nmos  w=1.2u  l=0.13u  ng=1
+xmp8   q     qn    vdd   vdd  sg13_lv_pmos  w=3.6u  l=0.13u  ng=2
+xmn10  q     qn    vss   vss  sg13_lv_nmos  w=1.8u  l=0.13u  ng=1
 
 xmp6   a     qn    vdd   vdd  sg13_lv_pmos  w=0.8u  l=0.13u  ng=1
 xmn8   a     qn    vss   vss  sg13_lv_nmos  w=0.4u  l=0.13u  ng=1
