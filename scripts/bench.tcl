@@ -75,6 +75,32 @@ proc bench::check_phases {data fs start vdd} {
     return $result
 }
 
+# Gaps of the eight handovers in the first period of the window, in seconds
+proc bench::handover_gaps {data fs start vdd} {
+    variable gates
+    set period [expr {1.0 / $fs}]
+    set low [expr {$start - 0.125 * $period}]
+    set high [expr {$start + 1.125 * $period}]
+    set columns [lmap gate $gates {column $data $gate}]
+    set times {}
+    set waves [lrepeat [llength $gates] {}]
+    set index 0
+    foreach t [column $data time] {
+        if {$t >= $low && $t <= $high} {
+            lappend times $t
+            for {set g 0} {$g < [llength $gates]} {incr g} {
+                lset waves $g end+1 [lindex $columns $g $index]
+            }
+        }
+        incr index
+    }
+    if {[catch {measure::handover_gaps $times $waves [expr {0.5 * $vdd}] $start \
+                    [expr {$start + $period}]} result]} {
+        void $result
+    }
+    return $result
+}
+
 proc bench::phasor {data name frequency start window} {
     measure::tone [column $data time] [column $data $name] $frequency $start \
         [expr {$start + $window}]
@@ -82,7 +108,8 @@ proc bench::phasor {data name frequency start window} {
 
 # Run with the tone at fs at 0 and 180 degrees beside a passband tone at
 # 1.5 fs. Returns rejection at fs, loss and S11 at 1.5 fs, the harmonic-mixing
-# images of the passband tone at 0.5 fs and 2.5 fs, and the supply power.
+# images of the passband tone at 0.5 fs and 2.5 fs, the supply power and the
+# handover gaps of the 0-degree run.
 proc bench::analyse_pair {file0 file180 logs fs start window vdd} {
     variable loss_void_db
     foreach log $logs {
@@ -92,6 +119,7 @@ proc bench::analyse_pair {file0 file180 logs fs start window vdd} {
     set run180 [measure::read_wrdata $file180]
     set edges [check_phases $run0 $fs $start $vdd]
     check_phases $run180 $fs $start $vdd
+    set gaps [handover_gaps $run0 $fs $start $vdd]
 
     # Rejection at fs, clock feedthrough removed
     set out [measure::residue [phasor $run0 v(rf_out) $fs $start $window] \
@@ -129,7 +157,7 @@ proc bench::analyse_pair {file0 file180 logs fs start window vdd} {
 
     dict create rejection $rejection loss $loss s11 $s11 \
         image_low [lindex $images 0] image_high [lindex $images 1] \
-        power_mw $power edges $edges
+        power_mw $power edges $edges gaps $gaps
 }
 
 # Run with one tone off the notch at 0 and 180 degrees. The window holds whole

@@ -314,6 +314,98 @@ proc measure::mean {times values start stop} {
 }
 
 #-------------------------------------------------------------------------------
+# Handover gaps
+#-------------------------------------------------------------------------------
+
+# Crossings of a sampled waveform through a threshold, rising or falling,
+# interpolated between samples
+proc measure::crossings {times values threshold sense} {
+    set found {}
+    set previous {}
+    foreach t $times v $values {
+        if {$previous ne {}} {
+            lassign $previous tp vp
+            if {($sense eq "rise" && $vp < $threshold && $v >= $threshold)
+                    || ($sense eq "fall" && $vp >= $threshold && $v < $threshold)} {
+                lappend found [expr {$tp + ($threshold - $vp) * ($t - $tp) / ($v - $vp)}]
+            }
+        }
+        set previous [list $t $v]
+    }
+    return $found
+}
+
+# Gap of each handover k -> k+1 (mod 8): the rise of gate k+1 minus the fall
+# of gate k, in seconds, so an overlap is negative. Each gate must fall once
+# in [start, stop), one period, and the next gate must rise within half a
+# slot of that fall. The samples may reach past the period on either side,
+# because the rise that ends a handover can lie just outside it.
+proc measure::handover_gaps {times gates threshold start stop} {
+    set paths 8
+    if {[llength $gates] != $paths} {
+        error "measure: [llength $gates] gate waveforms, not $paths"
+    }
+    if {$stop <= $start} {
+        error "measure: empty period"
+    }
+    set count [llength $times]
+    foreach t $times {
+        if {![string is double -strict $t]} {
+            error "measure: time '$t' is no number"
+        }
+    }
+    set index 0
+    foreach gate $gates {
+        if {[llength $gate] != $count} {
+            error "measure: gate $index has [llength $gate] samples, not $count"
+        }
+        foreach v $gate {
+            if {![string is double -strict $v]} {
+                error "measure: gate $index has '$v', which is no number"
+            }
+        }
+        incr index
+    }
+    if {$count < 2 || [lindex $times 0] > $start || [lindex $times end] < $stop} {
+        error "measure: the samples do not cover the period $start to $stop"
+    }
+
+    set half_slot [expr {0.5 * ($stop - $start) / $paths}]
+    set gaps {}
+    for {set k 0} {$k < $paths} {incr k} {
+        set next [expr {($k + 1) % $paths}]
+        set falls {}
+        foreach t [crossings $times [lindex $gates $k] $threshold fall] {
+            if {$t >= $start && $t < $stop} {
+                lappend falls $t
+            }
+        }
+        if {[llength $falls] != 1} {
+            error "measure: gate $k falls [llength $falls] times in one period, not once"
+        }
+        set fall [lindex $falls 0]
+        set rise {}
+        foreach t [crossings $times [lindex $gates $next] $threshold rise] {
+            if {abs($t - $fall) < $half_slot && ($rise eq {} || abs($t - $fall) < abs($rise - $fall))} {
+                set rise $t
+            }
+        }
+        if {$rise eq {}} {
+            error "measure: gate $next does not rise within half a slot of the fall of gate $k"
+        }
+        lappend gaps [expr {$rise - $fall}]
+    }
+    return $gaps
+}
+
+# Smallest and largest gap and their difference
+proc measure::gap_spread {gaps} {
+    set low [worst $gaps min]
+    set high [worst $gaps max]
+    dict create min $low max $high spread [expr {$high - $low}]
+}
+
+#-------------------------------------------------------------------------------
 # Trim pick rule
 #-------------------------------------------------------------------------------
 

@@ -24,10 +24,16 @@ if {[catch {
     bench::analyse_pair [file join $dir phase0.dat] [file join $dir phase180.dat] \
         [list [file join $dir run.log]] $fs $settle $window $env(SIGNOFF_VDD)
 } figures options]} {
-    bench::finish_failed notch_post $figures $options {rejection_db loss_db s11_db supply_power_mw}
+    bench::finish_failed notch_post $figures $options \
+        {rejection_db loss_db s11_db supply_power_mw gap_min_ps gap_max_ps gap_spread_ps}
 }
+set gaps [measure::gap_spread [dict get $figures gaps]]
+puts stderr "handover gaps 0-1 to 7-0, ps: [join [lmap gap [dict get $figures gaps] {format %.2f [expr {1e12 * $gap}]}] { }]"
 
 puts [format "rejection_db = %.3f" [dict get $figures rejection]]
 puts [format "loss_db = %.3f" [dict get $figures loss]]
 puts [format "s11_db = %.3f" [dict get $figures s11]]
 puts [format "supply_power_mw = %.4f" [dict get $figures power_mw]]
+puts [format "gap_min_ps = %.2f" [expr {1e12 * [dict get $gaps min]}]]
+puts [format "gap_max_ps = %.2f" [expr {1e12 * [dict get $gaps max]}]]
+puts [format "gap_spread_ps = %.2f" [expr {1e12 * [dict get $gaps spread]}]]

@@ -27,13 +27,16 @@ proc phasor_value {phasor omega t} {
     expr {[lindex $phasor 0] * cos($omega * $t) - [lindex $phasor 1] * sin($omega * $t)}
 }
 
-# Writes one run as ngspice's wrdata would: the fs tone at phase degrees and
-# the 1.5 fs tone, each 63.2 mV peak, the gates in the order given (one slot a
-# master period), a clock spur at fs and a supply current
-proc write_run {path fs r c f0 phase order {spur 0.002} {gate_high 1.2}} {
+# Writes one run as ngspice's wrdata would, from 1 ns before the window: the
+# fs tone at phase degrees and the 1.5 fs tone, each 63.2 mV peak, the gates
+# in the order given (one slot a master period, the rise after slot p late by
+# gap p, in ps), a clock spur at fs and a supply current. Gate edges fall 1 ps
+# after a sample, so each crossing lies halfway between two samples.
+proc write_run {path fs r c f0 phase order {spur 0.002} {gate_high 1.2} {gaps {0 0 0 0 0 0 0 0}}} {
     global pi
     set amplitude 0.0632
     set master [expr {1.0 / (8.0 * $fs)}]
+    set period [expr {1.0 / $fs}]
     set start 80e-9
     set stop [expr {$start + 2.0 / $fs}]
     set tones {}
@@ -47,7 +50,12 @@ proc write_run {path fs r c f0 phase order {spur 0.002} {gate_high 1.2}} {
     }
     set channel [open $path w]
     puts $channel "time v(rf_out) v(port) v(src) i(vsupply) [join $bench::gates { }]"
-    for {set t $start} {$t <= $stop + 1e-15} {set t [expr {$t + 2e-12}]} {
+    set intervals {}
+    for {set p 0} {$p < 8} {incr p} {
+        set rise [expr {$p * $master + 1e-12 * [lindex $gaps [expr {($p + 7) % 8}]] + 1e-12}]
+        lappend intervals [list [lindex $order $p] $rise [expr {($p + 1) * $master + 1e-12}]]
+    }
+    for {set t [expr {$start - 1e-9}]} {$t <= $stop + 1e-15} {set t [expr {$t + 2e-12}]} {
         set values [list $t]
         foreach column {3 2 1} {
             set v 0.0
@@ -58,9 +66,18 @@ proc write_run {path fs r c f0 phase order {spur 0.002} {gate_high 1.2}} {
         }
         lset values 1 [expr {[lindex $values 1] + $spur * cos(2.0 * $pi * $fs * $t + 0.7)}]
         lappend values -2.5e-3
-        set slot [expr {int(floor(($t - $start) / $master + 1e-6)) % 8}]
-        for {set g 0} {$g < 8} {incr g} {
-            lappend values [expr {[lindex $order $slot] == $g ? $gate_high : 0.0}]
+        set high [lrepeat 8 0]
+        foreach interval $intervals {
+            lassign $interval gate rise fall
+            foreach shift {-1 0 1 2} {
+                set u [expr {$t - $start - $shift * $period}]
+                if {$u >= $rise && $u < $fall} {
+                    lset high $gate 1
+                }
+            }
+        }
+        foreach on $high {
+            lappend values [expr {$on ? $gate_high : 0.0}]
         }
         puts $channel [join [lmap v $values {format %.9e $v}] " "]
     }
@@ -73,10 +90,10 @@ proc write_log {path text} {
     close $channel
 }
 
-proc pair {name fs r c f0 {order {0 1 2 3 4 5 6 7}} {gate_high 1.2}} {
+proc pair {name fs r c f0 {order {0 1 2 3 4 5 6 7}} {gate_high 1.2} {gaps {0 0 0 0 0 0 0 0}}} {
     global work
-    write_run [file join $work ${name}_0.dat] $fs $r $c $f0 0.0 $order 0.002 $gate_high
-    write_run [file join $work ${name}_180.dat] $fs $r $c $f0 180.0 $order 0.002 $gate_high
+    write_run [file join $work ${name}_0.dat] $fs $r $c $f0 0.0 $order 0.002 $gate_high $gaps
+    write_run [file join $work ${name}_180.dat] $fs $r $c $f0 180.0 $order 0.002 $gate_high $gaps
     write_log [file join $work ${name}.log] "No. of Data Rows : 4001"
     bench::analyse_pair [file join $work ${name}_0.dat] [file join $work ${name}_180.dat] \
         [list [file join $work ${name}.log]] $fs 80e-9 [bench::window $fs] 1.2
@@ -124,6 +141,34 @@ test pair-out-of-order {gates out of order void the run} -body {
 test pair-gates-low {gates that never reach half the supply void the run} -body {
     pair low 250e6 1900.0 28e-12 250e6 {0 1 2 3 4 5 6 7} 0.5
 } -returnCodes error -match glob -result {*do not run*}
+
+test pair-gaps {the handover gaps of the 0-degree run are returned in order} -body {
+    set figures [pair gaps 250e6 1900.0 28e-12 250e6 {0 1 2 3 4 5 6 7} 1.2 {24 -16 40 8 -30 52 4 16}]
+    set spread [measure::gap_spread [dict get $figures gaps]]
+    list [lmap gap [dict get $figures gaps] {format %.1f [expr {1e12 * $gap}]}] \
+         [format %.1f [expr {1e12 * [dict get $spread spread]}]] [format %.2f [dict get $figures rejection]]
+} -result {{24.0 -16.0 40.0 8.0 -30.0 52.0 4.0 16.0} 82.0 26.02}
+
+test pair-gaps-ideal {gates that hand over at the same instant give no gap} -body {
+    set figures [pair ideal 250e6 1900.0 28e-12 250e6]
+    lmap gap [dict get $figures gaps] {format %.1f [expr {1e12 * $gap}]}
+} -result {0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0}
+
+test pair-gate-missing {a run without one gate column fails and is not void} -body {
+    set path [file join $work ideal_0.dat]
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    set column [lsearch -exact [regexp -all -inline {\S+} [lindex $lines 0]] v(xdut.xcore.g5)]
+    set channel [open [file join $work nogate_0.dat] w]
+    foreach line $lines {
+        puts $channel [join [lreplace [regexp -all -inline {\S+} $line] $column $column] " "]
+    }
+    close $channel
+    set code [catch {bench::analyse_pair [file join $work nogate_0.dat] [file join $work ideal_180.dat] \
+        [list [file join $work ideal.log]] 250e6 80e-9 8e-9 1.2} message options]
+    list $code [bench::is_void $options] [string match {*no column v(xdut.xcore.g5)*} $message]
+} -result {1 0 1}
 
 test pair-transient-op {a transient operating point voids the run} -body {
     write_run [file join $work top_0.dat] 250e6 1900.0 28e-12 250e6 0.0 {0 1 2 3 4 5 6 7}

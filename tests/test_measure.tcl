@@ -293,6 +293,114 @@ test phases-stopped {gates that never rise fail} -body {
 } -returnCodes error -match glob -result {*do not run*}
 
 #-------------------------------------------------------------------------------
+# Handover gaps
+#-------------------------------------------------------------------------------
+
+# Eight gates with 40 ps linear edges and one period of 4 ns. Gate k falls at
+# the end of its slot and gate k+1 rises gap k later, gaps in ps.
+proc gap_gates {gaps {start 1e-9} {stop 10e-9}} {
+    set period 4e-9
+    set slot [expr {$period / 8}]
+    set edge 40e-12
+    set times {}
+    for {set t $start} {$t <= $stop + 1e-15} {set t [expr {$t + 2e-12}]} {
+        lappend times $t
+    }
+    set waves {}
+    for {set g 0} {$g < 8} {incr g} {
+        set rise [expr {$g * $slot + 1e-12 * [lindex $gaps [expr {($g + 7) % 8}]]}]
+        set fall [expr {($g + 1) * $slot}]
+        set values {}
+        foreach t $times {
+            set v 0.0
+            foreach shift {-1 0 1 2 3} {
+                set u [expr {$t - $shift * $period}]
+                set up [expr {min(1.0, max(0.0, ($u - $rise) / $edge + 0.5))}]
+                set down [expr {min(1.0, max(0.0, ($fall - $u) / $edge + 0.5))}]
+                set v [expr {max($v, 1.2 * min($up, $down))}]
+            }
+            lappend values $v
+        }
+        lappend waves $values
+    }
+    list $times $waves
+}
+
+proc in_ps {gaps} {
+    lmap gap $gaps {format %.1f [expr {1e12 * $gap}]}
+}
+
+set known_gaps {30 -20 45 10 -35 60 5 20}
+
+test gaps-known {eight unequal gaps read back in order, in seconds and with their signs} -body {
+    lassign [gap_gates $known_gaps] times waves
+    in_ps [measure::handover_gaps $times $waves 0.6 4.15e-9 8.15e-9]
+} -result {30.0 -20.0 45.0 10.0 -35.0 60.0 5.0 20.0}
+
+test gaps-reversed {the same gaps in the other order read back in that order} -body {
+    lassign [gap_gates [lreverse $known_gaps]] times waves
+    in_ps [measure::handover_gaps $times $waves 0.6 4.15e-9 8.15e-9]
+} -result {20.0 5.0 60.0 -35.0 10.0 45.0 -20.0 30.0}
+
+test gaps-period-phase {a period starting elsewhere gives the same gaps} -body {
+    lassign [gap_gates $known_gaps] times waves
+    in_ps [measure::handover_gaps $times $waves 0.6 5.4e-9 9.4e-9]
+} -result {30.0 -20.0 45.0 10.0 -35.0 60.0 5.0 20.0}
+
+test gap-spread-both-orders {smallest, largest and spread whatever the order} -body {
+    set forward [measure::gap_spread {30e-12 -20e-12 45e-12 -35e-12 60e-12}]
+    set backward [measure::gap_spread {60e-12 -35e-12 45e-12 -20e-12 30e-12}]
+    lmap figures [list $forward $backward] {
+        in_ps [list [dict get $figures min] [dict get $figures max] [dict get $figures spread]]
+    }
+} -result {{-35.0 60.0 95.0} {-35.0 60.0 95.0}}
+
+test gap-spread-from-gates {the spread of synthetic gates is the largest minus the smallest gap} -body {
+    lassign [gap_gates $known_gaps] times waves
+    set figures [measure::gap_spread [measure::handover_gaps $times $waves 0.6 4.15e-9 8.15e-9]]
+    in_ps [list [dict get $figures min] [dict get $figures max] [dict get $figures spread]]
+} -result {-35.0 60.0 95.0}
+
+test gaps-missing-gate {seven gates fail} -body {
+    lassign [gap_gates $known_gaps] times waves
+    measure::handover_gaps $times [lrange $waves 0 6] 0.6 4.15e-9 8.15e-9
+} -returnCodes error -match glob -result {*7 gate waveforms*}
+
+test gaps-garbled-sample {a gate sample that is no number fails} -body {
+    lassign [gap_gates $known_gaps] times waves
+    lset waves 3 100 abc
+    measure::handover_gaps $times $waves 0.6 4.15e-9 8.15e-9
+} -returnCodes error -match glob -result {*gate 3 has 'abc'*}
+
+test gaps-short-gate {a gate with fewer samples than the time axis fails} -body {
+    lassign [gap_gates $known_gaps] times waves
+    lset waves 5 [lrange [lindex $waves 5] 0 end-1]
+    measure::handover_gaps $times $waves 0.6 4.15e-9 8.15e-9
+} -returnCodes error -match glob -result {*gate 5 has*samples*}
+
+test gaps-stuck-low {a gate held low has no fall and fails} -body {
+    lassign [gap_gates $known_gaps] times waves
+    lset waves 0 [lrepeat [llength $times] 0.0]
+    measure::handover_gaps $times $waves 0.6 4.15e-9 8.15e-9
+} -returnCodes error -match glob -result {*gate 0 falls 0 times*}
+
+test gaps-stuck-high {a gate held high never takes over and fails} -body {
+    lassign [gap_gates $known_gaps] times waves
+    lset waves 2 [lrepeat [llength $times] 1.2]
+    measure::handover_gaps $times $waves 0.6 4.15e-9 8.15e-9
+} -returnCodes error -match glob -result {*gate 2 does not rise*}
+
+test gaps-late-rise {a rise more than half a slot after the fall fails} -body {
+    lassign [gap_gates {30 -20 300 10 -35 60 5 20}] times waves
+    measure::handover_gaps $times $waves 0.6 4.15e-9 8.15e-9
+} -returnCodes error -match glob -result {*gate 3 does not rise*}
+
+test gaps-uncovered {a period beyond the samples fails} -body {
+    lassign [gap_gates $known_gaps] times waves
+    measure::handover_gaps $times $waves 0.6 8e-9 12e-9
+} -returnCodes error -match glob -result {*do not cover*}
+
+#-------------------------------------------------------------------------------
 # Files and logs
 #-------------------------------------------------------------------------------
 
