@@ -436,16 +436,40 @@ proc measure::pick_code {steps target guard loss_max s11_max} {
     set kept $first
     set last [expr {min($first + $guard, [llength $steps] - 1)}]
     for {set k [expr {$first + 1}]} {$k <= $last} {incr k} {
-        set step [lindex $steps $k]
-        if {[dict get $step loss_fs100] > $loss_max || [dict get $step loss_fs250] > $loss_max
-                || [dict get $step s11_fs250] > $s11_max
-                || [dict get $step rejection_fs100] < $target
-                || [dict get $step rejection_fs250] < $target} {
+        if {![step_holds [lindex $steps $k] $target $loss_max $s11_max]} {
             break
         }
         set kept $k
     }
     dict get [lindex $steps $kept] code
+}
+
+# True when a step at the trim conditions reaches the target at both fs and
+# meets the loss and S11 limits
+proc measure::step_holds {step target loss_max s11_max} {
+    expr {[dict get $step loss_fs100] <= $loss_max && [dict get $step loss_fs250] <= $loss_max
+          && [dict get $step s11_fs250] <= $s11_max
+          && [dict get $step rejection_fs100] >= $target
+          && [dict get $step rejection_fs250] >= $target}
+}
+
+# Guard against drift. The code being kept has been judged at the hot and
+# cold conditions, and worst is its smallest rejection at fs there. Returns
+# hold when it has the floor, wider when one more code may be tried, and
+# limit when extra codes past the first passing one have been used up.
+proc measure::guard_verdict {worst floor extra most} {
+    foreach value [list $worst $floor $extra $most] {
+        if {![string is double -strict $value]} {
+            error "measure: '$value' is no number for the guard"
+        }
+    }
+    if {$worst >= $floor} {
+        return hold
+    }
+    if {$extra >= $most} {
+        return limit
+    }
+    return wider
 }
 
 # Worst of a list of figures: the smallest for a floor, the largest for a ceiling

@@ -19,18 +19,32 @@ namespace eval trim {
     variable target_db      21.0
     variable loss_max_db    3.5
     variable s11_max_db     -10.0
-    # Codes kept past the first passing one, against the gap's drift from the
-    # trim conditions to the corner's own supply and temperature
-    variable guard_codes    1
     variable default_code   8
-    variable trim_vdd       1.2
-    variable trim_temp      27
     variable offset_hz      6e6
     variable blocker_dbm    -10
     variable fs_list        {100e6 250e6}
     variable template       [file join $::root benches notch.sp]
     variable jobs_at_once   1
     variable log            {}
+
+    # Guard against drift
+    variable floor_db       18.0
+    variable margin_db      1.0
+    variable guard_most     3
+
+    # Named supply and temperature conditions
+    variable conditions [dict create \
+        trim    {vdd 1.2    temp 27} \
+        hot     {vdd 1.32   temp 125} \
+        cold    {vdd 1.08   temp -40}]
+
+    # Settle before the window, from the settle study of the design notes
+    variable settle [dict create \
+        100e6   80n \
+        250e6   80n]
+
+    # Figures of every main run so far, by run name
+    variable results [dict create]
 }
 
 proc trim::say {text} {
@@ -63,26 +77,68 @@ proc trim::pool_size {side_by_side} {
 # Decks
 #-------------------------------------------------------------------------------
 
-# The corner's header, at the trim or the judging conditions
-proc trim::header {conditions} {
+# The corner's header at named conditions, or as it is for "own"
+proc trim::header {name} {
     set text [bench::read_file [env SIGNOFF_HEADER]]
-    if {$conditions eq "trim"} {
-        variable trim_vdd
-        variable trim_temp
-        if {[regsub -line {^\.temp\s+\S+\s*$} $text ".temp $trim_temp" text] != 1
-                || [regsub -line {^\.param\s+vdd\s*=\s*\S+\s*$} $text ".param vdd=$trim_vdd" text] != 1} {
-            error "trim: the header has no single .temp and .param vdd line"
-        }
+    if {$name eq "own"} {
+        return $text
+    }
+    set vdd [vdd $name]
+    set temp [temp $name]
+    if {[regsub -line {^\.temp\s+\S+\s*$} $text ".temp $temp" text] != 1
+            || [regsub -line {^\.param\s+vdd\s*=\s*\S+\s*$} $text ".param vdd=$vdd" text] != 1} {
+        error "trim: the header has no single .temp and .param vdd line"
     }
     return $text
 }
 
-proc trim::vdd {conditions} {
-    variable trim_vdd
-    if {$conditions eq "trim"} {
-        return $trim_vdd
+proc trim::vdd {name} {
+    variable conditions
+    if {$name eq "own"} {
+        return [env SIGNOFF_VDD]
     }
-    env SIGNOFF_VDD
+    if {![dict exists $conditions $name]} {
+        error "trim: no conditions named '$name'"
+    }
+    dict get $conditions $name vdd
+}
+
+proc trim::temp {name} {
+    variable conditions
+    if {$name eq "own"} {
+        return [env SIGNOFF_TEMP]
+    }
+    if {![dict exists $conditions $name]} {
+        error "trim: no conditions named '$name'"
+    }
+    dict get $conditions $name temp
+}
+
+proc trim::describe {name} {
+    format "%s V, %s C" [vdd $name] [temp $name]
+}
+
+# The corner's own supply and temperature, under the name of the conditions
+# they equal, so that runs already made there are not made again
+proc trim::own_name {} {
+    variable conditions
+    dict for {name values} $conditions {
+        if {abs([env SIGNOFF_VDD] - [dict get $values vdd]) < 1e-9
+                && abs([env SIGNOFF_TEMP] - [dict get $values temp]) < 1e-9} {
+            return $name
+        }
+    }
+    return own
+}
+
+proc trim::settle_of {fs} {
+    variable settle
+    dict for {frequency value} $settle {
+        if {abs($frequency - $fs) < 1.0} {
+            return $value
+        }
+    }
+    error "trim: no settle for fs = $fs"
 }
 
 # One run of the notch bench deck with its parameters replaced
@@ -172,7 +228,7 @@ proc trim::failed_run {name message options} {
 
 proc trim::main_values {fs code tone_dbm} {
     dict create fs $fs code $code tone_dbm $tone_dbm tone_freq "{fs}" tone_phase 0 \
-        pass_dbm -20 pass_freq "{1.5*fs}" settle 80n window "{2/fs}"
+        pass_dbm -20 pass_freq "{1.5*fs}" settle [settle_of $fs] window "{2/fs}"
 }
 
 proc trim::run_name {conditions kind fs code} {
@@ -180,30 +236,50 @@ proc trim::run_name {conditions kind fs code} {
 }
 
 # Main runs (fs tone at 0 and 180 degrees, passband tone) for a list of
-# {conditions kind fs code tone_dbm}; returns a dict from run name to figures
+# {conditions kind fs code tone_dbm}. Runs made before are taken from results.
+# Returns a dict from each requested run name to its figures.
 proc trim::main_runs {requests} {
+    variable results
     set runs {}
-    foreach request $requests {
-        lassign $request conditions kind fs code tone_dbm
-        lappend runs [list [run_name $conditions $kind $fs $code] \
-            [deck $conditions [main_values $fs $code $tone_dbm]]]
-    }
-    set folders [simulate $runs]
-    set results [dict create]
+    set fresh {}
     foreach request $requests {
         lassign $request conditions kind fs code tone_dbm
         set name [run_name $conditions $kind $fs $code]
+        if {[dict exists $results $name] || [dict exists $fresh $name]} {
+            continue
+        }
+        dict set fresh $name $request
+        lappend runs [list $name [deck $conditions [main_values $fs $code $tone_dbm]]]
+    }
+
+    if {[llength $runs] > 0} {
+        set folders [simulate $runs]
+    }
+    dict for {name request} $fresh {
+        lassign $request conditions kind fs code tone_dbm
         set folder [dict get $folders $name]
         if {[catch {
             bench::analyse_pair [file join $folder phase0.dat] [file join $folder phase180.dat] \
-                [list [file join $folder run.log]] $fs [bench::spice_number 80n] [bench::window $fs] \
-                [vdd $conditions]
+                [list [file join $folder run.log]] $fs [bench::spice_number [settle_of $fs]] \
+                [bench::window $fs] [vdd $conditions]
         } figures options]} {
             failed_run $name $figures $options
         }
         dict set results $name $figures
     }
-    return $results
+
+    set answer [dict create]
+    foreach request $requests {
+        lassign $request conditions kind fs code tone_dbm
+        set name [run_name $conditions $kind $fs $code]
+        dict set answer $name [dict get $results $name]
+    }
+    return $answer
+}
+
+proc trim::figures {conditions kind fs code} {
+    variable results
+    dict get $results [run_name $conditions $kind $fs $code]
 }
 
 proc trim::offset_runs {conditions code} {
@@ -213,75 +289,134 @@ proc trim::offset_runs {conditions code} {
     foreach fs $fs_list {
         set frequency [expr {$fs + $offset_hz}]
         set values [dict create fs $fs code $code tone_dbm -20 tone_freq $frequency \
-            tone_phase 0 pass_dbm -20 pass_freq "{1.5*fs}" settle 80n \
+            tone_phase 0 pass_dbm -20 pass_freq "{1.5*fs}" settle [settle_of $fs] \
             window [bench::offset_window $frequency $fs]]
         lappend runs [list [run_name $conditions offset $fs $code] [deck $conditions $values]]
     }
     set folders [simulate $runs]
-    set results [dict create]
+    set rejections [dict create]
     foreach fs $fs_list {
         set frequency [expr {$fs + $offset_hz}]
         set name [run_name $conditions offset $fs $code]
         set folder [dict get $folders $name]
         if {[catch {
             bench::analyse_offset [file join $folder phase0.dat] [file join $folder phase180.dat] \
-                [list [file join $folder run.log]] $frequency $fs [bench::spice_number 80n] \
+                [list [file join $folder run.log]] $frequency $fs [bench::spice_number [settle_of $fs]] \
                 [bench::offset_window $frequency $fs] [vdd $conditions]
         } rejection options]} {
             failed_run $name $rejection $options
         }
-        dict set results $fs $rejection
+        dict set rejections $fs $rejection
     }
-    return $results
+    return $rejections
 }
 
 #-------------------------------------------------------------------------------
 # Trim search
 #-------------------------------------------------------------------------------
 
-# Steps up from the smallest gap at the trim conditions. Returns the kept code
-# and the list of steps.
-proc trim::search {} {
+proc trim::step_at_trim {code} {
     variable fs_list
+    main_runs [lmap fs $fs_list {list trim step $fs $code -20}]
+    set at100 [figures trim step 100e6 $code]
+    set at250 [figures trim step 250e6 $code]
+    set step [dict create code $code \
+        rejection_fs100 [dict get $at100 rejection] rejection_fs250 [dict get $at250 rejection] \
+        loss_fs100 [dict get $at100 loss] loss_fs250 [dict get $at250 loss] \
+        s11_fs250 [dict get $at250 s11] \
+        image_fs100 [expr {max([dict get $at100 image_low], [dict get $at100 image_high])}] \
+        image_fs250 [expr {max([dict get $at250 image_low], [dict get $at250 image_high])}]]
+    say [format "%-5d %10.2f %10.2f %9.2f %9.2f %10.2f" $code \
+        [dict get $step rejection_fs100] [dict get $step rejection_fs250] \
+        [dict get $step loss_fs100] [dict get $step loss_fs250] [dict get $step s11_fs250]]
+    return $step
+}
+
+# A code at the hot and cold conditions. Returns its smallest rejection at fs.
+proc trim::drift {code} {
+    variable fs_list
+    set requests {}
+    foreach name {hot cold} {
+        foreach fs $fs_list {
+            lappend requests [list $name step $fs $code -20]
+        }
+    }
+    main_runs $requests
+    set rejections {}
+    set parts {}
+    foreach name {hot cold} {
+        set pair {}
+        foreach fs $fs_list {
+            set rejection [dict get [figures $name step $fs $code] rejection]
+            lappend rejections $rejection
+            lappend pair [format %.2f $rejection]
+        }
+        lappend parts "[join $pair { and }] dB at [describe $name]"
+    }
+    set worst [measure::worst $rejections min]
+    say "guard: code $code reaches [join $parts {, }] (100 and 250 MHz), worst [format %.2f $worst] dB"
+    return $worst
+}
+
+# The tester steps up from the smallest gap at the trim conditions, and the
+# first code with the target at both fs is then widened against drift by the
+# rule below, which is the same at every corner and for every mismatch sample.
+# The code is judged at the hot and cold conditions on the part's own process
+# and mismatch. While its rejection at fs there is under the specification
+# plus the margin, one code wider is taken, provided it meets the target, loss
+# and S11 at the trim conditions, up to guard_most codes past the first.
+# Returns the kept code and the list of steps.
+proc trim::search {} {
     variable target_db
-    variable guard_codes
     variable loss_max_db
     variable s11_max_db
+    variable floor_db
+    variable margin_db
+    variable guard_most
 
-    say "trim at [trim::vdd trim] V, $trim::trim_temp C, process [env SIGNOFF_PROCESS]"
+    set floor [expr {$floor_db + $margin_db}]
+    say "trim at [describe trim], process [env SIGNOFF_PROCESS]"
     say [format "%-5s %10s %10s %9s %9s %10s" code rej100_dB rej250_dB loss100 loss250 s11_250]
     set steps {}
     set first -1
-    for {set code 0} {$code < 16} {incr code} {
-        set requests [lmap fs $fs_list {list trim step $fs $code -20}]
-        set figures [main_runs $requests]
-        set at100 [dict get $figures [run_name trim step 100e6 $code]]
-        set at250 [dict get $figures [run_name trim step 250e6 $code]]
-        set step [dict create code $code \
-            rejection_fs100 [dict get $at100 rejection] rejection_fs250 [dict get $at250 rejection] \
-            loss_fs100 [dict get $at100 loss] loss_fs250 [dict get $at250 loss] \
-            s11_fs250 [dict get $at250 s11] \
-            image_fs100 [expr {max([dict get $at100 image_low], [dict get $at100 image_high])}] \
-            image_fs250 [expr {max([dict get $at250 image_low], [dict get $at250 image_high])}] \
-            results [list 100e6 $at100 250e6 $at250]]
-        lappend steps $step
-        say [format "%-5d %10.2f %10.2f %9.2f %9.2f %10.2f" $code \
-            [dict get $step rejection_fs100] [dict get $step rejection_fs250] \
-            [dict get $step loss_fs100] [dict get $step loss_fs250] [dict get $step s11_fs250]]
-        if {$first < 0 && [dict get $step rejection_fs100] >= $target_db
-                && [dict get $step rejection_fs250] >= $target_db} {
-            set first $code
-        }
-        if {$first >= 0 && $code >= $first + $guard_codes} {
+    for {set code 0} {$code < 16 && $first < 0} {incr code} {
+        lappend steps [step_at_trim $code]
+        set first [measure::pick_code $steps $target_db 0 $loss_max_db $s11_max_db]
+    }
+    if {$first < 0} {
+        say "no code reaches $target_db dB at both fs: the part fails trim"
+        return [list -1 $steps]
+    }
+
+    say "guard rule: judge the code at [describe hot] and [describe cold]; while its\
+        rejection at fs there is under $floor dB ($floor_db dB and $margin_db dB of margin),\
+        take one code wider if it meets $target_db dB, $loss_max_db dB of loss and $s11_max_db dB\
+        of S11 at [describe trim], at most $guard_most codes past the first passing code $first"
+    set kept $first
+    for {set extra 0} {1} {incr extra} {
+        set verdict [measure::guard_verdict [drift $kept] $floor $extra $guard_most]
+        if {$verdict eq "hold"} {
+            say "guard: code $kept holds $floor dB"
             break
         }
+        if {$verdict eq "limit"} {
+            say "guard: $guard_most codes used up, code $kept is kept below $floor dB"
+            break
+        }
+        set wider [expr {$kept + 1}]
+        if {$wider > 15} {
+            say "guard: no code is wider than $kept"
+            break
+        }
+        set step [step_at_trim $wider]
+        lappend steps $step
+        if {![measure::step_holds $step $target_db $loss_max_db $s11_max_db]} {
+            say "guard: code $wider misses the target, loss or S11 at [describe trim], so code $kept stays"
+            break
+        }
+        set kept $wider
     }
-    set kept [measure::pick_code $steps $target_db $guard_codes $loss_max_db $s11_max_db]
-    if {$kept < 0} {
-        say "no code reaches $target_db dB at both fs: the part fails trim"
-    } else {
-        say "kept code $kept (first passing code $first, guard $guard_codes)"
-    }
+    say "kept code $kept, [expr {$kept - $first}] past the first passing code $first"
     list $kept $steps
 }
 
@@ -294,54 +429,33 @@ proc trim::step_of {steps code} {
     return {}
 }
 
-# True when the corner's own supply and temperature are the trim conditions
-proc trim::same_conditions {} {
-    variable trim_vdd
-    variable trim_temp
-    expr {abs([env SIGNOFF_VDD] - $trim_vdd) < 1e-9 && abs([env SIGNOFF_TEMP] - $trim_temp) < 1e-9}
-}
-
 #-------------------------------------------------------------------------------
 # Benches
 #-------------------------------------------------------------------------------
 
-proc trim::judge {kept steps} {
+proc trim::judge {kept} {
     variable fs_list
     variable default_code
     variable blocker_dbm
 
     # At the corner's own supply and temperature
-    set conditions [expr {[same_conditions] ? "trim" : "own"}]
-    say "judged at [env SIGNOFF_VDD] V, [env SIGNOFF_TEMP] C"
+    set conditions [own_name]
+    say "judged at [describe own]"
 
     set requests {}
     foreach fs $fs_list {
-        if {$conditions eq "own" || [step_of $steps $kept] eq {}} {
-            lappend requests [list $conditions step $fs $kept -20]
-        }
-        if {$conditions eq "own" || [step_of $steps $default_code] eq {}} {
-            lappend requests [list $conditions step $fs $default_code -20]
-        }
-        lappend requests [list $conditions blocker $fs $kept $blocker_dbm]
+        lappend requests [list $conditions step $fs $kept -20] \
+            [list $conditions step $fs $default_code -20] \
+            [list $conditions blocker $fs $kept $blocker_dbm]
     }
-    set figures [main_runs [lsort -unique $requests]]
+    main_runs $requests
     set offsets [offset_runs $conditions $kept]
 
     foreach fs $fs_list {
         set tag fs[expr {int($fs / 1e6)}]
-        set name [run_name $conditions step $fs $kept]
-        if {[dict exists $figures $name]} {
-            set main [dict get $figures $name]
-        } else {
-            set main [dict get [dict get [step_of $steps $kept] results] $fs]
-        }
-        set name [run_name $conditions step $fs $default_code]
-        if {[dict exists $figures $name]} {
-            set untrimmed [dict get $figures $name]
-        } else {
-            set untrimmed [dict get [dict get [step_of $steps $default_code] results] $fs]
-        }
-        set blocker [dict get $figures [run_name $conditions blocker $fs $kept]]
+        set main [figures $conditions step $fs $kept]
+        set untrimmed [figures $conditions step $fs $default_code]
+        set blocker [figures $conditions blocker $fs $kept]
         set offset [dict get $offsets $fs]
 
         say [format "%s: rejection %.2f dB, offset %.2f dB, loss %.2f dB, S11 %.2f dB, blocker %.2f dB, untrimmed %.2f dB" \
@@ -357,6 +471,32 @@ proc trim::judge {kept steps} {
         puts [format "untrimmed_rejection_%s_db = %.3f" $tag [dict get $untrimmed rejection]]
     }
     puts "code = $kept"
+}
+
+# The typical part's kept code at the hot and cold conditions. The guard has
+# already run these, so nothing is simulated again.
+proc trim::guard_rows {kept} {
+    variable fs_list
+    set requests {}
+    foreach name {hot cold} {
+        foreach fs $fs_list {
+            lappend requests [list $name step $fs $kept -20]
+        }
+    }
+    main_runs $requests
+    foreach name {hot cold} {
+        foreach fs $fs_list {
+            set tag fs[expr {int($fs / 1e6)}]
+            set main [figures $name step $fs $kept]
+            say [format "%s at %s: rejection %.2f dB, loss %.2f dB, S11 %.2f dB" \
+                $tag [describe $name] [dict get $main rejection] [dict get $main loss] [dict get $main s11]]
+            puts [format "guard_%s_rejection_%s_db = %.3f" $name $tag [dict get $main rejection]]
+            puts [format "guard_%s_loss_%s_db = %.3f" $name $tag [dict get $main loss]]
+            if {$fs == 250e6} {
+                puts [format "guard_%s_s11_%s_db = %.3f" $name $tag [dict get $main s11]]
+            }
+        }
+    }
 }
 
 # Harmonic mixing after trim: the images of the 1.5 fs tone at 0.5 fs and
@@ -385,6 +525,18 @@ proc trim::figure_names {mode} {
         lappend names blocker_rejection_${tag}_db untrimmed_rejection_${tag}_db
     }
     lappend names code
+    if {[guard_corner]} {
+        foreach name {hot cold} {
+            lappend names guard_${name}_rejection_fs100_db guard_${name}_rejection_fs250_db \
+                guard_${name}_loss_fs100_db guard_${name}_loss_fs250_db guard_${name}_s11_fs250_db
+        }
+    }
+    return $names
+}
+
+# The guard rows hold the typical part alone
+proc trim::guard_corner {} {
+    expr {[info exists ::env(SIGNOFF_CORNER)] && $::env(SIGNOFF_CORNER) eq "tt"}
 }
 
 proc trim::main {mode} {
@@ -402,7 +554,10 @@ proc trim::main {mode} {
         bench::void "the part fails trim"
     }
     if {$mode eq "trim"} {
-        judge $kept $steps
+        judge $kept
+        if {[guard_corner]} {
+            guard_rows $kept
+        }
     } else {
         mixing $kept $steps
     }

@@ -233,6 +233,23 @@ test pick-garbled {a step without a number fails} -body {
     measure::pick_code [list [step 0 15 25] [dict create code 1 rejection_fs100 abc]] 21.0 0 3.5 -10.0
 } -returnCodes error -match glob -result {*lacks a number*}
 
+test step-holds {a wider code holds only with the target, loss and S11 all met} -body {
+    list [measure::step_holds [step 3 22 23] 21.0 3.5 -10.0] \
+         [measure::step_holds [step 3 22 20.5] 21.0 3.5 -10.0] \
+         [measure::step_holds [step 3 22 23 3.6] 21.0 3.5 -10.0] \
+         [measure::step_holds [step 3 22 23 2.5 -9.9] 21.0 3.5 -10.0]
+} -result {1 0 0 0}
+
+test guard-verdict {the guard holds at the floor, widens below it and stops at its limit} -body {
+    list [measure::guard_verdict 19.0 19.0 0 3] [measure::guard_verdict 18.9 19.0 0 3] \
+         [measure::guard_verdict 18.9 19.0 2 3] [measure::guard_verdict 18.9 19.0 3 3] \
+         [measure::guard_verdict 25.0 19.0 3 3]
+} -result {hold wider wider limit hold}
+
+test guard-verdict-garbled {a guard figure that is no number fails} -body {
+    measure::guard_verdict failed 19.0 0 3
+} -returnCodes error -match glob -result {*no number*}
+
 test worst-both-orders {the worst is found whatever the order} -body {
     list [measure::worst {18.5 17.2 19.0} min] [measure::worst {19.0 17.2 18.5} min] \
          [measure::worst {-41 -38 -45} max] [measure::worst {-45 -38 -41} max]
