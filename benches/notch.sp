@@ -11,7 +11,7 @@ Dantrap notch bench: whole circuit at the default code, fs = 250 MHz
 .param tone_phase= 0
 .param pass_dbm  = -20
 .param pass_freq = {1.5*fs}
-.param settle    = 80n
+.param settle    = 60n
 .param window    = {2/fs}
 
 *-------------------------------------------------------------------------------

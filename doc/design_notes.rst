@@ -76,3 +76,58 @@ counted as caught. A run that the circuit voids now prints its figures as
 failed and gives the reason in its log, while a missing, garbled or
 erroneous simulation still exits non-zero. The trim and mixing benches do
 the same when a part fails trim.
+
+9. Settle longer than needed
+----------------------------
+
+Every whole-circuit run settled for 80 ns before its window at both fs, so
+one run was two transients of 88 ns at 250 MHz and 100 ns at 100 MHz. An
+estimate from the tank of about 1.9 kohm and 28 pF behind the 100 ohm loop
+rests on the N-path factor, and the gate timing also settles from the
+operating point, so the settle was measured rather than derived.
+
+The notch deck was run at tt and code 8 with settles from 20 to 160 ns at
+each fs. Each deck was the one written by
+``signoff sim signoff/dantrap.toml notch --corner tt --samples 0``, with
+its fs and settle lines replaced, run with ``ngspice -b run.sp`` in a
+folder of its own beside that run's cells and .spiceinit, and read with
+``tclsh scripts/notch_post.tcl`` (SIGNOFF_DIR set to the folder and
+SIGNOFF_VDD to 1.2). The figures are listed in the table below.
+
+========  ===========  ==============  =========  ========  =================  ================  ===========
+fs (MHz)  Settle (ns)  Rejection (dB)  Loss (dB)  S11 (dB)  Smallest gap (ps)  Largest gap (ps)  Spread (ps)
+========  ===========  ==============  =========  ========  =================  ================  ===========
+250       20           20.378          2.066      -11.343   24.10              55.97             31.87
+250       30           25.077          1.985      -11.461   21.03              58.38             37.35
+250       40           26.605          1.981      -11.484   19.72              60.28             40.56
+250       50           26.977          1.988      -11.473   18.31              60.89             42.58
+250       60           27.036          1.990      -11.496   17.80              61.69             43.89
+250       80           27.073          1.990      -11.484   17.05              61.94             44.89
+250       100          27.078          1.991      -11.501   16.93              62.44             45.51
+250       120          27.080          1.991      -11.500   16.78              62.15             45.37
+250       160          27.079          1.991      -11.495   16.74              62.17             45.43
+100       20           20.173          2.313      -8.993    24.00              54.87             30.87
+100       30           25.318          2.701      -8.642    21.47              57.24             35.77
+100       40           27.027          2.617      -8.716    19.79              59.17             39.38
+100       50           27.456          2.636      -8.698    18.79              60.35             41.56
+100       60           27.561          2.631      -8.698    19.25              61.51             42.26
+100       80           27.587          2.631      -8.697    18.39              62.09             43.70
+100       100          27.587          2.632      -8.695    18.13              62.24             44.11
+100       120          27.588          2.632      -8.695    18.05              62.30             44.25
+100       160          27.588          2.632      -8.695    18.02              62.31             44.30
+========  ===========  ==============  =========  ========  =================  ================  ===========
+
+The settle kept at each fs is the shortest whose rejection, loss and S11
+all lie within 0.1 dB of the run with twice that settle. At both fs this
+is 60 ns, where rejection differs by 0.044 dB (250 MHz) and 0.027 dB
+(100 MHz) from the 120 ns run. A settle of 50 ns misses by 0.101 dB and
+0.131 dB against 100 ns. The notch deck and every trim run now settle
+for 60 ns, so a run is two transients of 68 ns at 250 MHz and 80 ns at
+100 MHz. The deck saves only the nodes that are measured (rf_out, port,
+src, the supply current and the eight gates).
+
+Note that the handover gaps settle more slowly than the notch. At 60 ns
+the spread reads 1.5 ps (250 MHz) and 2.0 ps (100 MHz) below the 120 ns
+run, and the smallest gap up to 1.2 ps above it. The gap rows are far
+from their limits today, but a circuit that comes within 2 ps of them
+must be run again with a settle of 120 ns.

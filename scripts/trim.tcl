@@ -38,10 +38,10 @@ namespace eval trim {
         hot     {vdd 1.32   temp 125} \
         cold    {vdd 1.08   temp -40}]
 
-    # Settle before the window, from the settle study of the design notes
+    # Settle before the window (Design failures, section 9)
     variable settle [dict create \
-        100e6   80n \
-        250e6   80n]
+        100e6   60n \
+        250e6   60n]
 
     # Figures of every main run so far, by run name
     variable results [dict create]
