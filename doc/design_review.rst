@@ -140,11 +140,13 @@ A second reading of the plan raised the cases below.
    * - S1
      - The trim keeps the code nearest to overlap, with less guard than the
        gap's drift from 27 C, 1.2 V to 1.32 V, 125 C.
-     - The trim keeps one code past the first passing one while loss and
-       S11 still meet their limits. Rows for the kept code at 1.32 V, 125 C
-       and 1.08 V, -40 C are still to come.
-     - trim bench log (first passing and kept code)
-     - open
+     - The first code with 21 dB at both fs is judged at 1.32 V, 125 C and
+       1.08 V, -40 C. While its rejection at fs there is under 19 dB, one
+       code wider is taken if that code meets the target, loss and S11 at
+       1.2 V, 27 C, at most three codes past the first. At tt code 2 keeps
+       20.9 dB at 250 MHz when hot, so no code is added.
+     - trim bench log (guard steps); rows guard_hot_* and guard_cold_* at tt
+     - covered
    * - S2
      - Clock feedthrough falls in the bin of the fs tone and can add to or
        cancel the residue being measured.
@@ -205,6 +207,7 @@ simulations that each trim search ran.
      - 1
 
 Each simulation of the whole circuit holds the fs tone at 0 and at
-180 degrees, so it is two transient runs of 88 ns (fs = 250 MHz) or
-100 ns (fs = 100 MHz). Sample 3 fails trim, so its search steps through
+180 degrees, so it was two transient runs of 88 ns (fs = 250 MHz) or
+100 ns (fs = 100 MHz) in that run. The settle has since been cut from 80 to
+60 ns (Design failures, section 9), which makes them 68 ns and 80 ns. Sample 3 fails trim, so its search steps through
 all sixteen codes and sets the length of the whole run.

@@ -391,7 +391,8 @@ proc trim::search {} {
     say "guard rule: judge the code at [describe hot] and [describe cold]; while its\
         rejection at fs there is under $floor dB ($floor_db dB and $margin_db dB of margin),\
         take one code wider if it meets $target_db dB, $loss_max_db dB of loss and $s11_max_db dB\
-        of S11 at [describe trim], at most $guard_most codes past the first passing code $first"
+        of S11 at [describe trim], at most $guard_most codes past the first passing code $first\
+        (one rule for every corner and mismatch sample)"
     set kept $first
     for {set extra 0} {1} {incr extra} {
         set verdict [measure::guard_verdict [drift $kept] $floor $extra $guard_most]
@@ -547,7 +548,11 @@ proc trim::main {mode} {
     }
     set jobs_at_once [pool_size [expr {$mode eq "trim" ? 3 : 5}]]
     set log [open [file join [env SIGNOFF_DIR] trim.log] w]
-    say "corner [env SIGNOFF_CORNER], seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : {none}}], $jobs_at_once runs at once"
+    set seed none
+    if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
+        set seed $::env(SIGNOFF_SEED)
+    }
+    say "corner [env SIGNOFF_CORNER], seed $seed, $jobs_at_once runs at once"
 
     lassign [search] kept steps
     if {$kept < 0} {
