@@ -15,6 +15,11 @@ Dantrap driver testbench: gate_driver and core, one path
 * ground far too weak for any RF or bias figure to see.
 .options rshunt=1e11
 
+* With the extracted core, at ss with bcs passives, the transient stalls in
+* its first femtoseconds at the default current tolerance. A tolerance of
+* 0.1 nA still lies far below the smallest current read (about 0.4 mA).
+.options abstol=1e-10 chgtol=1e-16
+
 *-------------------------------------------------------------------------------
 * Supplies
 *-------------------------------------------------------------------------------

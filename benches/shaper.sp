@@ -99,8 +99,8 @@ while index < 16
   let half = v(vdd)[0]/2
   let t_fall = -1
   let t_rise = -1
-  meas tran t_fall when v(xcore.g0)=$&half fall=1 td=9n
-  meas tran t_rise when v(xcore.g1)=$&half rise=1 td=9n
+  meas tran t_fall when v(xcore.g0)=$&half fall=1 td=10n
+  meas tran t_rise when v(xcore.g1)=$&half rise=1 td=10n
 
   * A starved ramp too slow to reach its threshold within the phase drops
   * the phase, and every figure that rests on that code fails.

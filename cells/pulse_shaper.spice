@@ -10,7 +10,7 @@
 
 * The ramp falls from vdd while a is high, at the current of the shared bias
 xpre_a     ramp     a        vdd      vdd  sg13_lv_pmos  w=2u     l=0.13u  ng=1
-xcap_a     ramp     vss      cap_cmim      w=3.4u   l=3.4u
+xcap_a     ramp     vss      cap_cmim      w=3.8u   l=3.8u
 xsw_a      ramp     a        nsw      vss  sg13_lv_nmos  w=6u     l=0.13u  ng=2
 xsrc_a     nsw      nbias    vss      vss  sg13_lv_nmos  w=16u    l=0.25u  ng=8  $ area and overdrive for 1 % current match
 
@@ -27,7 +27,7 @@ xinv_b1_p  nb       b        vdd      vdd  sg13_lv_pmos  w=4u     l=0.13u  ng=1
 xinv_b1_n  nb       b        vss      vss  sg13_lv_nmos  w=2u     l=0.13u  ng=1
 xinv_b2_p  nbb      nb       vdd      vdd  sg13_lv_pmos  w=2.4u   l=0.13u  ng=1
 xinv_b2_n  nbb      nb       vss      vss  sg13_lv_nmos  w=1.2u   l=0.13u  ng=1
-xload_b    nbb      vss      cap_cmim      w=3.1u   l=3.1u
+xload_b    nbb      vss      cap_cmim      w=3.2u   l=3.2u
 xinv_b3_p  late_bn  nbb      vdd      vdd  sg13_lv_pmos  w=4u     l=0.13u  ng=1
 xinv_b3_n  late_bn  nbb      vss      vss  sg13_lv_nmos  w=2u     l=0.13u  ng=1
 
