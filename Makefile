@@ -24,3 +24,4 @@ clean:
 	rm -rf build
 
 include layout/layout.mk
+include sweeps/crossings.mk
