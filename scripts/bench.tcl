@@ -40,7 +40,10 @@ proc bench::is_void {options} {
 # its figures as failed, and any other failure exits non-zero
 proc bench::finish_failed {tool message options names} {
     if {![is_void $options]} {
-        puts stderr "$tool: $message"
+        if {![string match "$tool: *" $message]} {
+            set message "$tool: $message"
+        }
+        puts stderr $message
         exit 1
     }
     puts stderr "$tool: run void: $message"
@@ -52,38 +55,12 @@ proc bench::finish_failed {tool message options names} {
 
 # The eight phases must run one-hot in order, checked over the first periods
 # of the window
-proc bench::check_phases {data fs start vdd} {
+# Times and the eight gate waveforms between low and high
+proc bench::gate_waves {data low high} {
     variable gates
-    variable phase_periods
-    set stop [expr {$start + $phase_periods / $fs}]
     set times {}
     set waves [lrepeat [llength $gates] {}]
     set columns [lmap gate $gates {column $data $gate}]
-    set index 0
-    foreach t [column $data time] {
-        if {$t >= $start && $t <= $stop} {
-            lappend times $t
-            for {set g 0} {$g < [llength $gates]} {incr g} {
-                lset waves $g end+1 [lindex $columns $g $index]
-            }
-        }
-        incr index
-    }
-    if {[catch {measure::check_phases $times $waves [expr {0.5 * $vdd}]} result]} {
-        void $result
-    }
-    return $result
-}
-
-# Gaps of the eight handovers in the first period of the window, in seconds
-proc bench::handover_gaps {data fs start vdd} {
-    variable gates
-    set period [expr {1.0 / $fs}]
-    set low [expr {$start - 0.125 * $period}]
-    set high [expr {$start + 1.125 * $period}]
-    set columns [lmap gate $gates {column $data $gate}]
-    set times {}
-    set waves [lrepeat [llength $gates] {}]
     set index 0
     foreach t [column $data time] {
         if {$t >= $low && $t <= $high} {
@@ -94,6 +71,23 @@ proc bench::handover_gaps {data fs start vdd} {
         }
         incr index
     }
+    list $times $waves
+}
+
+proc bench::check_phases {data fs start vdd} {
+    variable phase_periods
+    lassign [gate_waves $data $start [expr {$start + $phase_periods / $fs}]] times waves
+    if {[catch {measure::check_phases $times $waves [expr {0.5 * $vdd}]} result]} {
+        void $result
+    }
+    return $result
+}
+
+# Gaps of the eight handovers in the first period of the window, in seconds
+proc bench::handover_gaps {data fs start vdd} {
+    set period [expr {1.0 / $fs}]
+    lassign [gate_waves $data [expr {$start - 0.125 * $period}] \
+                 [expr {$start + 1.125 * $period}]] times waves
     if {[catch {measure::handover_gaps $times $waves [expr {0.5 * $vdd}] $start \
                     [expr {$start + $period}]} result]} {
         void $result

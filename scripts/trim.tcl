@@ -92,26 +92,24 @@ proc trim::header {name} {
     return $text
 }
 
-proc trim::vdd {name} {
+# One value (vdd or temp) of the named conditions, or of the corner's own
+proc trim::condition {name key} {
     variable conditions
     if {$name eq "own"} {
-        return [env SIGNOFF_VDD]
+        return [env SIGNOFF_[string toupper $key]]
     }
     if {![dict exists $conditions $name]} {
         error "trim: no conditions named '$name'"
     }
-    dict get $conditions $name vdd
+    dict get $conditions $name $key
+}
+
+proc trim::vdd {name} {
+    condition $name vdd
 }
 
 proc trim::temp {name} {
-    variable conditions
-    if {$name eq "own"} {
-        return [env SIGNOFF_TEMP]
-    }
-    if {![dict exists $conditions $name]} {
-        error "trim: no conditions named '$name'"
-    }
-    dict get $conditions $name temp
+    condition $name temp
 }
 
 proc trim::describe {name} {
@@ -333,7 +331,7 @@ proc trim::step_at_trim {code} {
 }
 
 # A code at the hot and cold conditions. Returns its smallest rejection at fs.
-proc trim::drift {code} {
+proc trim::hot_cold_requests {code} {
     variable fs_list
     set requests {}
     foreach name {hot cold} {
@@ -341,7 +339,12 @@ proc trim::drift {code} {
             lappend requests [list $name step $fs $code -20]
         }
     }
-    main_runs $requests
+    return $requests
+}
+
+proc trim::drift {code} {
+    variable fs_list
+    main_runs [hot_cold_requests $code]
     set rejections {}
     set parts {}
     foreach name {hot cold} {
@@ -478,13 +481,7 @@ proc trim::judge {kept} {
 # already run these, so nothing is simulated again.
 proc trim::guard_rows {kept} {
     variable fs_list
-    set requests {}
-    foreach name {hot cold} {
-        foreach fs $fs_list {
-            lappend requests [list $name step $fs $kept -20]
-        }
-    }
-    main_runs $requests
+    main_runs [hot_cold_requests $kept]
     foreach name {hot cold} {
         foreach fs $fs_list {
             set tag fs[expr {int($fs / 1e6)}]
