@@ -131,3 +131,94 @@ the spread reads 1.5 ps (250 MHz) and 2.0 ps (100 MHz) below the 120 ns
 run, and the smallest gap up to 1.2 ps above it. The gap rows are far
 from their limits today, but a circuit that comes within 2 ps of them
 must be run again with a settle of 120 ns.
+
+The settle was checked once more after the phase path was reworked
+(note 10). The notch deck at tt and fs = 250 MHz gave 25.113 dB of
+rejection, 1.551 dB of loss, -12.204 dB of S11 and a gap spread of
+3.88 ps with 60 ns of settle, and 25.127 dB, 1.551 dB, -12.176 dB and
+3.74 ps with 120 ns, so 60 ns still holds.
+
+10. Eight gaps from sixteen ramps
+---------------------------------
+
+The first phase path made each gap the difference of two starved ramps of
+about 1 ns, one for each edge, each biased by a small mirror of its own
+and the trailing one by a local copy of the reference. The eight gaps
+spread from 18 to 63 ps at tt with no mismatch, and mismatch sample 3
+overlapped at every handover and fell to 13.2 dB of rejection (finding
+R13). Only the leading edge is now starved. Its ramp falls from vdd
+through a 16 um source biased by one node (nbias) that the trim DAC
+shares with all eight shapers, and the trailing edge passes three
+inverters with a small capacitor on the middle one. The starved part is
+60 to 250 ps long, so a few percent of current mismatch costs a few
+picoseconds. The spread without mismatch is 2 to 4 ps at every corner,
+and 10 to 18 ps in the five mismatch samples at the default code.
+
+11. Counter outputs that do not switch together
+-----------------------------------------------
+
+q and qb of each flip-flop reached the shapers through different paths
+(qb one inverter earlier), and each flip-flop output carried a different
+load (next stage, feedback term), so the q-to-qb skew ranged from -33 to
++14 ps across the four flip-flops. Four handovers start on q and four on
+qb, which split the gaps into two groups (finding R15). Both outputs are
+now taken from the flip-flop's own output s through one inverter delay
+each (two small inverters for q, a pass gate and an inverter for qb),
+with a cross-coupled pair across them. The rise-plus-fall difference of
+q and qb is 1.4 ps at tt, 3.1 ps at ss_cold and 0.6 ps at ff_hot.
+
+12. Starved delay spread over corners
+-------------------------------------
+
+The trim current comes from an rppd resistor into a diode, so it follows
+vdd minus the gate-source voltage. The starved delay at a given code is
+about three times longer at ss_cold than at ff_hot, while the trailing
+inverters change less. With a base leg of nine units the gap could not
+reach 40 ps at ff_hot without steps of more than 15 ps at ss_cold. The
+base leg is six units, the steps are judged over the usable range (code
+0 up to the first code whose gap reaches 40 ps, finding R9), and the
+zero-gap point lies near code 1 at ss_cold, code 3 at tt and code 8 at
+ff_hot (shaper bench, schematic with the extracted core). At the crossing ff with 1.08 V and 125 C the step first reached
+15.3 ps, and the ramp capacitor was enlarged until the gap reaches
+40 ps one code earlier there.
+
+13. Counter outputs late at 2.5 GHz
+-----------------------------------
+
+After the output stage of note 11 the divider bench read 20 wrong
+states at 2.5 GHz at ss_cold, while the flip-flops counted correctly.
+The output stage adds nearly a 2.5 GHz period of delay at ss_cold, so
+the outputs were still moving when the bench read them. The bench now
+reads the state on the flip-flop outputs (s0 to s3), and the phase order
+at the outputs is checked in every whole-circuit bench. The 2 GHz clock
+of fs = 250 MHz has no wrong state at any corner or crossing.
+
+14. Clock edge over 40 ps at ss_cold
+------------------------------------
+
+The buffered clock edge was 46 to 47 ps at ss_cold against the 40 ps
+budget of the divider. The last two stages of clock_buffer were widened
+(18 and 40 um of pMOS), which gives 39.0 ps at ss_cold and 38.5 ps at
+the ss crossing with bcs passives.
+
+15. Top-plate wiring of the drawn core
+--------------------------------------
+
+The first core layout gave 141 to 166 fF of wiring on each top plate,
+because rows of alternating paths made every arm cross two or three
+plates of its partner path, and the full-length Metal2 on each
+source-drain strip of the switch coupled rf_in to the top plate. Each
+path now takes three-row blocks in its two columns, and the Metal2 cover
+of the strips was cut to about 40 %, which gives 102 to 126 fF. The
+phase lines gN carry 43 fF each against the 10 fF estimated before the
+core was drawn, and the gate edge at ss_cold is 43.9 ps with the
+extracted core.
+
+16. Driver bench stalled at the ss crossing with bcs passives
+-------------------------------------------------------------
+
+With the extracted core, ss devices and bcs passives, the driver bench
+transient stopped in its first femtoseconds with "timestep too small" on
+a source holding a top plate. The bench now runs with an absolute
+current tolerance of 0.1 nA (the smallest current it reads is about
+0.4 mA) and a charge tolerance of 1e-16 C.
