@@ -82,8 +82,11 @@ A status of *covered* means the named run exists and passes in sign-off,
      - The budget used 6 ohm switches and no parasitics; with the real ones
        loss at 100 MHz reaches 3.2 to 3.6 dB at ff_hot.
      - Budget redone per corner with both capacitor corners.
-     - crossings run outside CI (not run yet)
-     - open
+     - crossings run outside CI by ``make crossings``, recorded with their
+       results in the project's crossings record (every row met at ff with
+       1.08 V and 125 C, at ss with bcs passives and at ff with wcs
+       passives)
+     - covered
    * - R8
      - medium
      - The CPU budget was understated and loses the 30-minute aim.
