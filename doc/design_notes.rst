@@ -151,8 +151,9 @@ through a 16 um source biased by one node (nbias) that the trim DAC
 shares with all eight shapers, and the trailing edge passes three
 inverters with a small capacitor on the middle one. The starved part is
 60 to 250 ps long, so a few percent of current mismatch costs a few
-picoseconds. The spread without mismatch is 2 to 4 ps at every corner,
-and 10 to 18 ps in the five mismatch samples at the default code.
+picoseconds. The spread without mismatch is 3.4 to 5.4 ps at the three
+corners, and 13.6 to 19.7 ps in the five mismatch samples at the default
+code (CI run of commit 31bd310, extracted core).
 
 11. Counter outputs that do not switch together
 -----------------------------------------------

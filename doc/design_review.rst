@@ -93,7 +93,8 @@ A status of *covered* means the named run exists and passes in sign-off,
      - The trim is a search, the offset tone and blocker run at the kept code
        only, the images come from the trim's own runs, and each command bench
        pools its share of the cores.
-     - CPU and wall time of each bench from the CI run (section 3)
+     - CPU and wall time of each bench from the CI run (section 3); the
+       run takes 43 minutes and still misses the 30-minute aim
      - open
    * - R9
      - medium
@@ -185,8 +186,9 @@ A second reading of the plan raised the cases below.
      - The first code with 21 dB at both fs is judged at 1.32 V, 125 C and
        1.08 V, -40 C. While its rejection at fs there is under 19 dB, one
        code wider is taken if that code meets the target, loss and S11 at
-       1.2 V, 27 C, at most three codes past the first. At tt code 2 keeps
-       20.9 dB at 250 MHz when hot, so no code is added.
+       1.2 V, 27 C, at most three codes past the first. In the CI run of
+       commit 31bd310 every part keeps code 0, which holds 21.8 dB at
+       250 MHz at 1.32 V, 125 C on tt, so no code is added.
      - trim bench log (guard steps); rows guard_hot_* and guard_cold_* at tt
      - covered
    * - S2
@@ -207,13 +209,13 @@ A second reading of the plan raised the cases below.
 3. Simulation cost
 ==================
 
-One run of .ci/run on a fresh clone of commit 240f53a, on 8 cores, took
-84 minutes of wall time and 426 minutes of CPU. For its first 28 minutes
-two simulations left from an earlier mixing run still shared the
-machine. The 30-minute aim of finding R8 is missed, and the trim and
-mixing searches take most of the time. The wall time of each bench point,
-from its first to its last file, is listed in the table below, with the
-simulations that each trim search ran.
+One run of .ci/run on a fresh clone of commit 31bd310, on 8 cores with
+nothing else running, took 43.3 minutes of wall time and 304 minutes of
+CPU, against the 30-minute aim of finding R8. The trim searches and the
+mixing samples set its length. The wall time of each bench point, from its
+first to its last file, is listed in the table below with the simulations
+that each trim search ran. All points of all benches run side by side, so
+these times overlap.
 
 .. list-table::
    :header-rows: 1
@@ -225,31 +227,41 @@ simulations that each trim search ran.
      - Simulations
    * - notch
      - each of tt, ss_cold, ff_hot and samples 1 to 5
-     - 4.6 to 5.9
+     - 3.1 to 4.6
      - 1
    * - trim
      - tt, ss_cold, ff_hot
-     - 48.5, 43.6, 49.3
-     - 14, 12, 16
+     - 33.8, 33.4, 36.3
+     - 12, 12, 12
    * - mixing
      - samples 1 to 5
-     - 42.0, 16.9, 75.5, 34.2, 24.8
-     - 10, 4, 32, 8, 6
+     - 20.7, 26.2, 21.5, 20.4, 13.8
+     - 6 each
    * - linearity
      - tt
-     - 21.6
+     - 24.0
      - 1
-   * - divider, shaper, driver
+   * - shaper
      - each corner
-     - 0.2 to 5.2
+     - 6.8 to 7.4
+     - 1
+   * - divider, driver
+     - each corner
+     - 1.0 to 2.0
      - 1
    * - planted fault
      - tt
-     - 2.6
+     - 3.1
+     - 1
+   * - core configuration (DRC, LVS, extraction, core bench, layout fault)
+     - tt, ss_cold, ff_hot
+     - under 1
      - 1
 
 Each simulation of the whole circuit holds the fs tone at 0 and at
-180 degrees, so it was two transient runs of 88 ns (fs = 250 MHz) or
-100 ns (fs = 100 MHz) in that run. The settle has since been cut from 80 to
-60 ns (Design failures, section 9), which makes them 68 ns and 80 ns. Sample 3 fails trim, so its search steps through
-all sixteen codes and sets the length of the whole run.
+180 degrees, so it is two transient runs of 68 ns (fs = 250 MHz) or 80 ns
+(fs = 100 MHz) after the settle was cut to 60 ns. Every part in this run
+keeps code 0, so a trim search is two simulations, and the guard at the
+hot and cold conditions adds four. The rest of each trim bench is the
+judging at the corner's own conditions (offset tone, blocker and default
+code).
