@@ -165,8 +165,13 @@ load (next stage, feedback term), so the q-to-qb skew ranged from -33 to
 qb, which split the gaps into two groups (finding R15). Both outputs are
 now taken from the flip-flop's own output s through one inverter delay
 each (two small inverters for q, a pass gate and an inverter for qb),
-with a cross-coupled pair across them. The rise-plus-fall difference of
-q and qb is 1.4 ps at tt, 3.1 ps at ss_cold and 0.6 ps at ff_hot.
+with a cross-coupled pair across them. In hand runs of the whole
+circuit at code 4 the rise-plus-fall difference of q and qb was 1.4 ps at
+tt, 3.1 ps at ss_cold and 0.6 ps at ff_hot. The flip-flop's output
+inverter was widened afterwards (note 13), and then the gaps after rising
+and after falling counter edges differed by about 3 ps at tt and ff_hot
+and 4 ps at ss_cold at code 8 (hand runs, schematic core); the difference
+of q and qb alone was not measured again.
 
 12. Starved delay spread over corners
 -------------------------------------
@@ -189,7 +194,9 @@ ff_hot (shaper bench, schematic with the extracted core). At the crossing ff wit
 After the output stage of note 11 the divider bench read 20 wrong
 states at 2.5 GHz at ss_cold, while the flip-flops counted correctly.
 The output stage adds nearly a 2.5 GHz period of delay at ss_cold, so
-the outputs were still moving when the bench read them. The bench now
+the outputs were still moving when the bench read them. The flip-flop's
+own output inverter was widened by half to drive the new stage, which did
+not change the reading. The bench now
 reads the state on the flip-flop outputs (s0 to s3), and the phase order
 at the outputs is checked in every whole-circuit bench. The 2 GHz clock
 of fs = 250 MHz has no wrong state at any corner or crossing.
