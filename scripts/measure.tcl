@@ -235,16 +235,8 @@ proc measure::check_phases {times gates threshold} {
     set edges {}
     set index 0
     foreach gate $gates {
-        set previous {}
-        foreach t $times v $gate {
-            if {$previous ne {}} {
-                lassign $previous tp vp
-                if {$vp < $threshold && $v >= $threshold} {
-                    set crossing [expr {$tp + ($threshold - $vp) * ($t - $tp) / ($v - $vp)}]
-                    lappend edges [list $crossing $index]
-                }
-            }
-            set previous [list $t $v]
+        foreach crossing [crossings $times $gate $threshold rise] {
+            lappend edges [list $crossing $index]
         }
         incr index
     }
