@@ -230,3 +230,16 @@ transient stopped in its first femtoseconds with "timestep too small" on
 a source holding a top plate. The bench now runs with an absolute
 current tolerance of 0.1 nA (the smallest current it reads is about
 0.4 mA) and a charge tolerance of 1e-16 C.
+
+17. Shaper bench away from the whole circuit
+--------------------------------------------
+
+The shaper bench fed the shapers from ideal counter edges through 300 ohm,
+and its gap at code 0 read +0.4 ps at ss_cold where the whole circuit ran
+with -18 ps, because the real counter outputs have other edges and a
+q-to-qb skew of their own. The bench now runs the real clock buffer and
+divider in front of all eight shapers. It also read a gap of -3.9 ns at
+code 15 at tt once the ramp capacitor grew, since the handover it looked
+for after 9 ns had started before 9 ns and the next one was found instead.
+The gap is now read after 10 ns, between the second and the third handover
+after reset.
