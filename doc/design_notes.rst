@@ -239,7 +239,8 @@ and its gap at code 0 read +0.4 ps at ss_cold where the whole circuit ran
 with -18 ps, because the real counter outputs have other edges and a
 q-to-qb skew of their own. The bench now runs the real clock buffer and
 divider in front of all eight shapers. It also read a gap of -3.9 ns at
-code 15 at tt once the ramp capacitor grew, since the handover it looked
-for after 9 ns had started before 9 ns and the next one was found instead.
+code 15 at tt once the ramp capacitor grew. At the second handover gate 0
+fell before 9 ns and gate 1 rose after it, so that rise was paired with
+the fall of the next handover.
 The gap is now read after 10 ns, between the second and the third handover
 after reset.
