@@ -2,6 +2,8 @@
 # crossings.tcl  Block benches at the supply and passive crossings
 #-------------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] rows.tcl]
+
 set config    [expr {[llength $argv] > 0 ? [lindex $argv 0] : "sweeps/crossings.toml"}]
 set out       build/crossings
 set crossings {ff_lowv ss_bcs ff_wcs}
@@ -18,43 +20,12 @@ set informative [dict create \
 # Rows of the configuration
 #-------------------------------------------------------------------------------
 
-# Reads name, figure and samples of every [[spec]] row, following includes.
-# Only flat key = value lines are read, which is all these files hold.
-proc spec_rows {path} {
-    set found {}
-    set stream [open $path r]
-    set text [read $stream]
-    close $stream
-
-    set section ""
-    set row {}
-    foreach line [concat [split $text \n] {{[end]}}] {
-        set line [string trim $line]
-        if {[string match {\[*} $line]} {
-            if {$section eq {[[spec]]} && [dict exists $row name] && [dict exists $row figure]} {
-                lappend found $row
-            }
-            set section $line
-            set row {}
-        } elseif {[regexp {^(\w+)\s*=\s*"?([^"#]*?)"?\s*(#.*)?$} $line -> key value]} {
-            if {$section eq ""} {
-                if {$key eq "include"} {
-                    lappend found {*}[spec_rows $value]
-                }
-            } elseif {$section eq {[[spec]]}} {
-                dict set row $key $value
-            }
-        }
-    }
-    return $found
-}
-
 # Rows that --samples 0 leaves out are not expected
 set rows [dict create]
 foreach bench $benches {
     dict set rows $bench {}
 }
-foreach row [spec_rows $config] {
+foreach row [rows::from_config $config] {
     lassign [split [dict get $row figure] .] bench figure
     if {[dict exists $rows $bench] && ![dict exists $row samples]} {
         dict lappend rows $bench [dict get $row name] $figure
