@@ -25,3 +25,5 @@ clean:
 
 include layout/layout.mk
 include sweeps/crossings.mk
+include benches/logic/logic.mk
+include flow/flow.mk
