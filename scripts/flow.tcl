@@ -8,6 +8,7 @@
 # writes into FLOW_HOME. Prints setup_slack_ns, hold_slack_ns and violations.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts reports.tcl]
 
 proc fail {message} {
     puts stderr "flow: $message"
@@ -87,9 +88,9 @@ if {[catch {exec -ignorestderr {*}$command >& $make_log} message]} {
 set minutes [expr {([clock milliseconds] - $start) / 60000.0}]
 puts stderr [format "flow: place and route took %.1f min" $minutes]
 
-set results [file join $work results ihp-sg13g2 ctrl base]
-set reports [file join $work reports ihp-sg13g2 ctrl base]
-set routed [file join $results 5_route.odb]
+set result_dir [file join $work results ihp-sg13g2 ctrl base]
+set report_dir [file join $work reports ihp-sg13g2 ctrl base]
+set routed [file join $result_dir 5_route.odb]
 if {![file exists $routed]} {
     fail "the run wrote no $routed"
 }
@@ -98,27 +99,11 @@ if {![file exists $routed]} {
 # Routing violations
 #-------------------------------------------------------------------------------
 
-# Last count of the detailed router, and the entries of its report
-set route_log [file join $work logs ihp-sg13g2 ctrl base 5_2_route.log]
-set drc_report [file join $reports 5_route_drc.rpt]
-foreach path [list $route_log $drc_report] {
-    if {![file exists $path]} {
-        fail "$path is missing"
-    }
-}
-set handle [open $route_log]
-set counts [regexp -all -inline {Number of violations = (\d+)} [read $handle]]
-close $handle
-if {[llength $counts] == 0} {
-    fail "no violation count in $route_log"
-}
-set drc_violations [lindex $counts end]
-
-set handle [open $drc_report]
-set entries [regexp -all -line {^\s*violation type:} [read $handle]]
-close $handle
-if {$entries > $drc_violations} {
-    set drc_violations $entries
+set route_log  [file join $work logs ihp-sg13g2 ctrl base 5_2_route.log]
+set drc_report [file join $report_dir 5_route_drc.rpt]
+if {[catch {reports::route_violations [reports::read_text $route_log] \
+                [reports::read_text $drc_report]} drc_violations]} {
+    fail $drc_violations
 }
 
 #-------------------------------------------------------------------------------
@@ -146,16 +131,8 @@ dict for {corner liberty} $corners {
         fail "timing at the $corner corner failed, see $log"
     }
 
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    set found [dict create]
-    foreach name $figures {
-        if {![regexp -line "^timing: $name = (\\S+)\$" $text -> value]
-                || ![string is double -strict $value]} {
-            fail "no $name in $log"
-        }
-        dict set found $name $value
+    if {[catch {reports::figures [reports::read_text $log] timing $figures} found]} {
+        fail "$corner corner: $found, see $log"
     }
     puts stderr "flow: $corner: $found"
 
@@ -177,6 +154,6 @@ dict for {corner liberty} $corners {
 #-------------------------------------------------------------------------------
 
 puts stderr "flow: routing $drc_violations, antenna $antenna_violations, slew, capacitance, fanout and unconstrained $timing_violations"
-puts [format "setup_slack_ns = %.4f" [tcl::mathfunc::min {*}$setup_slack]]
-puts [format "hold_slack_ns = %.4f" [tcl::mathfunc::min {*}$hold_slack]]
+puts [format "setup_slack_ns = %.4f" [reports::worst $setup_slack]]
+puts [format "hold_slack_ns = %.4f" [reports::worst $hold_slack]]
 puts "violations = [expr {$drc_violations + $antenna_violations + $timing_violations}]"

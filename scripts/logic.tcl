@@ -9,6 +9,7 @@
 # or its counts cannot be read.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts reports.tcl]
 
 proc fail {message} {
     puts stderr "logic: $message"
@@ -66,20 +67,10 @@ dict for {bench expected} $runs {
         fail "$bench did not finish, see $log"
     }
 
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    if {![regexp -line {\$finish called} $text]} {
-        fail "$bench did not reach its end, see $log"
-    }
-    foreach name [list [dict get $expected count] {*}[dict get $expected also]] {
-        if {![regexp -line "^$name = (\\d+)\$" $text -> value]} {
-            fail "no $name in $log"
-        }
-        dict set found $bench $name $value
-    }
-    if {[dict get $found $bench [dict get $expected also]] == 0} {
-        fail "$bench made no check"
+    set text [reports::read_text $log]
+    set name [dict get $expected count]
+    if {[catch {reports::bench_counts $text $name [dict get $expected also]} found]} {
+        fail "$bench: $found, see $log"
     }
 
     # Failed checks go to standard error and the count to standard output
@@ -88,8 +79,7 @@ dict for {bench expected} $runs {
             puts stderr $line
         }
     }
-    set name [dict get $expected count]
-    lappend figures "$name = [dict get $found $bench $name]"
+    lappend figures "$name = [dict get $found $name]"
 }
 
 foreach line $figures {

@@ -81,6 +81,7 @@ module logic_tb;
         check(switch_on === 8'hff, {what, ": every switch on"});
     endtask
 
+    // Position of the one high bit, -1 for none and 99 for several
     function automatic int one_hot_index(input logic [7:0] bits);
         int index = -1;
         for (int i = 0; i < 8; i++)
