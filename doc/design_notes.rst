@@ -244,3 +244,29 @@ fell before 9 ns and gate 1 rose after it, so that rise was paired with
 the fall of the next handover.
 The gap is now read after 10 ns, between the second and the third handover
 after reset.
+
+18. Power grid wider than the first ctrl floorplan
+--------------------------------------------------
+
+The first floorplan of ctrl, a core 40 um wide, stopped the stock flow
+with PDN-0185, because the platform's TopMetal1 straps need more width.
+The core is now 60 um wide, on a die of 95 by 95 um.
+
+19. Empty flow reports on a clean design
+----------------------------------------
+
+The router's antenna log and its DRC report are empty when the design is
+clean, so the flow script found nothing to read. The antenna count now
+comes from check_antennas in the timing session and the router's count
+from its log, and an empty or missing log still fails the run.
+
+20. Shorter runs of the whole circuit
+-------------------------------------
+
+Two changes to the notch testbench were tried at tt to shorten CI. A
+settling time of 40 ns in place of 60 ns moved rejection at fs from
+25.57 dB to 25.27 dB, so the settling is not yet complete and 60 ns stays.
+A largest time step of 20 ps in place of 10 ps gave 25.58 dB but took
+5.2 minutes, on a machine that other runs shared, against 3.1 to
+4.6 minutes a corner with 10 ps in the CI run of 31bd310. No saving was
+seen, so 10 ps stays.

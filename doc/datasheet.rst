@@ -1,0 +1,146 @@
+..
+   datasheet.rst  Dantrap notch filter macro datasheet
+
+=====================================================
+Dantrap eight-path notch filter macro, IHP SG13G2
+=====================================================
+
+1. Description
+==============
+
+Dantrap is a production-trimmed, single-ended eight-path switched-RC notch
+filter placed in series between a 50 ohm antenna port and the LNA of a
+sub-GHz receiver. It removes the leakage of a co-located transmitter at fs,
+and the notch follows the clock alone from 100 to 250 MHz, so one macro
+serves the whole band without tuning.
+
+Eight sg13_lv nMOS switches connect rf_in to the top plates of eight 7 pF
+cap_cmim capacitors whose bottom plates are joined at rf_out. Each switch
+conducts for one eighth of the period 1/fs. Around fs the network acts as a
+parallel RLC tank of about 1.9 kohm and 28 pF in series with the 100 ohm
+loop of source and load, which gives an ideal depth of 26 dB and a notch
+bandwidth of 57 MHz ("Tunable N-Path Notch Filters for Blocker
+Suppression: Modeling and Verification", section III-D).
+
+The eight phases come from a master clock at 8 fs. A self-correcting
+Johnson counter of true-single-phase-clock flip-flops divides it by eight,
+and each phase is decoded from two adjacent counter outputs. The leading
+edge of each phase passes a current-starved stage, whose current comes
+from a 4-bit binary-weighted trim DAC on static pins. The trim sets the
+gap between one switch opening and the next closing. Tapered inverter
+chains drive the switch gates, and their last stages are drawn with the
+switches and capacitors as the core. An rppd divider holds rf_in, and
+through the closed switches every top plate, near 200 mV.
+
+A start-up sequencer (ctrl) in kit standard cells holds every switch
+closed after reset, so the filter passes the signal while the counter
+starts, and opens the notch 16 fs periods later.
+
+2. Pins
+=======
+
+The pins of the macro are listed in the table below. Logic levels are CMOS
+at vdd.
+
+=========  =========  ==========================================================
+Pin        Direction  Function
+=========  =========  ==========================================================
+rf_in      analog     From the 50 ohm antenna port. Biased at 200 mV on chip, so
+                      the port must be AC-coupled (1 nF in every testbench).
+rf_out     analog     To the 50 ohm LNA input. DC-coupled to the bottom plates.
+clk8       input      Master clock at 8 fs.
+rst_n      input      Asynchronous reset, active low.
+enable     input      High runs the notch. Low closes all eight switches at once
+                      (bypass) and holds the counter in reset.
+trim[3:0]  input      Static trim code, written once at production test.
+ready      output     High once the notch runs.
+vdd, vss   supply     1.08 to 1.32 V.
+=========  =========  ==========================================================
+
+3. Operating conditions
+=======================
+
+The macro is specified over the conditions in the table below.
+
+==============================  ======================  ==========================
+Parameter                       Range                   Note
+==============================  ======================  ==========================
+Supply vdd                      1.08 to 1.32 V
+Junction temperature            -40 to 125 C
+Notch frequency fs              100 to 250 MHz          set by clk8 alone
+Master clock clk8               0.8 to 2.0 GHz          8 fs, 40 ps edges
+Source and load                 50 ohm
+Largest tone at fs              -10 dBm                 transmitter leakage
+Reset pulse                     at least 4 clk8 cycles
+==============================  ======================  ==========================
+
+4. Operation
+============
+
+4.1 Start-up and bypass
+-----------------------
+
+rst_n and enable together form the reset of the counter and of ctrl, so
+both leave reset on the same clk8 edge. A reset that lasts at least four
+clk8 cycles always leaves the counter in its all-zero state, from which
+only the first flip-flop can change on the next edge. ctrl is clocked by
+the last counter output, whose first rising edge comes four clk8 cycles
+after release. While ctrl counts its 16 cycles, bypass is asserted and
+every gate driver holds its switch closed, so rf_in reaches rf_out through
+the eight capacitors in parallel. On the 16th edge, 124 clk8 cycles after
+release, bypass is released and ready rises, and the switches run one at a
+time in order.
+
+Taking enable low clears ctrl at once, without a clock edge, so every
+switch closes and ready falls. Taking enable high again repeats the
+start-up sequence.
+
+4.2 Trim
+--------
+
+The trim sets the non-overlap gap of the eight phases and is written once
+at production test, at 27 C and 1.2 V, with one code for the whole tuning
+range. The tester steps the code up from 0 (smallest gap) and measures
+rejection at fs and loss at 1.5 fs at fs = 100 and 250 MHz in each step.
+It keeps the first code with at least 21 dB of rejection at both fs. That
+code is then checked at 1.32 V, 125 C and at 1.08 V, -40 C. While its
+rejection at fs there is under 19 dB, one code wider is taken if it still
+meets 21 dB of rejection, 3.5 dB of loss and -10 dB of S11 at 1.2 V, 27 C,
+up to three codes past the first. A part with no qualifying code fails
+trim. The untrimmed default code is 8.
+
+The same procedure runs on the transistor circuit and on the real-number
+model, so the trim can be rehearsed on the model before silicon.
+
+5. Electrical characteristics
+=============================
+
+.. include:: results.rst
+
+6. Curves
+=========
+
+The transfer around fs at both ends of the tuning range is shown below.
+The lines come from the real-number model at tt, with the parameters that
+the model testbench measures at that corner, and the points from the
+whole transistor circuit with the extracted core.
+
+.. image:: transfer.png
+
+Rejection at fs and loss at 1.5 fs against trim code are shown below, at
+tt, 1.2 V and 27 C, from the whole transistor circuit with the extracted
+core.
+
+.. image:: trim_codes.png
+
+7. Layout
+=========
+
+The core holds the eight switches, the eight path capacitors and the last
+driver stages. Its 48 capacitor units sit in a common-centroid array with
+a ring of dummy units, and the eight phase lines are of equal length. The
+core measures 306 by 292 um (0.089 mm2). It passes DRC with no error and
+matches its schematic in LVS, and its extracted netlist is used in every
+testbench that holds the core.
+
+.. image:: core_layout.png
