@@ -27,3 +27,4 @@ include layout/layout.mk
 include sweeps/crossings.mk
 include benches/logic/logic.mk
 include flow/flow.mk
+include sweeps/trim_codes.mk

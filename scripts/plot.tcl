@@ -33,8 +33,8 @@ proc plot::quote {text} {
 }
 
 # Draws one chart. axes is a dict with title, xlabel, ylabel, x {low high
-# step}, y {low high step} and, if wanted, legend (top_left, top_right,
-# bottom_left or bottom_right). Each series is a dict with label, points (a
+# step}, y {low high step} and, if wanted, the legend's place (top_left,
+# top_right, middle_left, middle_right, bottom_left or bottom_right). Each series is a dict with label, points (a
 # flat x y list) and style (line or marker).
 proc plot::chart {png axes series} {
     variable width
@@ -126,7 +126,7 @@ proc plot::chart {png axes series} {
     if {[dict exists $axes legend]} {
         set corner [dict get $axes legend]
     }
-    if {$corner ni {top_left top_right bottom_left bottom_right}} {
+    if {$corner ni {top_left top_right middle_left middle_right bottom_left bottom_right}} {
         error "plot: no legend corner '$corner'"
     }
     set x [expr {$left + 12}]
@@ -136,6 +136,8 @@ proc plot::chart {png axes series} {
     set y [expr {$top + 16}]
     if {[string match bottom* $corner]} {
         set y [expr {$top + $plot_height - 16 * [llength $series] + 6}]
+    } elseif {[string match middle* $corner]} {
+        set y [expr {$top + ($plot_height - 16 * [llength $series]) / 2 + 12}]
     }
     set index 0
     foreach line $series {

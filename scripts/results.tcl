@@ -1,0 +1,371 @@
+#-------------------------------------------------------------------------------
+# results.tcl  Result tables of a sign-off run for the datasheet
+#-------------------------------------------------------------------------------
+
+# Usage: tclsh scripts/results.tcl RUN_FOLDER COMMIT OUTPUT
+#
+# RUN_FOLDER is what `signoff run signoff/dantrap.toml` left in
+# build/signoff/dantrap, and COMMIT names the commit it ran on.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts rows.tcl]
+
+namespace eval results {
+    variable corners {tt ss_cold ff_hot}
+    variable values  [dict create]
+    variable limits  [dict create]
+    variable folder  {}
+}
+
+#-------------------------------------------------------------------------------
+# Reading
+#-------------------------------------------------------------------------------
+
+# Row values by row and by where they were taken (a corner or "tt sample N")
+proc results::read_values {path} {
+    variable values
+    set stream [open $path r]
+    set lines [split [string trim [read $stream]] \n]
+    close $stream
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "results: $path has no header of row values"
+    }
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "results: unparsed line in $path: $line"
+        }
+        lassign $fields row where value
+        if {$value ne "" && ![string is double -strict $value]} {
+            error "results: '$value' of row $row at $where is no number"
+        }
+        dict set values $row $where $value
+    }
+}
+
+proc results::read_limits {config} {
+    variable limits
+    foreach row [rows::from_config $config] {
+        set text {}
+        if {[dict exists $row min]} {
+            lappend text "at least [dict get $row min]"
+        }
+        if {[dict exists $row max]} {
+            lappend text "at most [dict get $row max]"
+        }
+        dict set limits [dict get $row name] [join $text {, }]
+    }
+}
+
+# Value of a row where it was taken, or a dash where the row was not run
+proc results::value {row where {digits 2}} {
+    variable values
+    if {![dict exists $values $row]} {
+        error "results: row $row is not in the run"
+    }
+    if {![dict exists $values $row $where] || [dict get $values $row $where] eq ""} {
+        return "--"
+    }
+    number [dict get $values $row $where] $digits
+}
+
+proc results::limit {row} {
+    variable limits
+    if {![dict exists $limits $row]} {
+        error "results: row $row has no limit in the configuration"
+    }
+    dict get $limits $row
+}
+
+# Figures printed by one bench at one corner or sample
+proc results::figures {bench where} {
+    variable folder
+    set directory [file join $folder spec $bench [string map {{ } _} $where]]
+    set found [dict create]
+    set read 0
+    foreach name {command.log post.log run.log} {
+        set path [file join $directory $name]
+        if {![file exists $path]} {
+            continue
+        }
+        set read 1
+        set stream [open $path r]
+        foreach line [split [read $stream] \n] {
+            if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> key number] && [string is double -strict $number]} {
+                dict set found $key $number
+            }
+        }
+        close $stream
+    }
+    if {!$read} {
+        error "results: no log of bench $bench at $where in $directory"
+    }
+    return $found
+}
+
+proc results::figure {bench where name {digits 2}} {
+    set found [figures $bench $where]
+    if {![dict exists $found $name]} {
+        error "results: bench $bench printed no $name at $where"
+    }
+    number [dict get $found $name] $digits
+}
+
+proc results::number {value digits} {
+    if {$digits == 0} {
+        return [format %d [expr {int(round($value))}]]
+    }
+    format %.${digits}f $value
+}
+
+#-------------------------------------------------------------------------------
+# Writing
+#-------------------------------------------------------------------------------
+
+# A simple reStructuredText table from a header and rows of cells
+proc results::table {header rows} {
+    set widths {}
+    foreach cell $header {
+        lappend widths [string length $cell]
+    }
+    foreach row $rows {
+        if {[llength $row] != [llength $header]} {
+            error "results: a table row has [llength $row] cells for [llength $header] columns"
+        }
+        set index 0
+        foreach cell $row {
+            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
+            incr index
+        }
+    }
+    set rule [join [lmap width $widths {string repeat = $width}] {  }]
+    set lines [list $rule [line $header $widths] $rule]
+    foreach row $rows {
+        lappend lines [line $row $widths]
+    }
+    lappend lines $rule
+    join $lines \n
+}
+
+proc results::line {cells widths} {
+    set parts {}
+    foreach cell $cells width $widths {
+        lappend parts [format %-${width}s $cell]
+    }
+    string trimright [join $parts {  }]
+}
+
+#-------------------------------------------------------------------------------
+# Tables
+#-------------------------------------------------------------------------------
+
+proc results::specification_table {} {
+    variable corners
+    set rows {}
+    foreach {row parameter unit} {
+        rejection_fs100         {Rejection at fs, 100 MHz}               dB
+        rejection_fs250         {Rejection at fs, 250 MHz}               dB
+        offset_rejection_fs100  {Rejection at fs + 6 MHz, 100 MHz}       dB
+        offset_rejection_fs250  {Rejection at fs + 6 MHz, 250 MHz}       dB
+        loss_fs100              {Insertion loss at 1.5 fs, 100 MHz}      dB
+        loss_fs250              {Insertion loss at 1.5 fs, 250 MHz}      dB
+        s11_fs250               {S11 at 1.5 fs, 250 MHz}                 dB
+        blocker_fs100           {Rejection of a -10 dBm blocker, 100 MHz} dB
+        blocker_fs250           {Rejection of a -10 dBm blocker, 250 MHz} dB
+        power                   {Supply power, 250 MHz}                  mW
+        iip3_fs100              {Passband IIP3 at 1.5 fs, 100 MHz (stretch)} dBm
+        iip3_fs250              {Passband IIP3 at 1.5 fs, 250 MHz (stretch)} dBm
+    } {
+        set cells [list $parameter [limit $row]]
+        foreach corner $corners {
+            lappend cells [value $row $corner]
+        }
+        lappend cells $unit
+        lappend rows $cells
+    }
+    table [list Parameter Limit {*}$corners Unit] $rows
+}
+
+proc results::trim_table {} {
+    variable corners
+    set rows {}
+    foreach corner $corners {
+        lappend rows [list $corner \
+            [figure trim $corner untrimmed_rejection_fs100_db] \
+            [figure trim $corner untrimmed_rejection_fs250_db] \
+            [figure trim $corner rejection_fs100_db] \
+            [figure trim $corner rejection_fs250_db] \
+            [figure trim $corner code 0] \
+            [figure model $corner trim_code 0]]
+    }
+    table {Corner {Before, 100 MHz} {Before, 250 MHz} {After, 100 MHz} {After, 250 MHz}
+        {Code kept} {Code kept on the model}} $rows
+}
+
+proc results::function_table {} {
+    variable corners
+    set rows {}
+    foreach corner $corners {
+        lappend rows [list $corner [value function_corners $corner] \
+            [figure notch $corner loss_db] [figure notch $corner gap_spread_ps 1]]
+    }
+    foreach sample {1 2 3 4 5} {
+        set where "tt sample $sample"
+        lappend rows [list $where [value function_mismatch $where] \
+            [figure notch $where loss_db] [value gap_spread_mismatch $where 1]]
+    }
+    table {Corner {Rejection at fs, dB} {Loss at 1.5 fs, dB} {Gap spread, ps}} $rows
+}
+
+proc results::mixing_table {} {
+    set rows {}
+    foreach sample {1 2 3 4 5} {
+        set where "tt sample $sample"
+        lappend rows [list $where [figure mixing $where code 0] [value harmonic_mixing $where 1]]
+    }
+    table {Sample {Code kept} {Largest product (stretch), dBc}} $rows
+}
+
+proc results::model_table {} {
+    variable corners
+    set rows {}
+    foreach corner $corners {
+        lappend rows [list $corner \
+            [figure model $corner model_rejection_fs100_db] \
+            [figure model $corner transistor_rejection_fs100_db] \
+            [figure model $corner model_rejection_fs250_db] \
+            [figure model $corner transistor_rejection_fs250_db] \
+            [value model_agreement $corner]]
+    }
+    table {Corner {Model, 100 MHz} {Transistors, 100 MHz} {Model, 250 MHz} {Transistors, 250 MHz}
+        {Difference, dB}} $rows
+}
+
+proc results::startup_table {} {
+    variable corners
+    set rows {}
+    foreach corner $corners {
+        lappend rows [list $corner [value startup_ready $corner 1] [value startup_bypass $corner 0] \
+            [value startup_order $corner 0]]
+    }
+    table {Corner {Release to ready, ns} {Bypass errors} {Order errors}} $rows
+}
+
+proc results::logic_table {} {
+    set rows {}
+    foreach {row parameter digits} {
+        logic_bench       {Failed checks of the testbench}      0
+        logic_reset       {Unknown outputs after reset}         0
+        flow_setup_slack  {Worst setup slack, ns}               3
+        flow_hold_slack   {Worst hold slack, ns}                3
+        flow_violations   {Routing and design-rule violations}  0
+    } {
+        lappend rows [list $parameter [limit $row] [value $row tt $digits]]
+    }
+    table {Parameter Limit Value} $rows
+}
+
+#-------------------------------------------------------------------------------
+# Main
+#-------------------------------------------------------------------------------
+
+proc results::main {folder_name commit output} {
+    variable folder
+    set folder $folder_name
+    read_values [file join $folder spec values.csv]
+    read_limits [file join $::root signoff dantrap.toml]
+
+    set text [string map [list @COMMIT@ $commit] {..
+   results.rst  Written by scripts/results.tcl from one sign-off run; not edited by hand
+
+Every figure in this section comes from one run of .ci/run on a fresh clone
+of commit @COMMIT@. The whole circuit is simulated with the core extracted
+from its layout and every other block from its schematic, at the corners
+below, and the model figures come from the real-number model with the
+parameters measured at the same corner.
+
+=======  ======================  =======  ===========================
+Corner   Process                 Supply   Temperature, passives
+=======  ======================  =======  ===========================
+tt       typical                 1.20 V   27 C, typical
+ss_cold  slow                    1.08 V   -40 C, worst-case
+ff_hot   fast                    1.32 V   125 C, best-case
+=======  ======================  =======  ===========================
+
+5.1 After trim
+--------------
+
+The rows of the specification at every corner, after trim, are listed in
+the table below. A dash marks a corner at which the specification does not
+ask for the row. Supply power is taken at fs = 250 MHz and the IIP3 with
+two tones 5 MHz apart at 1.5 fs.
+
+}]
+    append text [specification_table] \n\n
+    append text {5.2 Before and after trim
+--------------------------
+
+Rejection at fs before trim (default code 8) and after trim, with the
+codes kept on the transistors and on the model, is listed in the table
+below. The trim runs at 1.2 V and 27 C on each process corner, and the
+figures after trim are taken at the corner's own supply and temperature.
+
+}
+    append text [trim_table] \n\n
+    append text {5.3 Default code and mismatch
+-----------------------------
+
+The whole circuit at the default code and fs = 250 MHz, at every corner and
+in five fixed-seed mismatch samples at tt, is listed in the table below.
+The gap spread is the range of the eight handover gaps.
+
+}
+    append text [function_table] \n\n
+    append text {The largest image of a 1.5 fs tone at 0.5 fs or 2.5 fs (harmonic
+mixing), after each sample's own trim at fs = 250 MHz, is listed in the
+table below.
+
+}
+    append text [mixing_table] \n\n
+    append text {5.4 Model against transistors
+-----------------------------
+
+Rejection at fs at the default code, from the real-number model and from
+the whole transistor circuit at the same corner, is listed in the table
+below. The specification allows 1.5 dB between them.
+
+}
+    append text [model_table] \n\n
+    append text {5.5 Start-up and control logic
+------------------------------
+
+The start-up testbench runs the whole circuit with ctrl as kit
+standard-cell transistors, at fs = 250 MHz, from reset release until the
+switches run in order. Its figures are listed in the table below.
+
+}
+    append text [startup_table] \n\n
+    append text {ctrl is also run in Icarus around a behavioural model of the clock path
+and switches, and placed and routed with the kit's stock OpenROAD flow and
+timed at the slow and fast corners with a 5 % derate. Its figures are
+listed in the table below.
+
+}
+    append text [logic_table] \n
+
+    set stream [open $output w]
+    puts -nonewline $stream $text
+    close $stream
+}
+
+if {[info script] ne $::argv0} {
+    return
+}
+if {$argc != 3} {
+    puts stderr "usage: tclsh scripts/results.tcl RUN_FOLDER COMMIT OUTPUT"
+    exit 2
+}
+if {[catch {results::main {*}$argv} message]} {
+    puts stderr $message
+    exit 1
+}
