@@ -34,8 +34,9 @@ proc plot::quote {text} {
 
 # Draws one chart. axes is a dict with title, xlabel, ylabel, x {low high
 # step}, y {low high step} and, if wanted, the legend's place (top_left,
-# top_right, middle_left, middle_right, bottom_left or bottom_right). Each series is a dict with label, points (a
-# flat x y list) and style (line or marker).
+# top_right, middle_left, middle_right, bottom_left or bottom_right). Each
+# series is a dict with label, points (a flat x y list) and style (line,
+# marker or both).
 proc plot::chart {png axes series} {
     variable width
     variable height
@@ -109,9 +110,14 @@ proc plot::chart {png axes series} {
             set y [expr {min(max($y, $ylow), $yhigh)}]
             lappend coordinates "[format %.1f [{*}$to_x $x]],[format %.1f [{*}$to_y $y]]"
         }
-        if {[dict get $line style] eq "line"} {
+        set style [dict get $line style]
+        if {$style ni {line marker both}} {
+            error "plot: no style '$style'"
+        }
+        if {$style in {line both}} {
             lappend draw "fill none" "stroke $colour" "stroke-width 2" "polyline [join $coordinates { }]"
-        } else {
+        }
+        if {$style in {marker both}} {
             lappend draw "fill $colour" "stroke $colour" "stroke-width 1"
             foreach point $coordinates {
                 lassign [split $point ,] x y
@@ -142,7 +148,7 @@ proc plot::chart {png axes series} {
     set index 0
     foreach line $series {
         set colour [lindex $colours [expr {$index % [llength $colours]}]]
-        if {[dict get $line style] eq "line"} {
+        if {[dict get $line style] ne "marker"} {
             lappend draw "fill none" "stroke $colour" "stroke-width 2" "line $x,[expr {$y - 4}] [expr {$x + 22}],[expr {$y - 4}]"
         } else {
             lappend draw "fill $colour" "stroke $colour" "stroke-width 1" \

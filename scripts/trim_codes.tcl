@@ -62,8 +62,8 @@ proc main {folder data png} {
             lappend rejection $code $value_rejection
             lappend loss $code $value_loss
         }
-        lappend series [dict create label "rejection at fs, $label" points $rejection style line] \
-            [dict create label "loss at 1.5 fs, $label" points $loss style line]
+        lappend series [dict create label "rejection at fs, $label" points $rejection style both] \
+            [dict create label "loss at 1.5 fs, $label" points $loss style both]
     }
     plot::chart $png {title {Trim code at tt, 1.2 V, 27 C (extracted core)} xlabel {Trim code}
         ylabel {dB} x {0 15 1} y {0 35 5} legend middle_right} $series

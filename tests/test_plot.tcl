@@ -36,5 +36,9 @@ test plot-5 {axes without a range fail} -body {
     plot::chart [file join $work axes.png] {title Test xlabel x ylabel y} [list [dict create label line points {0 1 1 2} style line]]
 } -returnCodes error -match glob -result {plot: the axes lack x*}
 
+test plot-6 {an unknown style fails} -body {
+    plot::chart [file join $work style.png] $axes [list [dict create label dashed points {0 -1 5 -2} style dashed]]
+} -returnCodes error -match glob -result {plot: no style 'dashed'}
+
 file delete -force $work
 cleanupTests
