@@ -14,14 +14,15 @@ setup:
 test: setup
 	tclsh tests/run.tcl
 
-signoff: setup layout
+signoff: setup layout ctrl-netlist
 	signoff run $(CONFIG)
 
-sim: layout
+sim: layout ctrl-netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 clean:
 	rm -rf build
 
 include layout/layout.mk
+include rtl/ctrl.mk
 include sweeps/crossings.mk

@@ -6,5 +6,5 @@ CROSSINGS_CONFIG ?= sweeps/crossings.toml
 
 .PHONY: crossings
 
-crossings: layout
+crossings: layout ctrl-netlist
 	tclsh scripts/crossings.tcl $(CROSSINGS_CONFIG)

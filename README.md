@@ -113,5 +113,8 @@ machine.
 `make signoff CONFIG=signoff/core.toml` signs off the drawn core alone.
 `make layout` writes the core's GDS to build/layout from layout/core.tcl,
 and `make layout-png` draws doc/core_layout.png from it with KLayout.
+`make ctrl-netlist` synthesises rtl/ctrl.sv with Yosys to the kit's standard
+cells and writes the SPICE subcircuit build/ctrl/ctrl.spice, which the
+start-up bench simulates as transistors.
 `make crossings` runs the block benches at the crossings, outside CI,
 and writes build/crossings/results.txt.
