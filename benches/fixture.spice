@@ -42,8 +42,6 @@ vreset   reset_source 0 pwl(0 0 {reset_end} 0 {reset_end+edge} {vdd})
 rreset   reset_source rst_n 1k
 venable  enable_source 0 {vdd}
 renable  enable_source enable 1k
-vbypass  bypass_source 0 0
-rbypass  bypass_source bypass 1k
 vtrim0   trim0_source 0 {vdd*(code - 2*floor(code/2))}
 vtrim1   trim1_source 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vtrim2   trim2_source 0 {vdd*(floor(code/4) - 2*floor(code/8))}
@@ -52,10 +50,3 @@ rtrim0   trim0_source trim0 1k
 rtrim1   trim1_source trim1 1k
 rtrim2   trim2_source trim2 1k
 rtrim3   trim3_source trim3 1k
-
-*-------------------------------------------------------------------------------
-* Macro
-*-------------------------------------------------------------------------------
-
-* q3 clocks the sequencer, whose clock pin is not loaded until it is built
-xdut     rf_in rf_out clk8 rst_n enable bypass trim0 trim1 trim2 trim3 q3 vdd 0 notch

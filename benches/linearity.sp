@@ -21,6 +21,7 @@ Dantrap linearity bench: two passband tones 5 MHz apart at 1.5 fs
 .include $ROOT/cells/divider.spice
 .include $ROOT/cells/notch.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/steady.spice
 
 .tran 5p {settle+window} {settle-1n} 20p
 

@@ -21,6 +21,7 @@ Dantrap notch bench: whole circuit at the default code, fs = 250 MHz
 .include $ROOT/cells/divider.spice
 .include $ROOT/cells/notch.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/steady.spice
 
 .tran 2p {settle+window} {settle-1n} 10p
 

@@ -2,8 +2,9 @@
 * dantrap.spice  Dantrap macro with its sequencer
 *-------------------------------------------------------------------------------
 
-* ctrl is the sequencer in kit standard cells. Its netlist is not built yet,
-* so the benches drive notch with bypass held at its settled level.
+* ctrl is the sequencer in kit standard cells, synthesised from its
+* SystemVerilog source by make ctrl-netlist. Only the start-up bench runs
+* this macro, and the steady benches hold notch's bypass at its settled level.
 
 .subckt dantrap rf_in rf_out clk8 rst_n enable trim0 trim1 trim2 trim3 ready vdd vss
 

@@ -67,7 +67,8 @@ A status of *covered* means the named run exists and passes in sign-off,
      - ctrl clocked by a clock that its own reset stops, so the counter never
        releases or the 16-cycle wait is skipped.
      - Combinational divider reset from rst_n and enable, ctrl clocked by Q3.
-     - logic bench and start-up bench (ctrl not built yet)
+     - logic bench (not built yet); start-up bench rows startup_ready,
+       startup_bypass, startup_order
      - open
    * - R6
      - medium
@@ -201,10 +202,12 @@ A second reading of the plan raised the cases below.
    * - S3
      - No listed bench runs ctrl with the transistor circuit, so a wrong
        bypass polarity would pass every row.
-     - A start-up bench with ctrl as standard-cell transistors and a row at
-       every corner, to come with ctrl.
-     - start-up bench (ctrl not built yet)
-     - open
+     - A start-up bench runs the whole circuit with ctrl as kit
+       standard-cell transistors from reset to ready, at every corner. A
+       copy of ctrl with bypass inverted gave 139 bypass errors and an order
+       error at tt.
+     - start-up bench; rows startup_ready, startup_bypass, startup_order
+     - covered
 
 3. Simulation cost
 ==================

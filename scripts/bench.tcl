@@ -55,17 +55,21 @@ proc bench::finish_failed {tool message options names} {
 
 # The eight phases must run one-hot in order, checked over the first periods
 # of the window
-# Times and the eight gate waveforms between low and high
-proc bench::gate_waves {data low high} {
+# Times and the eight gate waveforms between low and high, by default those of
+# the notch bench's gates
+proc bench::gate_waves {data low high {names {}}} {
     variable gates
+    if {$names eq {}} {
+        set names $gates
+    }
     set times {}
-    set waves [lrepeat [llength $gates] {}]
-    set columns [lmap gate $gates {column $data $gate}]
+    set waves [lrepeat [llength $names] {}]
+    set columns [lmap gate $names {column $data $gate}]
     set index 0
     foreach t [column $data time] {
         if {$t >= $low && $t <= $high} {
             lappend times $t
-            for {set g 0} {$g < [llength $gates]} {incr g} {
+            for {set g 0} {$g < [llength $names]} {incr g} {
                 lset waves $g end+1 [lindex $columns $g $index]
             }
         }
@@ -175,6 +179,76 @@ proc bench::analyse_offset {file0 file180 logs frequency fs start window vdd} {
 proc bench::offset_window {frequency fs} {
     set cycles [expr {max(1, round(2.0 * $frequency / $fs))}]
     expr {$cycles / $frequency}
+}
+
+#-------------------------------------------------------------------------------
+# Start-up
+#-------------------------------------------------------------------------------
+
+# One run from reset through the rise of ready, with the gates named in gates.
+# Returns the delay from the release of rst_n to ready, the bypass errors
+# (gates that open before ready, or stay closed for the period after it) and
+# the order errors (1 when the phases do not run one-hot in order over the
+# periods that follow).
+proc bench::analyse_startup {data fs vdd gates} {
+    variable phase_periods
+    set threshold [expr {0.5 * $vdd}]
+    set period [expr {1.0 / $fs}]
+    set times [column $data time]
+
+    set releases [measure::crossings $times [column $data v(rst_n)] $threshold rise]
+    if {[llength $releases] != 1} {
+        error "bench: rst_n rises [llength $releases] times, not once"
+    }
+    set release [lindex $releases 0]
+    set rises [measure::crossings $times [column $data v(ready)] $threshold rise]
+    set falls [measure::crossings $times [column $data v(ready)] $threshold fall]
+    if {[llength $rises] == 0} {
+        void "ready never rises"
+    }
+    if {[llength $rises] > 1 || [llength $falls] > 0} {
+        void "ready rises [llength $rises] times and falls [llength $falls] times, not once and never"
+    }
+    set ready [lindex $rises 0]
+    if {$ready < $release} {
+        void "ready rises before rst_n is released"
+    }
+    set start [expr {$ready + $period}]
+    set stop [expr {$start + $phase_periods * $period}]
+    if {[lindex $times end] < $stop} {
+        void "the run ends before [format %.4g $stop] s, so the phases after ready are not seen"
+    }
+
+    # Every switch closed until ready, every one released within a period
+    set bypass_errors 0
+    foreach gate $gates {
+        set values [column $data $gate]
+        if {[lindex $values 0] < $threshold} {
+            incr bypass_errors
+        }
+        set released 0
+        foreach t [measure::crossings $times $values $threshold fall] {
+            if {$t < $ready} {
+                incr bypass_errors
+            } elseif {$t <= $start} {
+                set released 1
+            }
+        }
+        if {!$released} {
+            incr bypass_errors
+        }
+    }
+
+    lassign [gate_waves $data $start $stop $gates] window_times waves
+    if {[catch {measure::check_phases $window_times $waves $threshold} result]} {
+        puts stderr "bench: after ready, $result"
+        set order_errors 1
+    } else {
+        set order_errors 0
+    }
+
+    dict create release $release ready $ready delay [expr {$ready - $release}] \
+        bypass_errors $bypass_errors order_errors $order_errors
 }
 
 #-------------------------------------------------------------------------------

@@ -1,0 +1,9 @@
+*-------------------------------------------------------------------------------
+* steady.spice  Notch with the settled sequencer outputs
+*-------------------------------------------------------------------------------
+
+* bypass is held at its level after ready
+vbypass  bypass_source 0 0
+rbypass  bypass_source bypass 1k
+
+xdut     rf_in rf_out clk8 rst_n enable bypass trim0 trim1 trim2 trim3 q3 vdd 0 notch
