@@ -35,6 +35,14 @@ synth -top ctrl -flatten
 #-------------------------------------------------------------------------------
 
 dfflibmap -liberty $liberty {*}$dont_use
+
+# The clock enters through one buffer, because q3 of the divider clocks ctrl
+# and every extra femtofarad there shifts the two handovers that start on q3
+# by about 1.5 ps
+read_liberty -lib $liberty
+setattr -set clkbuf_sink 1 =sg13g2_*/CLK
+clkbufmap -buf sg13g2_buf_1 X:A ctrl
+
 abc -liberty $liberty {*}$dont_use
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 splitnets
@@ -44,8 +52,7 @@ opt_clean -purge
 # cannot join two of its ports without a device
 insbuf -buf sg13g2_buf_1 A X
 
-# Cell pin directions for the check, so that no net is left undriven
-read_liberty -lib $liberty
+# The kit cells' pin directions, read above, let the check find undriven nets
 check -assert -mapped -noinit
 stat -liberty $liberty
 
