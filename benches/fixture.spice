@@ -2,8 +2,8 @@
 * fixture.spice  Antenna port, load, clock and pins of the notch
 *-------------------------------------------------------------------------------
 
-* The deck sets fs, code, tone_dbm, tone_freq, tone_phase, pass_dbm,
-* pass_freq, settle and window.
+* The deck sets fs, code, tone_dbm, tone_freq, tone_phase, pass_dbm and
+* pass_freq, and instantiates the macro.
 
 .param tone_peak = {sqrt(0.4*pow(10, tone_dbm/10))}
 .param pass_peak = {sqrt(0.4*pow(10, pass_dbm/10))}
