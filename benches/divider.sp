@@ -38,7 +38,7 @@ renab  vdd_stim  enable 50
 * Device under test
 *-------------------------------------------------------------------------------
 xbuf   clk8  clk  vdd_dut  0  clock_buffer
-xdiv   clk   rst_n  enable  q0 q1 q2 q3  qb0 qb1 qb2 qb3  vdd_dut  0  divider
+xdiv   clk   rst_n  enable  q0 q1 q2 q3  qb0 qb1 qb2 qb3  ctrl_clk  vdd_dut  0  divider
 
 *-------------------------------------------------------------------------------
 * Pulse shapers and their bias, the divider's own load

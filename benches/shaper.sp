@@ -46,7 +46,7 @@ venable  enable_source 0 {vdd}
 renable  enable_source enable 1k
 
 xclock   clk8 clk vdd 0   clock_buffer
-xdivider clk rst_n enable q0 q1 q2 q3 qb0 qb1 qb2 qb3 vdd 0   divider
+xdivider clk rst_n enable q0 q1 q2 q3 qb0 qb1 qb2 qb3 ctrl_clk vdd 0   divider
 
 *-------------------------------------------------------------------------------
 * Trim DAC and shapers

@@ -28,13 +28,13 @@ xdut     rf_in rf_out clk8 rst_n enable trim0 trim1 trim2 trim3 ready vdd 0 dant
 .tran 2p {stop} 0 10p
 
 .control
-save v(rst_n) v(ready) v(xdut.bypass) v(xdut.q3)
+save v(rst_n) v(ready) v(xdut.bypass) v(xdut.ctrl_clk)
 + v(xdut.xnotch.xcore.g0) v(xdut.xnotch.xcore.g1) v(xdut.xnotch.xcore.g2) v(xdut.xnotch.xcore.g3)
 + v(xdut.xnotch.xcore.g4) v(xdut.xnotch.xcore.g5) v(xdut.xnotch.xcore.g6) v(xdut.xnotch.xcore.g7)
 set wr_singlescale
 set wr_vecnames
 run
-wrdata startup.dat v(rst_n) v(ready) v(xdut.bypass) v(xdut.q3) v(xdut.xnotch.xcore.g0) v(xdut.xnotch.xcore.g1) v(xdut.xnotch.xcore.g2) v(xdut.xnotch.xcore.g3) v(xdut.xnotch.xcore.g4) v(xdut.xnotch.xcore.g5) v(xdut.xnotch.xcore.g6) v(xdut.xnotch.xcore.g7)
+wrdata startup.dat v(rst_n) v(ready) v(xdut.bypass) v(xdut.ctrl_clk) v(xdut.xnotch.xcore.g0) v(xdut.xnotch.xcore.g1) v(xdut.xnotch.xcore.g2) v(xdut.xnotch.xcore.g3) v(xdut.xnotch.xcore.g4) v(xdut.xnotch.xcore.g5) v(xdut.xnotch.xcore.g6) v(xdut.xnotch.xcore.g7)
 .endc
 
 .end

@@ -6,4 +6,4 @@
 vbypass  bypass_source 0 0
 rbypass  bypass_source bypass 1k
 
-xdut     rf_in rf_out clk8 rst_n enable bypass trim0 trim1 trim2 trim3 q3 vdd 0 notch
+xdut     rf_in rf_out clk8 rst_n enable bypass trim0 trim1 trim2 trim3 ctrl_clk vdd 0 notch

@@ -8,7 +8,7 @@
 
 .subckt dantrap rf_in rf_out clk8 rst_n enable trim0 trim1 trim2 trim3 ready vdd vss
 
-xnotch   rf_in rf_out clk8 rst_n enable bypass trim0 trim1 trim2 trim3 q3 vdd vss   notch
-xctrl    q3 rst_n enable bypass ready vdd vss                                        ctrl
+xnotch   rf_in rf_out clk8 rst_n enable bypass trim0 trim1 trim2 trim3 ctrl_clk vdd vss   notch
+xctrl    ctrl_clk rst_n enable bypass ready vdd vss                                        ctrl
 
 .ends dantrap

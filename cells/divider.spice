@@ -2,7 +2,7 @@
 * divider.spice  Self-correcting Johnson counter, divide by eight
 *-------------------------------------------------------------------------------
 
-.subckt divider clk rst_n enable q0 q1 q2 q3 qb0 qb1 qb2 qb3 vdd vss
+.subckt divider clk rst_n enable q0 q1 q2 q3 qb0 qb1 qb2 qb3 ctrl_clk vdd vss
 
 *-------------------------------------------------------------------------------
 * Reset, held unless rst_n and enable are both high
@@ -105,5 +105,32 @@ xmpx3  qb3   q3    vdd   vdd  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1  $ cross-coupl
 xmnx3  qb3   q3    vss   vss  sg13_lv_nmos  w=0.75u  l=0.13u  ng=1
 xmpy3  q3    qb3   vdd   vdd  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1
 xmny3  q3    qb3   vss   vss  sg13_lv_nmos  w=0.75u  l=0.13u  ng=1
+
+*-------------------------------------------------------------------------------
+* Sequencer clock
+*-------------------------------------------------------------------------------
+
+* ctrl is clocked from q3 through two inverters, and every other output
+* carries the same first inverter, so the eight outputs stay equally loaded.
+* Five flip-flop clock pins hung on q3 alone spread the gaps by 50 ps at tt.
+xmpk0  k0    q0    vdd   vdd  sg13_lv_pmos  w=0.84u l=0.13u  ng=1  $ input stage of the kit's buf_1
+xmnk0  k0    q0    vss   vss  sg13_lv_nmos  w=0.55u l=0.13u  ng=1
+xmpk1  k1    q1    vdd   vdd  sg13_lv_pmos  w=0.84u l=0.13u  ng=1
+xmnk1  k1    q1    vss   vss  sg13_lv_nmos  w=0.55u l=0.13u  ng=1
+xmpk2  k2    q2    vdd   vdd  sg13_lv_pmos  w=0.84u l=0.13u  ng=1
+xmnk2  k2    q2    vss   vss  sg13_lv_nmos  w=0.55u l=0.13u  ng=1
+xmpk3  k3    q3    vdd   vdd  sg13_lv_pmos  w=0.84u l=0.13u  ng=1
+xmnk3  k3    q3    vss   vss  sg13_lv_nmos  w=0.55u l=0.13u  ng=1
+xmpkb0 kb0   qb0   vdd   vdd  sg13_lv_pmos  w=0.84u l=0.13u  ng=1
+xmnkb0 kb0   qb0   vss   vss  sg13_lv_nmos  w=0.55u l=0.13u  ng=1
+xmpkb1 kb1   qb1   vdd   vdd  sg13_lv_pmos  w=0.84u l=0.13u  ng=1
+xmnkb1 kb1   qb1   vss   vss  sg13_lv_nmos  w=0.55u l=0.13u  ng=1
+xmpkb2 kb2   qb2   vdd   vdd  sg13_lv_pmos  w=0.84u l=0.13u  ng=1
+xmnkb2 kb2   qb2   vss   vss  sg13_lv_nmos  w=0.55u l=0.13u  ng=1
+xmpkb3 kb3   qb3   vdd   vdd  sg13_lv_pmos  w=0.84u l=0.13u  ng=1
+xmnkb3 kb3   qb3   vss   vss  sg13_lv_nmos  w=0.55u l=0.13u  ng=1
+
+xmpc   ctrl_clk k3 vdd   vdd  sg13_lv_pmos  w=1.12u l=0.13u  ng=1  $ output stage of buf_1, for one clock pin
+xmnc   ctrl_clk k3 vss   vss  sg13_lv_nmos  w=0.74u l=0.13u  ng=1
 
 .ends divider

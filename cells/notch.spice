@@ -2,14 +2,14 @@
 * notch.spice  Eight-path notch with its clock path
 *-------------------------------------------------------------------------------
 
-.subckt notch rf_in rf_out clk8 rst_n enable bypass trim0 trim1 trim2 trim3 q3 vdd vss
+.subckt notch rf_in rf_out clk8 rst_n enable bypass trim0 trim1 trim2 trim3 ctrl_clk vdd vss
 
 *-------------------------------------------------------------------------------
 * Clock and divider
 *-------------------------------------------------------------------------------
 
 xclock   clk8 clk vdd vss                                       clock_buffer
-xdivider clk rst_n enable q0 q1 q2 q3 qb0 qb1 qb2 qb3 vdd vss   divider
+xdivider clk rst_n enable q0 q1 q2 q3 qb0 qb1 qb2 qb3 ctrl_clk vdd vss   divider
 
 *-------------------------------------------------------------------------------
 * Phase decode and non-overlap

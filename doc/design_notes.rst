@@ -270,3 +270,26 @@ A largest time step of 20 ps in place of 10 ps gave 25.58 dB but took
 5.2 minutes, on a machine that other runs shared, against 3.1 to
 4.6 minutes a corner with 10 ps in the CI run of 31bd310. No saving was
 seen, so 10 ps stays.
+
+21. Sequencer clock load on one counter output
+----------------------------------------------
+
+With ctrl's five flip-flop clock pins on q3, the two handovers that start
+on q3 (3-4 and 7-0) moved, and the gap spread at code 8 grew from 3.9 ps
+to 50.2 ps at tt. One kit buffer at ctrl's clock input still left 9.8 ps
+at tt and 16.9 ps at ss_cold. The divider now gives ctrl its own clock
+through two small inverters on q3, and each of the other seven outputs
+carries the same first inverter, so every output is loaded alike.
+
+22. Synthesis of ctrl for the start-up testbench
+------------------------------------------------
+
+Four faults were met while the gate netlist of ctrl was built for
+ngspice. Yosys called bypass and ready undriven because it did not know
+the kit cells' pin directions, so the Liberty is now read before the
+check. clkbufmap inserted nothing because the kit cells carry no clock-pin
+attribute, so the flip-flop clock pins are marked as clock sinks. A copy
+in which ready and bypass were one net could not be written, because a
+SPICE subcircuit cannot join two ports without a device, so such outputs
+get a buffer. Escaped net names written after splitnets were rejected by
+the converter, which now reads them.

@@ -36,9 +36,8 @@ synth -top ctrl -flatten
 
 dfflibmap -liberty $liberty {*}$dont_use
 
-# The clock enters through one buffer, because q3 of the divider clocks ctrl
-# and every extra femtofarad there shifts the two handovers that start on q3
-# by about 1.5 ps
+# The clock enters through one buffer, so the divider's clock tap, sized
+# for a single buf_1 input, drives one pin
 read_liberty -lib $liberty
 setattr -set clkbuf_sink 1 =sg13g2_*/CLK
 clkbufmap -buf sg13g2_buf_1 X:A ctrl
