@@ -67,9 +67,11 @@ A status of *covered* means the named run exists and passes in sign-off,
      - ctrl clocked by a clock that its own reset stops, so the counter never
        releases or the 16-cycle wait is skipped.
      - Combinational divider reset from rst_n and enable, ctrl clocked by Q3.
-     - logic bench (not built yet); start-up bench rows startup_ready,
-       startup_bypass, startup_order
-     - open
+     - logic bench (enable pulses shorter and longer than the wait, reset
+       in mid-run), rows logic_bench and logic_reset; start-up bench rows
+       startup_ready, startup_bypass, startup_order; release timed by the
+       flow's recovery checks, rows flow_setup_slack and flow_hold_slack
+     - covered
    * - R6
      - medium
      - Sizing the switch for the blocker widens it for nothing and costs S11.
