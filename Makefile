@@ -6,7 +6,7 @@ CONFIG ?= signoff/dantrap.toml
 BENCH  ?= notch
 CORNER ?= tt
 
-.PHONY: setup test signoff sim clean
+.PHONY: setup test signoff sim transfer-data clean
 
 setup:
 	bash .ci/setup
@@ -19,6 +19,10 @@ signoff: setup layout
 
 sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# The model's transfer at tt, from the parameters of the model bench's run
+transfer-data:
+	tclsh scripts/transfer.tcl
 
 clean:
 	rm -rf build

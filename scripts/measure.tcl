@@ -74,8 +74,9 @@ proc measure::peak_for_dbm {dbm} {
 #-------------------------------------------------------------------------------
 
 # Reads an ngspice wrdata file written with wr_singlescale and wr_vecnames.
-# Returns a dict from column name to a list of values, with "time" first.
-proc measure::read_wrdata {path} {
+# Returns a dict from column name to a list of values, with the scale (time,
+# or v-sweep for a DC sweep) first.
+proc measure::read_wrdata {path {scale time}} {
     if {![file readable $path]} {
         error "measure: no waveform file $path"
     }
@@ -87,8 +88,8 @@ proc measure::read_wrdata {path} {
     }
 
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[lindex $names 0] ne "time"} {
-        error "measure: $path does not start with a time column"
+    if {[lindex $names 0] ne $scale} {
+        error "measure: $path does not start with a $scale column"
     }
     set columns [dict create]
     foreach name $names {

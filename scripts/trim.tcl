@@ -7,6 +7,7 @@
 # Runs under signoff as a command bench: the corner's models come from
 # SIGNOFF_HEADER and the cells from SIGNOFF_NETLIST. Figures go to standard
 # output, the step log to standard error and to trim.log in SIGNOFF_DIR.
+# Sourced from another script, the file only defines the procedures.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts bench.tcl]
@@ -139,10 +140,14 @@ proc trim::settle_of {fs} {
     error "trim: no settle for fs = $fs"
 }
 
-# One run of the notch bench deck with its parameters replaced
-proc trim::deck {conditions values} {
+# One run of a bench deck, the notch deck unless named, with its parameters
+# replaced
+proc trim::deck {conditions values {path {}}} {
     variable template
-    set body [bench::read_file $template]
+    if {$path eq {}} {
+        set path $template
+    }
+    set body [bench::read_file $path]
     set body [string map [list {$ROOT} $::root] $body]
     set body [bench::set_params $body $values]
     set lines [split $body "\n"]
@@ -237,6 +242,16 @@ proc trim::run_name {conditions kind fs code} {
 # {conditions kind fs code tone_dbm}. Runs made before are taken from results.
 # Returns a dict from each requested run name to its figures.
 proc trim::main_runs {requests} {
+    set runs [main_decks $requests]
+    set folders [dict create]
+    if {[llength $runs] > 0} {
+        set folders [simulate $runs]
+    }
+    main_read $requests $folders
+}
+
+# Decks of the requested main runs not made before, as {name deck_text}
+proc trim::main_decks {requests} {
     variable results
     set runs {}
     set fresh {}
@@ -249,9 +264,19 @@ proc trim::main_runs {requests} {
         dict set fresh $name $request
         lappend runs [list $name [deck $conditions [main_values $fs $code $tone_dbm]]]
     }
+    return $runs
+}
 
-    if {[llength $runs] > 0} {
-        set folders [simulate $runs]
+# Figures of the requested main runs, reading those simulated into folders
+proc trim::main_read {requests folders} {
+    variable results
+    set fresh {}
+    foreach request $requests {
+        lassign $request conditions kind fs code tone_dbm
+        set name [run_name $conditions $kind $fs $code]
+        if {![dict exists $results $name] && ![dict exists $fresh $name]} {
+            dict set fresh $name $request
+        }
     }
     dict for {name request} $fresh {
         lassign $request conditions kind fs code tone_dbm
@@ -324,10 +349,14 @@ proc trim::step_at_trim {code} {
         s11_fs250 [dict get $at250 s11] \
         image_fs100 [expr {max([dict get $at100 image_low], [dict get $at100 image_high])}] \
         image_fs250 [expr {max([dict get $at250 image_low], [dict get $at250 image_high])}]]
-    say [format "%-5d %10.2f %10.2f %9.2f %9.2f %10.2f" $code \
+    say_step $step
+    return $step
+}
+
+proc trim::say_step {step} {
+    say [format "%-5d %10.2f %10.2f %9.2f %9.2f %10.2f" [dict get $step code] \
         [dict get $step rejection_fs100] [dict get $step rejection_fs250] \
         [dict get $step loss_fs100] [dict get $step loss_fs250] [dict get $step s11_fs250]]
-    return $step
 }
 
 # A code at the hot and cold conditions. Returns its smallest rejection at fs.
@@ -368,8 +397,11 @@ proc trim::drift {code} {
 # and mismatch. While its rejection at fs there is under the specification
 # plus the margin, one code wider is taken, provided it meets the target, loss
 # and S11 at the trim conditions, up to guard_most codes past the first.
+# A step runs the code at the trim conditions and returns its figures, and a
+# drift returns the code's smallest rejection at fs at the hot and cold
+# conditions; both are transistor runs unless other commands are given.
 # Returns the kept code and the list of steps.
-proc trim::search {} {
+proc trim::search {{step_command trim::step_at_trim} {drift_command trim::drift}} {
     variable target_db
     variable loss_max_db
     variable s11_max_db
@@ -383,7 +415,7 @@ proc trim::search {} {
     set steps {}
     set first -1
     for {set code 0} {$code < 16 && $first < 0} {incr code} {
-        lappend steps [step_at_trim $code]
+        lappend steps [{*}$step_command $code]
         set first [measure::pick_code $steps $target_db 0 $loss_max_db $s11_max_db]
     }
     if {$first < 0} {
@@ -398,7 +430,7 @@ proc trim::search {} {
         (one rule for every corner and mismatch sample)"
     set kept $first
     for {set extra 0} {1} {incr extra} {
-        set verdict [measure::guard_verdict [drift $kept] $floor $extra $guard_most]
+        set verdict [measure::guard_verdict [{*}$drift_command $kept] $floor $extra $guard_most]
         if {$verdict eq "hold"} {
             say "guard: code $kept holds $floor dB"
             break
@@ -412,7 +444,7 @@ proc trim::search {} {
             say "guard: no code is wider than $kept"
             break
         }
-        set step [step_at_trim $wider]
+        set step [{*}$step_command $wider]
         lappend steps $step
         if {![measure::step_holds $step $target_db $loss_max_db $s11_max_db]} {
             say "guard: code $wider misses the target, loss or S11 at [describe trim], so code $kept stays"
@@ -567,10 +599,12 @@ proc trim::main {mode} {
     set log {}
 }
 
-set mode [lindex $argv 0]
-if {[catch {trim::main $mode} message options]} {
-    if {[bench::is_void $options] && $trim::log ne {}} {
-        puts $trim::log "run void: $message"
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set mode [lindex $argv 0]
+    if {[catch {trim::main $mode} message options]} {
+        if {[bench::is_void $options] && $trim::log ne {}} {
+            puts $trim::log "run void: $message"
+        }
+        bench::finish_failed trim $message $options [trim::figure_names $mode]
     }
-    bench::finish_failed trim $message $options [trim::figure_names $mode]
 }

@@ -1,0 +1,645 @@
+#-------------------------------------------------------------------------------
+# model.tcl  Runs of the real-number notch model
+#-------------------------------------------------------------------------------
+
+package provide dantrap::model 1.0
+source [file join [file dirname [info script]] trim.tcl]
+
+namespace eval model {
+    variable source [file normalize [file join [file dirname [info script]] .. model notch_model.sv]]
+    variable paths          8
+    variable z0             50.0
+    variable steps          2048
+    variable settle         60e-9
+    variable tone_peak      0.0632
+}
+
+#-------------------------------------------------------------------------------
+# Build and run
+#-------------------------------------------------------------------------------
+
+# Compiles the model into folder. Returns the path of the compiled model.
+proc model::compile {folder} {
+    variable source
+    file mkdir $folder
+    set compiled [file join $folder notch_model.vvp]
+    if {[catch {exec iverilog -g2012 -o $compiled $source 2>@1} message]} {
+        error "model: iverilog failed: $message"
+    }
+    return $compiled
+}
+
+# Parameters are a dict: fs, cin, cout and paths, a list of eight dicts with
+# rsw, cap, ctop, start and width. Tones are {frequency settle window peak}.
+proc model::write_params {path params tones} {
+    variable paths
+    variable z0
+    variable steps
+    if {[llength [dict get $params paths]] != $paths} {
+        error "model: [llength [dict get $params paths]] paths, not $paths"
+    }
+    set channel [open $path w]
+    puts $channel [format "%-8s %.9e" fs [dict get $params fs]]
+    puts $channel [format "%-8s %.9e" source $z0]
+    puts $channel [format "%-8s %.9e" load $z0]
+    puts $channel [format "%-8s %.9e" cin [dict get $params cin]]
+    puts $channel [format "%-8s %.9e" cout [dict get $params cout]]
+    set count $steps
+    if {[dict exists $params steps]} {
+        set count [dict get $params steps]
+    }
+    puts $channel [format "%-8s %d" steps $count]
+    set k 0
+    foreach path [dict get $params paths] {
+        puts $channel [format "path %d %.9e %.9e %.9e %.9e %.9e" $k \
+            [dict get $path rsw] [dict get $path cap] [dict get $path ctop] \
+            [dict get $path start] [dict get $path width]]
+        incr k
+    }
+    foreach tone $tones {
+        lassign $tone frequency settle window peak
+        puts $channel [format "tone %.9e %.9e %.9e %.9e" $frequency $settle $window $peak]
+    }
+    close $channel
+}
+
+# Reads the model's phasor file. Returns a list of dicts with frequency, out,
+# source and in, one for each tone, in the order simulated.
+proc model::read_phasors {path count} {
+    if {![file readable $path]} {
+        error "model: no output file $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    set phasors {}
+    set ended 0
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "#"} {
+            continue
+        }
+        if {$ended} {
+            error "model: $path has lines after its end"
+        }
+        if {[lindex $fields 0] eq "end" && [llength $fields] == 1} {
+            set ended 1
+            continue
+        }
+        if {[lindex $fields 0] ne "tone" || [llength $fields] != 8} {
+            error "model: $path has a garbled line: $line"
+        }
+        foreach value [lrange $fields 1 end] {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                    || [string match -nocase *inf* $value]} {
+                error "model: $path has '$value', which is no number"
+            }
+        }
+        lassign $fields - frequency out_re out_im source_re source_im in_re in_im
+        lappend phasors [dict create frequency $frequency out [list $out_re $out_im] \
+            source [list $source_re $source_im] in [list $in_re $in_im]]
+    }
+    if {!$ended} {
+        error "model: $path does not end, so the model stopped early"
+    }
+    if {[llength $phasors] != $count} {
+        error "model: $path holds [llength $phasors] tones, not $count"
+    }
+    return $phasors
+}
+
+# Parameters of a parameter file, its tone lines left out
+proc model::read_params {path} {
+    variable paths
+    if {![file readable $path]} {
+        error "model: no parameter file $path"
+    }
+    set params [dict create]
+    set list [lrepeat $paths {}]
+    foreach line [split [bench::read_file $path] "\n"] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0 || [lindex $fields 0] eq "tone"} {
+            continue
+        }
+        foreach value [lrange $fields 1 end] {
+            if {![string is double -strict $value]} {
+                error "model: $path has '$value', which is no number"
+            }
+        }
+        switch -- [lindex $fields 0] {
+            path {
+                if {[llength $fields] != 7} {
+                    error "model: $path has a garbled path line: $line"
+                }
+                lassign $fields - k rsw cap ctop start width
+                lset list $k [dict create rsw $rsw cap $cap ctop $ctop start $start width $width]
+            }
+            fs - cin - cout - steps {
+                dict set params [lindex $fields 0] [lindex $fields 1]
+            }
+            source - load {}
+            default {
+                error "model: $path has an unknown setting: $line"
+            }
+        }
+    }
+    foreach key {fs cin cout} {
+        if {![dict exists $params $key]} {
+            error "model: $path sets no $key"
+        }
+    }
+    if {[lsearch -exact $list {}] >= 0} {
+        error "model: $path lacks a path"
+    }
+    dict set params paths $list
+    return $params
+}
+
+# One run of the compiled model in folder
+proc model::run {compiled folder params tones} {
+    file mkdir $folder
+    set params_path [file join $folder model_params.txt]
+    set out_path [file join $folder model_phasors.txt]
+    file delete -force $out_path
+    write_params $params_path $params $tones
+    if {[catch {exec vvp -n $compiled +params=$params_path +out=$out_path 2>@1} message]} {
+        error "model: vvp failed: $message"
+    }
+    read_phasors $out_path [llength $tones]
+}
+
+#-------------------------------------------------------------------------------
+# Figures
+#-------------------------------------------------------------------------------
+
+# Whole cycles of a tone over about the given number of periods of fs. At fs
+# itself this is two periods, the window of the transistor benches.
+proc model::window {frequency fs {periods 2}} {
+    set cycles [expr {max(1, round($periods * $frequency / $fs))}]
+    expr {$cycles / double($frequency)}
+}
+
+proc model::tone {frequency fs {periods 2}} {
+    variable settle
+    variable tone_peak
+    list $frequency $settle [window $frequency $fs $periods] $tone_peak
+}
+
+# S21 referred to a 50 ohm thru, from one tone's phasors
+proc model::s21 {phasor} {
+    measure::s21 [dict get $phasor out] [dict get $phasor source]
+}
+
+proc model::rejection_db {phasor} {
+    measure::rejection_db [s21 $phasor]
+}
+
+# Rejection at fs, in dB
+proc model::depth {compiled folder params} {
+    set fs [dict get $params fs]
+    set phasor [lindex [run $compiled $folder $params [list [tone $fs $fs]]] 0]
+    rejection_db $phasor
+}
+
+#-------------------------------------------------------------------------------
+# Ideal network
+#-------------------------------------------------------------------------------
+
+# Ideal switches of nearly zero resistance, no parasitics and exactly 1/8 duty
+proc model::ideal_params {fs cap {rsw 1e-3}} {
+    variable paths
+    set period [expr {1.0 / $fs}]
+    set list {}
+    for {set k 0} {$k < $paths} {incr k} {
+        lappend list [dict create rsw $rsw cap $cap ctop 0.0 \
+            start [expr {$k * $period / $paths}] width [expr {$period / $paths}]]
+    }
+    dict create fs $fs cin 0.0 cout 0.0 paths $list
+}
+
+#-------------------------------------------------------------------------------
+# Parameters from block runs
+#-------------------------------------------------------------------------------
+
+namespace eval model {
+    variable core_deck   [file normalize [file join [file dirname [info script]] .. benches model_core.sp]]
+    variable phase_deck  [file normalize [file join [file dirname [info script]] .. benches model_phase.sp]]
+    variable phase_settle 40n
+}
+
+# Capacitances and conductance tables of the core run in folder. Returns a
+# dict with cin, cout, and for each path a dict of cap, ctop, ron and its
+# table {gate_volts conductance ...}.
+proc model::read_core {folder} {
+    variable paths
+    measure::check_log [file join $folder run.log]
+    set log [bench::read_file [file join $folder run.log]]
+    set dv [bench::deck_param [bench::read_file [file join $folder run.sp]] dv]
+    set values [dict create]
+    foreach name [list c_rf_in c_rf_out {*}[lmap k [lseq $paths] {list c_top$k c_path$k}]] {
+        foreach single $name {
+            if {![regexp -line "^$single = (\\S+)\\s*$" $log -> value]
+                    || ![string is double -strict $value] || $value <= 0.0} {
+                error "model: the core run printed no capacitance $single"
+            }
+            dict set values $single $value
+        }
+    }
+
+    set table [measure::read_wrdata [file join $folder conductance.dat] v-sweep]
+    set levels [dict get $table v-sweep]
+    set list {}
+    set total_cap 0.0
+    for {set k 0} {$k < $paths} {incr k} {
+        set conductance [lmap current [bench::column $table i(vt$k)] {expr {$current / (2.0 * $dv)}}]
+        set on [lindex $conductance end]
+        if {$on <= 0.0} {
+            error "model: switch $k does not conduct with its gate at [lindex $levels end] V"
+        }
+        set cap [dict get $values c_path$k]
+        set total_cap [expr {$total_cap + $cap}]
+        lappend list [dict create cap $cap ctop [expr {[dict get $values c_top$k] - $cap}] \
+            ron [expr {1.0 / $on}] table [concat {*}[lmap v $levels g $conductance {list $v $g}]]]
+    }
+    dict create cin [dict get $values c_rf_in] \
+        cout [expr {[dict get $values c_rf_out] - $total_cap}] paths $list
+}
+
+proc model::lseq {count} {
+    set list {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend list $k
+    }
+    return $list
+}
+
+# Conductance at a gate level, from the table, held at its ends
+proc model::conductance {table level} {
+    if {$level <= [lindex $table 0]} {
+        return [lindex $table 1]
+    }
+    foreach {v g} $table {
+        if {$level <= $v} {
+            return [expr {$gp + ($g - $gp) * ($level - $vp) / ($v - $vp)}]
+        }
+        set vp $v
+        set gp $g
+    }
+    return $gp
+}
+
+# Effective duty and window centre of each path from the gate waveforms of
+# the phase run over one period from start. Returns a list of {duty centre},
+# centre in seconds after start.
+proc model::read_phase {folder core fs start vdd} {
+    variable paths
+    measure::check_log [file join $folder run.log]
+    set data [measure::read_wrdata [file join $folder gates.dat]]
+    set period [expr {1.0 / $fs}]
+    set stop [expr {$start + $period}]
+    set times [bench::column $data time]
+    set gates [lmap k [lseq $paths] {bench::column $data v(xcore.g$k)}]
+    if {[catch {measure::check_phases $times $gates [expr {0.5 * $vdd}]} message]} {
+        bench::void $message
+    }
+    if {[lindex $times 0] > $start || [lindex $times end] < $stop} {
+        error "model: the gate waveforms do not cover $start to $stop"
+    }
+
+    set omega [expr {2.0 * acos(-1.0) / $period}]
+    set windows {}
+    for {set k 0} {$k < $paths} {incr k} {
+        set path [lindex [dict get $core paths] $k]
+        set table [dict get $path table]
+        set sum 0.0
+        set sum_cos 0.0
+        set sum_sin 0.0
+        set previous {}
+        foreach t $times v [lindex $gates $k] {
+            if {$t < $start || $t > $stop} {
+                continue
+            }
+            set g [conductance $table $v]
+            set phase [expr {$omega * ($t - $start)}]
+            set gc [expr {$g * cos($phase)}]
+            set gs [expr {$g * sin($phase)}]
+            if {$previous ne {}} {
+                lassign $previous tp gp gcp gsp
+                set dt [expr {$t - $tp}]
+                set sum [expr {$sum + 0.5 * $dt * ($g + $gp)}]
+                set sum_cos [expr {$sum_cos + 0.5 * $dt * ($gc + $gcp)}]
+                set sum_sin [expr {$sum_sin + 0.5 * $dt * ($gs + $gsp)}]
+            }
+            set previous [list $t $g $gc $gs]
+        }
+        set duty [expr {$sum * [dict get $path ron] / $period}]
+        if {$duty <= 0.0} {
+            bench::void "switch $k never conducts"
+        }
+        set centre [expr {atan2($sum_sin, $sum_cos) / $omega}]
+        if {$centre < 0.0} {
+            set centre [expr {$centre + $period}]
+        }
+        lappend windows [list $duty $centre]
+    }
+    return $windows
+}
+
+# Model parameters at one fs from the core figures and the path windows
+proc model::params {core windows fs} {
+    set period [expr {1.0 / $fs}]
+    set list {}
+    foreach path [dict get $core paths] window $windows {
+        lassign $window duty centre
+        set width [expr {$duty * $period}]
+        set start [expr {fmod($centre - 0.5 * $width + $period, $period)}]
+        lappend list [dict create rsw [dict get $path ron] cap [dict get $path cap] \
+            ctop [dict get $path ctop] start $start width $width]
+    }
+    dict create fs $fs cin [dict get $core cin] cout [dict get $core cout] paths $list
+}
+
+#-------------------------------------------------------------------------------
+# Block runs at named conditions
+#-------------------------------------------------------------------------------
+
+namespace eval model {
+    variable cores    [dict create]
+    variable windows  [dict create]
+    variable compiled {}
+    variable printed  {}
+}
+
+proc model::core_name {conditions} {
+    format %s_model_core $conditions
+}
+
+proc model::phase_name {conditions fs code} {
+    format %s_model_phase_fs%d_code%02d $conditions [expr {int($fs / 1e6)}] $code
+}
+
+# Decks of the block runs that requests {conditions fs code} need and that
+# were not made before, as {name deck_text}
+proc model::block_decks {requests} {
+    variable cores
+    variable windows
+    variable core_deck
+    variable phase_deck
+    variable phase_settle
+    set runs {}
+    set names {}
+    foreach request $requests {
+        lassign $request conditions fs code
+        set name [phase_name $conditions $fs $code]
+        if {![dict exists $windows $name] && $name ni $names} {
+            lappend names $name
+            lappend runs [list $name [trim::deck $conditions \
+                [dict create fs $fs code $code settle $phase_settle] $phase_deck]]
+        }
+    }
+    foreach request $requests {
+        set conditions [lindex $request 0]
+        set name [core_name $conditions]
+        if {![dict exists $cores $conditions] && $name ni $names} {
+            lappend names $name
+            lappend runs [list $name [trim::deck $conditions {} $core_deck]]
+        }
+    }
+    return $runs
+}
+
+proc model::block_read {requests folders} {
+    variable cores
+    variable windows
+    variable phase_settle
+    foreach request $requests {
+        set conditions [lindex $request 0]
+        if {![dict exists $cores $conditions]} {
+            set name [core_name $conditions]
+            if {[catch {read_core [dict get $folders $name]} figures options]} {
+                trim::failed_run $name $figures $options
+            }
+            dict set cores $conditions $figures
+        }
+    }
+    foreach request $requests {
+        lassign $request conditions fs code
+        set name [phase_name $conditions $fs $code]
+        if {![dict exists $windows $name]} {
+            if {[catch {
+                read_phase [dict get $folders $name] [dict get $cores $conditions] $fs \
+                    [bench::spice_number $phase_settle] [trim::vdd $conditions]
+            } figures options]} {
+                trim::failed_run $name $figures $options
+            }
+            dict set windows $name $figures
+        }
+    }
+}
+
+# Transistor main runs and block runs in one pool. Returns the transistor
+# depth of each main request, by run name.
+proc model::simulate {main_requests block_requests} {
+    set runs [concat [trim::main_decks $main_requests] [block_decks $block_requests]]
+    set folders [dict create]
+    if {[llength $runs] > 0} {
+        set folders [trim::simulate $runs]
+    }
+    set depths [dict create]
+    foreach request $main_requests {
+        lassign $request conditions kind fs code
+        set name [trim::run_name $conditions $kind $fs $code]
+        if {[catch {transistor_depth [dict get $folders $name] $fs} depth options]} {
+            trim::failed_run $name $depth $options
+        }
+        dict set depths $name $depth
+    }
+    block_read $block_requests $folders
+    return $depths
+}
+
+# Rejection at fs of one whole-circuit run, clock feedthrough removed. The
+# phase order is not judged here, so that a circuit whose gates are wired
+# wrong still gives a depth to compare with the model.
+proc model::transistor_depth {folder fs} {
+    measure::check_log [file join $folder run.log]
+    set run0 [measure::read_wrdata [file join $folder phase0.dat]]
+    set run180 [measure::read_wrdata [file join $folder phase180.dat]]
+    set start [bench::spice_number [trim::settle_of $fs]]
+    set window [bench::window $fs]
+    set pass [expr {1.5 * $fs}]
+    set out [measure::cscale [measure::cadd [bench::phasor $run0 v(rf_out) $pass $start $window] \
+                                            [bench::phasor $run180 v(rf_out) $pass $start $window]] 0.5]
+    set source [measure::cscale [measure::cadd [bench::phasor $run0 v(src) $pass $start $window] \
+                                               [bench::phasor $run180 v(src) $pass $start $window]] 0.5]
+    set loss [measure::loss_db [measure::s21 $out $source]]
+    if {$loss > $bench::loss_void_db} {
+        bench::void "loss at 1.5 fs is [format %.2f $loss] dB, over $bench::loss_void_db dB, so the switches do not close"
+    }
+    set out [measure::residue [bench::phasor $run0 v(rf_out) $fs $start $window] \
+                              [bench::phasor $run180 v(rf_out) $fs $start $window]]
+    set source [measure::residue [bench::phasor $run0 v(src) $fs $start $window] \
+                                 [bench::phasor $run180 v(src) $fs $start $window]]
+    measure::rejection_db [measure::s21 $out $source]
+}
+
+proc model::params_at {conditions fs code} {
+    variable cores
+    variable windows
+    params [dict get $cores $conditions] [dict get $windows [phase_name $conditions $fs $code]] $fs
+}
+
+#-------------------------------------------------------------------------------
+# Model figures
+#-------------------------------------------------------------------------------
+
+# Rejection at fs, loss and S11 at 1.5 fs of the model at one fs and code
+proc model::figures {conditions fs code} {
+    variable compiled
+    set params [params_at $conditions $fs $code]
+    set folder [file join [trim::env SIGNOFF_DIR] model \
+        [format %s_fs%d_code%02d $conditions [expr {int($fs / 1e6)}] $code]]
+    set pass [expr {1.5 * $fs}]
+    lassign [run $compiled $folder $params [list [tone $fs $fs] [tone $pass $fs]]] at_fs at_pass
+    dict create rejection [rejection_db $at_fs] \
+        loss [measure::loss_db [s21 $at_pass]] \
+        s11 [measure::s11_db [measure::s11 [dict get $at_pass in] [dict get $at_pass source]]] \
+        params $params
+}
+
+# One trim step on the model: block runs of the code at the trim conditions,
+# then the model at both fs
+proc model::trim_step {code} {
+    set requests [lmap fs $trim::fs_list {list trim $fs $code}]
+    simulate {} $requests
+    set at100 [figures trim 100e6 $code]
+    set at250 [figures trim 250e6 $code]
+    set step [dict create code $code \
+        rejection_fs100 [dict get $at100 rejection] rejection_fs250 [dict get $at250 rejection] \
+        loss_fs100 [dict get $at100 loss] loss_fs250 [dict get $at250 loss] \
+        s11_fs250 [dict get $at250 s11]]
+    trim::say_step $step
+    return $step
+}
+
+# The model's smallest rejection at fs at the hot and cold conditions
+proc model::trim_drift {code} {
+    set requests {}
+    foreach name {hot cold} {
+        foreach fs $trim::fs_list {
+            lappend requests [list $name $fs $code]
+        }
+    }
+    simulate {} $requests
+    set rejections {}
+    set parts {}
+    foreach name {hot cold} {
+        set pair {}
+        foreach fs $trim::fs_list {
+            set rejection [dict get [figures $name $fs $code] rejection]
+            lappend rejections $rejection
+            lappend pair [format %.2f $rejection]
+        }
+        lappend parts "[join $pair { and }] dB at [trim::describe $name]"
+    }
+    set worst [measure::worst $rejections min]
+    trim::say "guard: code $code reaches [join $parts {, }] (100 and 250 MHz), worst [format %.2f $worst] dB"
+    return $worst
+}
+
+#-------------------------------------------------------------------------------
+# Bench
+#-------------------------------------------------------------------------------
+
+proc model::figure_names {} {
+    set names {depth_error_db}
+    foreach tag {fs100 fs250} {
+        lappend names model_depth_${tag}_db transistor_depth_${tag}_db nd_${tag}
+    }
+    lappend names rsw_ohm cap_pf ctop_pf cin_pf cout_pf trim_code
+    return $names
+}
+
+# A figure on standard output, remembered so that a later failure prints
+# only the figures not yet given
+proc model::print {name format value} {
+    variable printed
+    puts [format "%s = $format" $name $value]
+    flush stdout
+    lappend printed $name
+}
+
+proc model::mean {values} {
+    expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
+}
+
+proc model::main {} {
+    variable compiled
+    if {[catch {exec nproc --all} count] || ![string is integer -strict $count] || $count < 1} {
+        error "model: the number of cores is unknown ($count)"
+    }
+    # one third of the cores, as signoff runs the three corners side by side
+    set trim::jobs_at_once [expr {max(1, $count / 3)}]
+    set trim::log [open [file join [trim::env SIGNOFF_DIR] model_trim.log] w]
+    trim::say "corner [trim::env SIGNOFF_CORNER], $trim::jobs_at_once runs at once"
+    set compiled [compile [file join [trim::env SIGNOFF_DIR] model]]
+
+    # Model against transistors at the default code
+    set code $trim::default_code
+    set own [trim::own_name]
+    set main {}
+    set blocks {}
+    foreach fs $trim::fs_list {
+        lappend main [list $own step $fs $code -20]
+        lappend blocks [list $own $fs $code]
+    }
+    trim::say "model and transistors at code $code, [trim::describe own]"
+    set depths [simulate $main $blocks]
+
+    set errors {}
+    set figures {}
+    foreach fs $trim::fs_list {
+        set tag fs[expr {int($fs / 1e6)}]
+        set transistor [dict get $depths [trim::run_name $own step $fs $code]]
+        set model [figures $own $fs $code]
+        set params [dict get $model params]
+        set depth [dict get $model rejection]
+        lappend errors [expr {abs($depth - $transistor)}]
+        set nd [expr {[tcl::mathop::+ {*}[lmap path [dict get $params paths] {dict get $path width}]] * $fs}]
+        trim::say [format "%s: model %.2f dB, transistors %.2f dB, N.D %.4f, windows (start/width, ps) %s" \
+            $tag $depth $transistor $nd [join [lmap path [dict get $params paths] {
+                format "%.1f/%.1f" [expr {1e12 * [dict get $path start]}] [expr {1e12 * [dict get $path width]}]
+            }] { }]]
+        lappend figures model_depth_${tag}_db $depth transistor_depth_${tag}_db $transistor nd_${tag} $nd
+        write_params [file join [trim::env SIGNOFF_DIR] model_params_$tag.txt] $params {}
+    }
+    set paths [dict get $params paths]
+    print depth_error_db %.3f [measure::worst $errors max]
+    foreach {name value} $figures {
+        print $name %.4f $value
+    }
+    print rsw_ohm %.3f [mean [lmap path $paths {dict get $path rsw}]]
+    print cap_pf %.4f [expr {1e12 * [mean [lmap path $paths {dict get $path cap}]]}]
+    print ctop_pf %.4f [expr {1e12 * [mean [lmap path $paths {dict get $path ctop}]]}]
+    print cin_pf %.4f [expr {1e12 * [dict get $params cin]}]
+    print cout_pf %.4f [expr {1e12 * [dict get $params cout]}]
+
+    # Production trim on the model
+    lassign [trim::search model::trim_step model::trim_drift] kept steps
+    if {$kept < 0} {
+        bench::void "the model part fails trim"
+    }
+    print trim_code %d $kept
+    close $trim::log
+    set trim::log {}
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {model::main} message options]} {
+        if {[bench::is_void $options] && $trim::log ne {}} {
+            puts $trim::log "run void: $message"
+        }
+        bench::finish_failed model $message $options \
+            [lmap name [model::figure_names] {expr {$name in $model::printed ? [continue] : $name}}]
+    }
+}
