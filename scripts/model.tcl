@@ -11,7 +11,7 @@ namespace eval model {
     variable z0             50.0
     variable steps          2048
     variable settle         60e-9
-    variable tone_peak      0.0632
+    variable tone_peak      [measure::peak_for_dbm -20]
 }
 
 #-------------------------------------------------------------------------------
@@ -192,13 +192,6 @@ proc model::s21 {phasor} {
 
 proc model::rejection_db {phasor} {
     measure::rejection_db [s21 $phasor]
-}
-
-# Rejection at fs, in dB
-proc model::depth {compiled folder params} {
-    set fs [dict get $params fs]
-    set phasor [lindex [run $compiled $folder $params [list [tone $fs $fs]]] 0]
-    rejection_db $phasor
 }
 
 #-------------------------------------------------------------------------------

@@ -114,4 +114,8 @@ machine.
 `make layout` writes the core's GDS to build/layout from layout/core.tcl,
 and `make layout-png` draws doc/core_layout.png from it with KLayout.
 `make crossings` runs the block benches at the crossings, outside CI,
-and writes build/crossings/results.txt.
+and writes build/crossings/results.txt. `make transfer-data` runs the
+real-number model from 0.5 fs to 1.5 fs at fs = 100 and 250 MHz, with the
+parameters that the last model bench run at tt left in its run folder
+(`make sim BENCH=model CORNER=tt`), and writes build/plots/transfer_fs100.dat
+and transfer_fs250.dat (frequency in Hz, model |S21| in dB).
