@@ -3,13 +3,15 @@
 //------------------------------------------------------------------------------
 
 // Run with +params=FILE +out=FILE. The parameter file holds one setting a
-// line (name and values) and a tone line for each tone to simulate. The output
-// file gets one line of phasors for each tone, then "end".
+// line (name and values) and a tone line for each tone to simulate. A wave
+// line gives a switch's conductance over one period, which then replaces its
+// window. The output file gets one line of phasors for each tone, then "end".
 
 module notch_model;
 
     localparam int PATHS     = 8;
     localparam int MAX_TONES = 256;
+    localparam int MAX_WAVE  = 4096;
     localparam real PI       = 3.14159265358979323846;
 
     //--------------------------------------------------------------------------
@@ -28,6 +30,10 @@ module notch_model;
     real    ctop  [PATHS];            // parasitic on the top plate, F
     real    start [PATHS];            // window start within the period, s
     real    width [PATHS];            // window width, s
+
+    // Conductance over one period, in place of the window when given
+    integer wave_samples [PATHS];
+    real    wave [PATHS][MAX_WAVE];
 
     integer tones;
     real    tone_freq   [MAX_TONES];
@@ -72,8 +78,10 @@ module notch_model;
         cout             = -1.0;
         steps_per_period = -1;
         tones            = 0;
-        for (k = 0; k < PATHS; k++)
+        for (k = 0; k < PATHS; k++) begin
             rsw[k] = -1.0;
+            wave_samples[k] = 0;
+        end
 
         while (!$feof(fd)) begin
             word = "";
@@ -89,6 +97,19 @@ module notch_model;
                 ctop[k]  = v3;
                 start[k] = v4;
                 width[k] = v5;
+            end else if (word == "wave") begin
+                integer samples;
+                integer j;
+                count = $fscanf(fd, "%d %d", k, samples);
+                if (count != 2 || k < 0 || k >= PATHS || samples < 2 || samples > MAX_WAVE)
+                    fail("a wave line does not hold an index and a sample count");
+                for (j = 0; j < samples; j++) begin
+                    count = $fscanf(fd, "%g", value);
+                    if (count != 1 || value < 0.0)
+                        fail("a wave line lacks a conductance");
+                    wave[k][j] = value;
+                end
+                wave_samples[k] = samples;
             end else if (word == "tone") begin
                 count = $fscanf(fd, "%g %g %g %g", v1, v2, v3, v4);
                 if (count != 4)
@@ -150,6 +171,22 @@ module notch_model;
         return overlap / (t1 - t0);
     endfunction
 
+    // Conductance of switch k over the step [t0, t1], from its sampled
+    // waveform when given, else from its window and on resistance
+    function automatic real switch_conductance(input integer k, input real t0, input real t1);
+        real    period, position, fraction, middle;
+        integer j;
+        if (wave_samples[k] == 0)
+            return conducting(k, t0, t1) / rsw[k];
+        period   = 1.0 / fs;
+        middle   = 0.5 * (t0 + t1);
+        position = (middle - period * $floor(middle / period)) / period * wave_samples[k];
+        j        = $rtoi($floor(position));
+        fraction = position - j;
+        j        = j % wave_samples[k];
+        return wave[k][j] * (1.0 - fraction) + wave[k][(j + 1) % wave_samples[k]] * fraction;
+    endfunction
+
     //--------------------------------------------------------------------------
     // One tone
     //--------------------------------------------------------------------------
@@ -195,7 +232,7 @@ module notch_model;
 
             // Top plate k: g (vin - top) = ctop d(top)/dt + cap d(top - vout)/dt
             for (k = 0; k < PATHS; k++) begin
-                g[k] = conducting(k, t, t + h) / rsw[k];
+                g[k] = switch_conductance(k, t, t + h);
                 a[k] = ctop[k] / h;
                 b[k] = cap[k] / h;
                 d[k] = g[k] + a[k] + b[k];

@@ -56,6 +56,13 @@ proc model::write_params {path params tones} {
             [dict get $path start] [dict get $path width]]
         incr k
     }
+    set k 0
+    foreach path [dict get $params paths] {
+        if {[dict exists $path wave]} {
+            puts $channel "wave $k [llength [dict get $path wave]] [join [lmap g [dict get $path wave] {format %.6e $g}] { }]"
+        }
+        incr k
+    }
     foreach tone $tones {
         lassign $tone frequency settle window peak
         puts $channel [format "tone %.9e %.9e %.9e %.9e" $frequency $settle $window $peak]
@@ -116,7 +123,11 @@ proc model::read_params {path} {
     }
     set params [dict create]
     set list [lrepeat $paths {}]
-    foreach line [split [bench::read_file $path] "\n"] {
+    set waves [dict create]
+    set lines [split [bench::read_file $path] "\n"]
+    # wave lines follow the path lines, so they are read first
+    set lines [concat [lsearch -all -inline -glob $lines {wave *}] [lsearch -all -inline -not -glob $lines {wave *}]]
+    foreach line $lines {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] == 0 || [lindex $fields 0] eq "tone"} {
             continue
@@ -132,7 +143,18 @@ proc model::read_params {path} {
                     error "model: $path has a garbled path line: $line"
                 }
                 lassign $fields - k rsw cap ctop start width
-                lset list $k [dict create rsw $rsw cap $cap ctop $ctop start $start width $width]
+                set entry [dict create rsw $rsw cap $cap ctop $ctop start $start width $width]
+                if {[dict exists $waves $k]} {
+                    dict set entry wave [dict get $waves $k]
+                }
+                lset list $k $entry
+            }
+            wave {
+                lassign $fields - k count
+                if {[llength $fields] != $count + 3} {
+                    error "model: $path has a garbled wave line"
+                }
+                dict set waves $k [lrange $fields 3 end]
             }
             fs - cin - cout - steps {
                 dict set params [lindex $fields 0] [lindex $fields 1]
@@ -218,6 +240,7 @@ namespace eval model {
     variable core_deck   [file normalize [file join [file dirname [info script]] .. benches model_core.sp]]
     variable phase_deck  [file normalize [file join [file dirname [info script]] .. benches model_phase.sp]]
     variable phase_settle 40n
+    variable wave_samples 2048
 }
 
 # Capacitances and conductance tables of the core run in folder. Returns a
@@ -244,7 +267,8 @@ proc model::read_core {folder} {
     set list {}
     set total_cap 0.0
     for {set k 0} {$k < $paths} {incr k} {
-        set conductance [lmap current [bench::column $table i(vt$k)] {expr {$current / (2.0 * $dv)}}]
+        # leakage of an open switch can read a few pA negative
+        set conductance [lmap current [bench::column $table i(vt$k)] {expr {max(0.0, $current / (2.0 * $dv))}}]
         set on [lindex $conductance end]
         if {$on <= 0.0} {
             error "model: switch $k does not conduct with its gate at [lindex $levels end] V"
@@ -281,11 +305,13 @@ proc model::conductance {table level} {
     return $gp
 }
 
-# Effective duty and window centre of each path from the gate waveforms of
-# the phase run over one period from start. Returns a list of {duty centre},
-# centre in seconds after start.
+# Effective duty, window centre and conductance waveform of each path from
+# the gate waveforms of the phase run over one period from start. Returns a
+# list of {duty centre wave}, centre in seconds after start and wave sampled
+# evenly over the period from start.
 proc model::read_phase {folder core fs start vdd} {
     variable paths
+    variable wave_samples
     measure::check_log [file join $folder run.log]
     set data [measure::read_wrdata [file join $folder gates.dat]]
     set period [expr {1.0 / $fs}]
@@ -333,21 +359,49 @@ proc model::read_phase {folder core fs start vdd} {
         if {$centre < 0.0} {
             set centre [expr {$centre + $period}]
         }
-        lappend windows [list $duty $centre]
+        lappend windows [list $duty $centre [sample_wave $times [lindex $gates $k] $table \
+            $start $period $wave_samples]]
     }
     return $windows
 }
 
-# Model parameters at one fs from the core figures and the path windows
+# Conductance at count even instants over one period from start
+proc model::sample_wave {times gate table start period count} {
+    set wave {}
+    set index 0
+    set last [expr {[llength $times] - 1}]
+    for {set j 0} {$j < $count} {incr j} {
+        set t [expr {$start + $j * $period / $count}]
+        while {$index < $last - 1 && [lindex $times [expr {$index + 1}]] < $t} {
+            incr index
+        }
+        set t0 [lindex $times $index]
+        set t1 [lindex $times [expr {$index + 1}]]
+        set v0 [lindex $gate $index]
+        set v1 [lindex $gate [expr {$index + 1}]]
+        set level [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0) : $v1}]
+        lappend wave [conductance $table $level]
+    }
+    return $wave
+}
+
+# Model parameters at one fs from the core figures and the path windows. The
+# model follows each switch's sampled conductance. The rectangular window of
+# the same effective duty and centre is kept beside it for the log, because
+# at ss_cold and 250 MHz it made the notch 1.7 dB deeper than the transistors.
 proc model::params {core windows fs} {
     set period [expr {1.0 / $fs}]
     set list {}
     foreach path [dict get $core paths] window $windows {
-        lassign $window duty centre
+        lassign $window duty centre wave
         set width [expr {$duty * $period}]
         set start [expr {fmod($centre - 0.5 * $width + $period, $period)}]
-        lappend list [dict create rsw [dict get $path ron] cap [dict get $path cap] \
+        set entry [dict create rsw [dict get $path ron] cap [dict get $path cap] \
             ctop [dict get $path ctop] start $start width $width]
+        if {$wave ne {}} {
+            dict set entry wave $wave
+        }
+        lappend list $entry
     }
     dict create fs $fs cin [dict get $core cin] cout [dict get $core cout] paths $list
 }

@@ -103,6 +103,42 @@ test parasitic {capacitance on rf_in lowers the depth} -body {
     expr {$loaded < $depth}
 } -result 1
 
+# A sampled conductance that is the window itself gives the window's notch.
+# Samples are joined by straight lines, so each rectangle is one sample
+# shorter than its slot and the window is set to match.
+test wave-window {a rectangular conductance wave matches its window} -body {
+    set saved $ideal
+    set paths [dict get $ideal paths]
+    set count 512
+    set slot [expr {$count / 8}]
+    set sample [expr {1.0 / ($fs * $count)}]
+    for {set k 0} {$k < 8} {incr k} {
+        set path [lindex $paths $k]
+        dict set path rsw 9.0
+        dict set path start [expr {($k * $slot + 0.5) * $sample}]
+        dict set path width [expr {($slot - 1) * $sample}]
+        lset paths $k $path
+    }
+    dict set ideal paths $paths
+    set window_depth [lindex [ideal_rejection [list $fs]] 0]
+
+    # overlapping windows, which the waves must override
+    for {set k 0} {$k < 8} {incr k} {
+        set path [lindex $paths $k]
+        dict set path width [expr {1.3 * $slot * $sample}]
+        set wave {}
+        for {set j 0} {$j < $count} {incr j} {
+            lappend wave [expr {$j / $slot == $k && $j % $slot != 0 ? 1.0 / 9.0 : 0.0}]
+        }
+        dict set path wave $wave
+        lset paths $k $path
+    }
+    dict set ideal paths $paths
+    set wave_depth [lindex [ideal_rejection [list $fs]] 0]
+    set ideal $saved
+    expr {abs($wave_depth - $window_depth) < 0.3 && $window_depth > 20.0}
+} -result 1
+
 #-------------------------------------------------------------------------------
 # Broken output and parameters
 #-------------------------------------------------------------------------------
