@@ -6,7 +6,7 @@ CONFIG ?= signoff/dantrap.toml
 BENCH  ?= notch
 CORNER ?= tt
 
-.PHONY: setup test signoff sim transfer-data clean
+.PHONY: setup test signoff sim transfer-data transfer-png clean
 
 setup:
 	bash .ci/setup
@@ -20,9 +20,15 @@ signoff: setup layout ctrl-netlist
 sim: layout ctrl-netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-# The model's transfer at tt, from the parameters of the model bench's run
+# The model's transfer at tt, from the parameters of the model bench's run,
+# and its chart with the transistor depths of the same run
+MODEL_RUN ?= build/signoff/dantrap/spec/model/tt
+
 transfer-data:
-	tclsh scripts/transfer.tcl
+	tclsh scripts/transfer.tcl $(MODEL_RUN)
+
+transfer-png: transfer-data
+	tclsh scripts/transfer_plot.tcl build/plots $(MODEL_RUN) doc/transfer.png
 
 clean:
 	rm -rf build

@@ -27,6 +27,15 @@ proc plot::label {value} {
     string trimright [format %.2f $value] 0
 }
 
+# A series' own colour, else the next of the palette
+proc plot::colour_of {line index} {
+    variable colours
+    if {[dict exists $line colour]} {
+        return [dict get $line colour]
+    }
+    lindex $colours [expr {$index % [llength $colours]}]
+}
+
 # MVG quoting: the text goes inside single quotes
 proc plot::quote {text} {
     return "'[string map {' \\'} $text]'"
@@ -35,8 +44,8 @@ proc plot::quote {text} {
 # Draws one chart. axes is a dict with title, xlabel, ylabel, x {low high
 # step}, y {low high step} and, if wanted, the legend's place (top_left,
 # top_right, middle_left, middle_right, bottom_left or bottom_right). Each
-# series is a dict with label, points (a flat x y list) and style (line,
-# marker or both).
+# series is a dict with label, points (a flat x y list), style (line,
+# marker or both) and, if wanted, colour.
 proc plot::chart {png axes series} {
     variable width
     variable height
@@ -96,7 +105,7 @@ proc plot::chart {png axes series} {
     # Series, held inside the frame
     set index 0
     foreach line $series {
-        set colour [lindex $colours [expr {$index % [llength $colours]}]]
+        set colour [colour_of $line $index]
         set points [dict get $line points]
         if {[llength $points] < 2 || [llength $points] % 2} {
             error "plot: series '[dict get $line label]' has no x y pairs"
@@ -147,7 +156,7 @@ proc plot::chart {png axes series} {
     }
     set index 0
     foreach line $series {
-        set colour [lindex $colours [expr {$index % [llength $colours]}]]
+        set colour [colour_of $line $index]
         if {[dict get $line style] ne "marker"} {
             lappend draw "fill none" "stroke $colour" "stroke-width 2" "line $x,[expr {$y - 4}] [expr {$x + 22}],[expr {$y - 4}]"
         } else {
