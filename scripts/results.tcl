@@ -231,10 +231,10 @@ proc results::model_table {} {
     set rows {}
     foreach corner $corners {
         lappend rows [list $corner \
-            [figure model $corner model_rejection_fs100_db] \
-            [figure model $corner transistor_rejection_fs100_db] \
-            [figure model $corner model_rejection_fs250_db] \
-            [figure model $corner transistor_rejection_fs250_db] \
+            [figure model $corner model_depth_fs100_db] \
+            [figure model $corner transistor_depth_fs100_db] \
+            [figure model $corner model_depth_fs250_db] \
+            [figure model $corner transistor_depth_fs250_db] \
             [value model_agreement $corner]]
     }
     table {Corner {Model, 100 MHz} {Transistors, 100 MHz} {Model, 250 MHz} {Transistors, 250 MHz}
