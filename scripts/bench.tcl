@@ -53,8 +53,6 @@ proc bench::finish_failed {tool message options names} {
     exit 0
 }
 
-# The eight phases must run one-hot in order, checked over the first periods
-# of the window
 # Times and the eight gate waveforms between low and high, by default those of
 # the notch bench's gates
 proc bench::gate_waves {data low high {names {}}} {
@@ -78,6 +76,8 @@ proc bench::gate_waves {data low high {names {}}} {
     list $times $waves
 }
 
+# The eight phases must run one-hot in order, checked over the first periods
+# of the window
 proc bench::check_phases {data fs start vdd} {
     variable phase_periods
     lassign [gate_waves $data $start [expr {$start + $phase_periods / $fs}]] times waves
