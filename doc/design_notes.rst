@@ -293,3 +293,42 @@ in which ready and bypass were one net could not be written, because a
 SPICE subcircuit cannot join two ports without a device, so such outputs
 get a buffer. Escaped net names written after splitnets were rejected by
 the converter, which now reads them.
+
+23. Rectangular conduction windows in the model
+-----------------------------------------------
+
+With each switch modelled as a rectangular window of its effective duty
+cycle and centre, the model came out 1.73 dB deeper than the transistors
+at ss_cold and 250 MHz, against the 1.5 dB allowed, because the gate edges
+are slow there and the switch conducts through them. The model testbench
+now gives the model each switch's conductance g(v_gate(t)), sampled 2048
+times per period from the phase-path run, and the difference at ss_cold
+fell to 1.30 dB. Switch resistance, effective duty cycle and window are
+still derived and printed.
+
+24. Settling of the phase-path run
+----------------------------------
+
+With 30 ns of settling before the gate waveforms were read, two windows
+that cross the period boundary moved by up to 9 ps against a 60 ns run,
+although the depth changed by only 0.001 dB. The phase-path run now
+settles for 40 ns.
+
+25. A neighbour-gate fault the transistors did not show
+-------------------------------------------------------
+
+The first planted neighbour-gate fault tied the core's gb1 pin to drive0's
+output and left drive1's output open. The transistors gave 26.88 and
+25.49 dB against 26.90 and 25.57 dB, so the model's agreement was still
+met, and the cause was not found. The planted fault now replaces gb1 by
+gb0 throughout the notch cell, so drive0 and drive1 drive one net, and
+the transistors fall to 23.2 dB at 100 MHz at tt, 3.8 dB from the model.
+
+26. Small model faults
+----------------------
+
+A vector made with let in the DC sweep is not visible after the AC run in
+ngspice, so the constant is written inline. The conductance of an open
+switch read slightly negative and stopped the model, so it is clamped at
+zero. Two linearly interpolated windows with no gap overlapped by one
+sample in a test, which cost 3 dB, so that test leaves one sample of gap.
