@@ -21,7 +21,7 @@ proc fail {message} {
 #-------------------------------------------------------------------------------
 
 set design [file join $root rtl ctrl.sv]
-set model  [file join $root benches logic clock_model.sv]
+set models [list [file join $root benches logic clock_model.sv] [file join $root benches logic macro_model.sv]]
 
 # Testbench, count printed, and the other lines it must print
 set runs [dict create \
@@ -60,7 +60,7 @@ dict for {bench expected} $runs {
     file delete $image
 
     if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -c $command_file -s $bench -o $image \
-                    $design $model $source 2>@1} message]} {
+                    $design {*}$models $source 2>@1} message]} {
         fail "$bench does not compile: $message"
     }
     if {[catch {exec vvp -n $image >$log 2>@1} message]} {

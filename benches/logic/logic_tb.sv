@@ -31,22 +31,15 @@ module logic_tb;
     logic [7:0] phase;
     logic [7:0] switch_on;
 
-    clock_model model (
+    macro_model macro (
         .clk8      (clk8),
         .rst_n     (rst_n),
         .enable    (enable),
-        .bypass    (bypass),
         .q3        (q3),
+        .bypass    (bypass),
+        .ready     (ready),
         .phase     (phase),
         .switch_on (switch_on)
-    );
-
-    ctrl dut (
-        .clk    (q3),
-        .rst_n  (rst_n),
-        .enable (enable),
-        .bypass (bypass),
-        .ready  (ready)
     );
 
     // Stopping the clock holds clk8 low
