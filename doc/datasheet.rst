@@ -117,7 +117,37 @@ model, so the trim can be rehearsed on the model before silicon.
 
 .. include:: results.rst
 
-6. Curves
+6. Real-number model
+====================
+
+The model (model/notch_model.sv, real-number SystemVerilog run in Icarus)
+updates the eight paths as a switched-RC network at every time step. Its
+nodes are rf_in, rf_out and the eight top plates, with the 50 ohm source
+and load, the path capacitors, and the parasitic capacitance on rf_in, on
+each top plate and on rf_out. The nodal equations are solved by backward
+Euler, because a closed switch and its top plate have a time constant of
+about 1 ps.
+
+The model testbench measures the parameters at the corner being judged.
+An AC run of the extracted core gives the capacitances, and a DC sweep of
+each switch gives its conductance against gate voltage. A transient of
+the phase path (clock buffer, divider, trim DAC, pulse shapers, gate
+drivers and core) with rf_in held at its bias gives each switch's gate
+waveform. Each switch then follows its conductance over one period,
+sampled 2048 times, from which its on-resistance, effective duty cycle and
+window centre are also printed. Rectangular windows of the same duty
+cycle left the model 1.73 dB too deep at ss_cold, where the gate edges are
+slow. The model leaves out the 1 nF blocking capacitor, the bias feed and
+charge injection, and it is deeper than the transistors at every corner.
+
+With ideal switches, N = 8, C = 7 pF and 50 ohm terminations the model
+gives 26.1 dB of depth and a notch bandwidth of 57.0 MHz, as the parallel
+RLC tank predicts ("Tunable N-Path Notch Filters for Blocker Suppression:
+Modeling and Verification", section III-D). The test that checks this
+runs with the project's other tests (make test) and fails if either
+figure is off by a factor of 2.
+
+7. Curves
 =========
 
 The transfer around fs at both ends of the tuning range is shown below.
@@ -133,7 +163,7 @@ core.
 
 .. image:: trim_codes.png
 
-7. Layout
+8. Layout
 =========
 
 The core holds the eight switches, the eight path capacitors and the last

@@ -332,3 +332,29 @@ ngspice, so the constant is written inline. The conductance of an open
 switch read slightly negative and stopped the model, so it is clamped at
 zero. Two linearly interpolated windows with no gap overlapped by one
 sample in a test, which cost 3 dB, so that test leaves one sample of gap.
+
+27. Gap spread over 22 ps in a mismatch sample
+----------------------------------------------
+
+In the CI run of commit 301f809 the gap spread in mismatch sample 3 at tt
+was 25.17 ps against the 22 ps of finding R16, where the run of 31bd310
+had 19.7 ps at most. The divider's clock tap and ctrl added devices to
+the netlist, so each sample's draws fell on other devices and the five
+samples are five other parts. Their spreads of 12.4 to 25.2 ps point to a
+sigma of 5 to 7 ps a gap, above the 4 ps budget, so the earlier pass was
+not a margin. Rejection at fs in the same samples stays at 25.1 dB or
+more.
+
+The starved source of the leading edge was taken for the cause first.
+With it and the trim DAC's diode at four times the area (32 um by 0.5 um
+and 3.2 um by 0.5 um, so the mirror ratio is kept), sample 3 still spread
+by 26.4 ps. The pattern of the eight gaps in each sample stayed as before,
+shifted by about 12 ps, because the longer channel moved the nominal gap
+(to 6 to 11 ps at tt and -16 to -13 ps at ff_hot), so the source is not
+the main contributor and the change was not kept.
+
+The same five samples were then run with the mismatch of one block
+switched off (mm_ok=0 on its devices). Without the pulse shapers' mismatch
+the spread was 6.8 to 14.2 ps, without the divider's 12.5 to 18.7 ps and
+without the gate drivers' 12.2 to 19.1 ps, against 12.4 to 25.2 ps with
+all of it, so the pulse shaper is the block to mend first.

@@ -307,8 +307,8 @@ two tones 5 MHz apart at 1.5 fs.
 
 Rejection at fs before trim (default code 8) and after trim, with the
 codes kept on the transistors and on the model, is listed in the table
-below. The trim runs at 1.2 V and 27 C on each process corner, and the
-figures after trim are taken at the corner's own supply and temperature.
+below. The trim runs at 1.2 V and 27 C on each process corner, and both
+figures are taken at the corner's own supply and temperature.
 
 }
     append text [trim_table] \n\n
