@@ -135,31 +135,36 @@ the phase path (clock buffer, divider, trim DAC, pulse shapers, gate
 drivers and core) with rf_in held at its bias gives each switch's gate
 waveform. Each switch then follows its conductance over one period,
 sampled 2048 times, from which its on-resistance, effective duty cycle and
-window centre are also printed. Rectangular windows of the same duty
-cycle left the model 1.73 dB too deep at ss_cold, where the gate edges are
-slow. The model leaves out the 1 nF blocking capacitor, the bias feed and
-charge injection, and it is deeper than the transistors at every corner.
+window centre are also printed. In a trial with rectangular windows of
+the same duty cycle the model came out 1.73 dB too deep at ss_cold, where
+the gate edges are slow. The model leaves out the 1 nF blocking
+capacitor, the bias feed and charge injection, and it is deeper than the
+transistors at every corner.
 
 With ideal switches, N = 8, C = 7 pF and 50 ohm terminations the model
-gives 26.1 dB of depth and a notch bandwidth of 57.0 MHz, as the parallel
-RLC tank predicts ("Tunable N-Path Notch Filters for Blocker Suppression:
-Modeling and Verification", section III-D). The test that checks this
-runs with the project's other tests (make test) and fails if either
-figure is off by a factor of 2.
+gives 26.1 dB of depth and a notch bandwidth of 57.0 MHz (make test in the
+CI run of commit 301f809), as the parallel RLC tank predicts ("Tunable
+N-Path Notch Filters for Blocker Suppression: Modeling and Verification",
+section III-D). The test fails if either figure is off by a factor of 2.
 
 7. Curves
 =========
 
 The transfer around fs at both ends of the tuning range is shown below.
-The lines come from the real-number model at tt, with the parameters that
-the model testbench measures at that corner, and the points from the
-whole transistor circuit with the extracted core.
+The lines come from the real-number model at tt and the default code, with
+the parameters that the model testbench measured in the CI run of commit
+301f809, and the points are the depths of the whole transistor circuit,
+with the extracted core, in the same run. The chart is drawn by
+make transfer-png (scripts/transfer.tcl and scripts/transfer_plot.tcl).
 
 .. image:: transfer.png
 
 Rejection at fs and loss at 1.5 fs against trim code are shown below, at
 tt, 1.2 V and 27 C, from the whole transistor circuit with the extracted
-core.
+core at codes 0, 4, 8, 12 and 15. The chart is drawn by make trim-codes
+(scripts/trim_codes.tcl) and comes from its run on commit 4e78bcb, which
+is before the divider's clock tap for ctrl was added. At code 0 and 8 the
+CI run of 301f809 agrees with it to within 0.1 dB.
 
 .. image:: trim_codes.png
 
@@ -171,6 +176,29 @@ driver stages. Its 48 capacitor units sit in a common-centroid array with
 a ring of dummy units, and the eight phase lines are of equal length. The
 core measures 306 by 292 um (0.089 mm2). It passes DRC with no error and
 matches its schematic in LVS, and its extracted netlist is used in every
-testbench that holds the core.
+testbench that holds the core. The picture below is drawn by make
+layout-png (layout/png.py) from the GDS of layout/core.tcl.
 
 .. image:: core_layout.png
+
+9. Verification
+===============
+
+Every row above is judged by the project's sign-off in CI, which builds
+the core layout and the gate netlist of ctrl from source and runs every
+testbench at tt, ss_cold and ff_hot, and in five fixed-seed mismatch
+samples at tt. Four planted faults are run as copies and each must fail
+its row. They are a bypass gate drawn as a NAND2 in gate_driver (fails
+the notch testbench), one switch gate wired to its neighbour's driver
+(fails the model's agreement), a capacitor unit whose top plate misses
+its via (fails the core's LVS) and ctrl releasing the bypass after 8
+cycles (fails the logic testbench). All four were caught in the CI run of
+commit 301f809.
+
+Two items are open in that run. The spread of the eight handover gaps,
+which the project holds to 22 ps in every mismatch sample, was 25.2 ps in
+sample 3, although rejection at fs in that sample is 25.1 dB. The run took
+80 minutes of wall time and 476 minutes of CPU on 8 cores, against an aim
+of 30 minutes. The block testbenches were run at the crossings of supply,
+temperature and passives once before ctrl and the model were added, and
+not again since.

@@ -45,8 +45,8 @@ Passband IIP3 at 1.5 fs, 250 MHz (stretch)  at least 10  13.56   --       --    
 
 Rejection at fs before trim (default code 8) and after trim, with the
 codes kept on the transistors and on the model, is listed in the table
-below. The trim runs at 1.2 V and 27 C on each process corner, and the
-figures after trim are taken at the corner's own supply and temperature.
+below. The trim runs at 1.2 V and 27 C on each process corner, and both
+figures are taken at the corner's own supply and temperature.
 
 =======  ===============  ===============  ==============  ==============  =========  ======================
 Corner   Before, 100 MHz  Before, 250 MHz  After, 100 MHz  After, 250 MHz  Code kept  Code kept on the model
