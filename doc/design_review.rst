@@ -114,8 +114,9 @@ A status of *covered* means the named run exists and passes in sign-off,
      - medium
      - A model with one lumped parasitic capacitance misses 1.4 dB of depth.
      - The model carries capacitance on rf_in, each top plate and rf_out.
-     - row model_agreement (model not built yet)
-     - open
+     - row model_agreement at every corner (0.37 to 1.31 dB in the CI run
+       of 301f809); the model's tank test
+     - covered
    * - R11
      - medium
      - A filter whose switches never close shows about 40 dB at fs.
@@ -142,8 +143,9 @@ A status of *covered* means the named run exists and passes in sign-off,
        short, one bias (nbias) shared by all eight shapers, sources sized
        for about 1 % current match.
      - notch bench rows gap_spread (every corner) and gap_spread_mismatch
-       (five samples); function_mismatch
-     - covered
+       (five samples); function_mismatch. In the CI run of 301f809 sample 3
+       spread by 25.2 ps against 22 ps, while rejection there held 25.1 dB.
+     - open
    * - R14
      - high
      - A short 1/I delay cannot span 120 ps in steps of 15 ps at every
@@ -166,8 +168,10 @@ A status of *covered* means the named run exists and passes in sign-off,
      - A sigma of 4 ps a gap and a 10 ps bound on the spread of eight gaps
        disagree once mismatch is added.
      - 10 ps without mismatch and 22 ps in each mismatch sample.
-     - notch bench rows gap_spread and gap_spread_mismatch
-     - covered
+     - notch bench rows gap_spread and gap_spread_mismatch. The samples of
+       the CI run of 301f809 point to a sigma of 5 to 7 ps a gap, and
+       sample 3 misses 22 ps (Design failures, section 27).
+     - open
 
 2. Second review
 ================
@@ -214,13 +218,16 @@ A second reading of the plan raised the cases below.
 3. Simulation cost
 ==================
 
-One run of .ci/run on a fresh clone of commit 31bd310, on 8 cores with
-nothing else running, took 43.3 minutes of wall time and 304 minutes of
-CPU, against the 30-minute aim of finding R8. The trim searches and the
-mixing samples set its length. The wall time of each bench point, from its
-first to its last file, is listed in the table below with the simulations
-that each trim search ran. All points of all benches run side by side, so
-these times overlap.
+One run of .ci/run on a fresh clone of commit 301f809, on 8 cores, took
+79.7 minutes of wall time and 476 minutes of CPU, against the 30-minute
+aim of finding R8. Other simulations shared the machine for its last
+27 minutes, while the planted faults ran. At 476 CPU minutes on 8 cores
+no run can finish under 60 minutes, so the aim is out of reach with the
+testbenches that the specification asks for. The trim searches set the
+length of the run. The wall time of each bench point, from its first to
+its last file, is listed in the table below. All points of all benches
+run side by side, so these times overlap, and more simulations ran than
+there are cores.
 
 .. list-table::
    :header-rows: 1
@@ -230,34 +237,46 @@ these times overlap.
      - Corner or sample
      - Wall time, min
      - Simulations
-   * - notch
-     - each of tt, ss_cold, ff_hot and samples 1 to 5
-     - 3.1 to 4.6
-     - 1
    * - trim
      - tt, ss_cold, ff_hot
-     - 33.8, 33.4, 36.3
-     - 12, 12, 12
+     - 43.3, 42.8, 46.7
+     - 12 each
    * - mixing
      - samples 1 to 5
-     - 20.7, 26.2, 21.5, 20.4, 13.8
+     - 23.6, 24.8, 24.0, 23.1, 20.6
      - 6 each
    * - linearity
      - tt
-     - 24.0
+     - 27.4
+     - 1
+   * - model
+     - tt, ss_cold, ff_hot
+     - 17.9, 17.3, 19.6
+     - 2 whole circuit, 8 phase path, 3 core
+   * - notch
+     - each of tt, ss_cold, ff_hot and samples 1 to 5
+     - 3.8 to 5.4
      - 1
    * - shaper
      - each corner
-     - 6.8 to 7.4
+     - 6.4 to 8.5
+     - 1
+   * - startup
+     - each corner
+     - 3.4 to 4.1
      - 1
    * - divider, driver
      - each corner
-     - 1.0 to 2.0
+     - 1.2 to 2.5
      - 1
-   * - planted fault
-     - tt
-     - 3.1
+   * - flow, logic
+     - once
+     - 1.5, under 0.1
      - 1
+   * - planted faults (notch, model at every corner, logic)
+     - as their rows
+     - 25.5 in all
+     - as their benches
    * - core configuration (DRC, LVS, extraction, core bench, layout fault)
      - tt, ss_cold, ff_hot
      - under 1
@@ -265,8 +284,9 @@ these times overlap.
 
 Each simulation of the whole circuit holds the fs tone at 0 and at
 180 degrees, so it is two transient runs of 68 ns (fs = 250 MHz) or 80 ns
-(fs = 100 MHz) after the settle was cut to 60 ns. Every part in this run
-keeps code 0, so a trim search is two simulations, and the guard at the
-hot and cold conditions adds four. The rest of each trim bench is the
-judging at the corner's own conditions (offset tone, blocker and default
-code).
+(fs = 100 MHz). Every part in this run keeps code 0, so a trim search is
+two simulations, and the guard at the hot and cold conditions adds four.
+The rest of each trim bench is the judging at the corner's own conditions
+(offset tone, blocker and default code). Two ways of shortening each
+simulation, a shorter settle and a longer largest time step, were tried
+and saved nothing usable (Design failures, section 20).
