@@ -252,7 +252,7 @@ there are cores.
    * - model
      - tt, ss_cold, ff_hot
      - 17.9, 17.3, 19.6
-     - 2 whole circuit, 8 phase path, 3 core
+     - 2 whole circuit, 8 phase path, 3 core (at tt)
    * - notch
      - each of tt, ss_cold, ff_hot and samples 1 to 5
      - 3.8 to 5.4
