@@ -357,4 +357,9 @@ The same five samples were then run with the mismatch of one block
 switched off (mm_ok=0 on its devices). Without the pulse shapers' mismatch
 the spread was 6.8 to 14.2 ps, without the divider's 12.5 to 18.7 ps and
 without the gate drivers' 12.2 to 19.1 ps, against 12.4 to 25.2 ps with
-all of it, so the pulse shaper is the block to mend first.
+all of it, so the pulse shaper is the block to mend first. Within the
+shaper, the same runs without the mismatch of the leading-edge devices
+(precharge, switch, trip and late inverters) gave 14.1 to 25.9 ps, without
+the trailing inverters 13.0 to 22.9 ps, and without the four devices of
+the NOR decode 13.8 to 17.8 ps. The NOR decode, with nMOS of 1 um, is the
+largest single contributor.
