@@ -363,3 +363,10 @@ shaper, the same runs without the mismatch of the leading-edge devices
 the trailing inverters 13.0 to 22.9 ps, and without the four devices of
 the NOR decode 13.8 to 17.8 ps. The NOR decode, with nMOS of 1 um, is the
 largest single contributor.
+
+The NOR decode was then widened to twice its width (nMOS 2 um, pMOS
+8 um). The five samples spread by 13.1 to 24.0 ps, so sample 3 still
+missed 22 ps, and the gap at code 0 at ss_cold rose to +3.2 ps, which
+would miss the overlap that the shaper bench asks for. The change was
+not kept. A decode wide enough to halve its sigma needs four times the
+area and a ramp retuned for the overlap at ss_cold, which is not yet done.
