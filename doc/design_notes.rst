@@ -368,5 +368,9 @@ The NOR decode was then widened to twice its width (nMOS 2 um, pMOS
 8 um). The five samples spread by 13.1 to 24.0 ps, so sample 3 still
 missed 22 ps, and the gap at code 0 at ss_cold rose to +3.2 ps, which
 would miss the overlap that the shaper bench asks for. The change was
-not kept. A decode wide enough to halve its sigma needs four times the
-area and a ramp retuned for the overlap at ss_cold, which is not yet done.
+not kept. With the decode at four times the area (nMOS 4 um, pMOS 16 um)
+the samples spread by 12.8 to 22.5 ps, still over 22 ps, and the gap at
+code 0 at ss_cold rose to +20.9 ps. The decode alone cannot bring the
+spread under 22 ps, so the trailing inverters and the divider outputs must
+be matched better too, and the ramp retuned for the overlap at ss_cold.
+None of the three changes was kept.
