@@ -108,16 +108,11 @@ proc bench::phasor {data name frequency start window} {
 # 1.5 fs. Returns rejection at fs, loss and S11 at 1.5 fs, the harmonic-mixing
 # images of the passband tone at 0.5 fs and 2.5 fs, the supply power and the
 # handover gaps of the 0-degree run.
-proc bench::analyse_pair {file0 file180 logs fs start window vdd} {
+# Rejection at fs and loss at 1.5 fs of a pair of runs with the fs tone at 0
+# and 180 degrees, with the output and source phasors at 1.5 fs. A loss over
+# the void limit means the switches never close, and voids the run.
+proc bench::notch_figures {run0 run180 fs start window} {
     variable loss_void_db
-    foreach log $logs {
-        measure::check_log $log
-    }
-    set run0 [measure::read_wrdata $file0]
-    set run180 [measure::read_wrdata $file180]
-    set edges [check_phases $run0 $fs $start $vdd]
-    check_phases $run180 $fs $start $vdd
-    set gaps [handover_gaps $run0 $fs $start $vdd]
 
     # Rejection at fs, clock feedthrough removed
     set out [measure::residue [phasor $run0 v(rf_out) $fs $start $window] \
@@ -130,14 +125,33 @@ proc bench::analyse_pair {file0 file180 logs fs start window vdd} {
     set pass [expr {1.5 * $fs}]
     set out [measure::cscale [measure::cadd [phasor $run0 v(rf_out) $pass $start $window] \
                                             [phasor $run180 v(rf_out) $pass $start $window]] 0.5]
-    set port [measure::cscale [measure::cadd [phasor $run0 v(port) $pass $start $window] \
-                                             [phasor $run180 v(port) $pass $start $window]] 0.5]
     set source [measure::cscale [measure::cadd [phasor $run0 v(src) $pass $start $window] \
                                                [phasor $run180 v(src) $pass $start $window]] 0.5]
     set loss [measure::loss_db [measure::s21 $out $source]]
     if {$loss > $loss_void_db} {
         void "loss at 1.5 fs is [format %.2f $loss] dB, over $loss_void_db dB, so the switches do not close"
     }
+    dict create rejection $rejection loss $loss pass_out $out pass_source $source
+}
+
+proc bench::analyse_pair {file0 file180 logs fs start window vdd} {
+    foreach log $logs {
+        measure::check_log $log
+    }
+    set run0 [measure::read_wrdata $file0]
+    set run180 [measure::read_wrdata $file180]
+    set edges [check_phases $run0 $fs $start $vdd]
+    check_phases $run180 $fs $start $vdd
+    set gaps [handover_gaps $run0 $fs $start $vdd]
+
+    set main [notch_figures $run0 $run180 $fs $start $window]
+    set rejection [dict get $main rejection]
+    set loss [dict get $main loss]
+    set out [dict get $main pass_out]
+    set source [dict get $main pass_source]
+    set pass [expr {1.5 * $fs}]
+    set port [measure::cscale [measure::cadd [phasor $run0 v(port) $pass $start $window] \
+                                             [phasor $run180 v(port) $pass $start $window]] 0.5]
     set s11 [measure::s11_db [measure::s11 $port $source]]
 
     # Images of the passband tone, relative to it at the output

@@ -512,22 +512,9 @@ proc model::transistor_depth {folder fs} {
     measure::check_log [file join $folder run.log]
     set run0 [measure::read_wrdata [file join $folder phase0.dat]]
     set run180 [measure::read_wrdata [file join $folder phase180.dat]]
-    set start [bench::spice_number [trim::settle_of $fs]]
-    set window [bench::window $fs]
-    set pass [expr {1.5 * $fs}]
-    set out [measure::cscale [measure::cadd [bench::phasor $run0 v(rf_out) $pass $start $window] \
-                                            [bench::phasor $run180 v(rf_out) $pass $start $window]] 0.5]
-    set source [measure::cscale [measure::cadd [bench::phasor $run0 v(src) $pass $start $window] \
-                                               [bench::phasor $run180 v(src) $pass $start $window]] 0.5]
-    set loss [measure::loss_db [measure::s21 $out $source]]
-    if {$loss > $bench::loss_void_db} {
-        bench::void "loss at 1.5 fs is [format %.2f $loss] dB, over $bench::loss_void_db dB, so the switches do not close"
-    }
-    set out [measure::residue [bench::phasor $run0 v(rf_out) $fs $start $window] \
-                              [bench::phasor $run180 v(rf_out) $fs $start $window]]
-    set source [measure::residue [bench::phasor $run0 v(src) $fs $start $window] \
-                                 [bench::phasor $run180 v(src) $fs $start $window]]
-    measure::rejection_db [measure::s21 $out $source]
+    set figures [bench::notch_figures $run0 $run180 $fs \
+        [bench::spice_number [trim::settle_of $fs]] [bench::window $fs]]
+    dict get $figures rejection
 }
 
 proc model::params_at {conditions fs code} {
