@@ -327,3 +327,82 @@ proc bench::analyse_linearity {file logs fs spacing input_dbm start window vdd} 
     set product [measure::db [measure::cabs [phasor $run v(rf_out) [expr {2.0 * $f2 - $f1}] $start $window]]]
     measure::iip3_dbm $input_dbm $fundamental $product
 }
+
+#-------------------------------------------------------------------------------
+# Clock leakage
+#-------------------------------------------------------------------------------
+
+namespace eval bench {
+    # Highest clock line read at the port
+    variable leakage_top 6e9
+}
+
+# Run with both port sources at zero. Every clock line k fs up to the top is
+# read at the port as the power it delivers into the source resistance, over a
+# window of whole clock periods. Returns the lines (dicts of k, frequency,
+# dbm, limit and margin, the margin positive when met) and, as low and high,
+# the line of least margin in each emission band.
+proc bench::analyse_leakage {file logs fs start window vdd} {
+    variable leakage_top
+    foreach log $logs {
+        measure::check_log $log
+    }
+    set run [measure::read_wrdata $file]
+    check_tone_free $run
+    check_phases $run $fs $start $vdd
+
+    set periods [expr {$window * $fs}]
+    if {$periods < 0.5 || abs($periods - round($periods)) > 1e-6} {
+        error "bench: a window of [format %.4g $window] s holds no whole number of clock periods"
+    }
+
+    set lines {}
+    set count [expr {int(floor($leakage_top / $fs * (1.0 + 1e-9)))}]
+    for {set k 1} {$k <= $count} {incr k} {
+        set frequency [expr {$k * $fs}]
+        set dbm [measure::delivered_dbm [measure::cabs [phasor $run v(port) $frequency $start $window]]]
+        set limit [measure::emission_limit $k]
+        lappend lines [dict create k $k frequency $frequency dbm $dbm limit $limit \
+                           margin [expr {$limit - $dbm}]]
+    }
+    dict create lines $lines low [leakage_worst $lines low] high [leakage_worst $lines high]
+}
+
+# A tone left at the port would be read as leakage, so the source must stay
+# at exactly zero
+proc bench::check_tone_free {data} {
+    set index 0
+    foreach value [column $data v(src)] {
+        if {$value != 0.0} {
+            error "bench: v(src) is $value V at sample $index, so the run is not tone-free"
+        }
+        incr index
+    }
+}
+
+# Line of least margin among those of one emission band
+proc bench::leakage_worst {lines band} {
+    set worst {}
+    foreach line $lines {
+        if {[measure::emission_band [dict get $line k]] ne $band} {
+            continue
+        }
+        if {$worst eq {} || [dict get $line margin] < [dict get $worst margin]} {
+            set worst $line
+        }
+    }
+    if {$worst eq {}} {
+        error "bench: no clock line in the $band emission band"
+    }
+    return $worst
+}
+
+# One clock line for a log, frequency in MHz
+proc bench::leakage_line {line} {
+    format "%3d %9.1f %8.2f %7.1f %7.2f" [dict get $line k] [expr {[dict get $line frequency] / 1e6}] \
+        [dict get $line dbm] [dict get $line limit] [dict get $line margin]
+}
+
+proc bench::leakage_heading {} {
+    format "%3s %9s %8s %7s %7s" k MHz dBm limit margin
+}

@@ -69,6 +69,18 @@ proc measure::peak_for_dbm {dbm} {
     expr {sqrt(8.0 * $z0 * 1e-3 * pow(10.0, $dbm / 10.0))}
 }
 
+# Power in dBm that a line of this peak voltage at the port delivers into the
+# 50 ohm source resistance, with the source itself at zero, so 1 mV peak is
+# -50 dBm. Note that available_dbm gives 6 dB less for the same voltage,
+# because it takes the open-circuit voltage of a source.
+proc measure::delivered_dbm {peak_volts} {
+    variable z0
+    if {![string is double -strict $peak_volts] || $peak_volts <= 0.0} {
+        error "measure: no dBm for a peak of '$peak_volts' V"
+    }
+    expr {10.0 * log10($peak_volts * $peak_volts / (2.0 * $z0) / 1e-3)}
+}
+
 #-------------------------------------------------------------------------------
 # Waveform files
 #-------------------------------------------------------------------------------
@@ -127,7 +139,7 @@ proc measure::check_log {path} {
     foreach {pattern reason} {
         {Transient op started}     "the operating point fell back to a transient one"
         {Transient op failed}      "the transient operating point failed"
-        {timestep too small}       "the simulation stopped on a too small timestep"
+        {(?i)timestep too small}   "the simulation stopped on a too small timestep"
         {(?n)^\s*Error\M}          "the simulator reported an error"
         {doAnalyses: }             "the analysis did not finish"
     } {
@@ -480,4 +492,32 @@ proc measure::worst {values sense} {
         max { return [tcl::mathfunc::max {*}$values] }
         default { error "measure: sense must be min or max, not '$sense'" }
     }
+}
+
+#-------------------------------------------------------------------------------
+# Spurious emission limits
+#-------------------------------------------------------------------------------
+
+namespace eval measure {
+    # Receiver limits of CEPT/ERC Recommendation 74-01, in dBm
+    variable emission_limits {low -57.0 high -47.0}
+    variable emission_edge   1e9
+    variable lowest_fs       100e6
+}
+
+# Band of clock line k. The notch tunes down to the lowest fs, so line k falls
+# below the band edge somewhere in the range whenever k times that fs does,
+# and is held to the low band at every fs.
+proc measure::emission_band {k} {
+    variable emission_edge
+    variable lowest_fs
+    if {![string is entier -strict $k] || $k < 1} {
+        error "measure: '$k' is no clock line number"
+    }
+    expr {$k * $lowest_fs < $emission_edge ? "low" : "high"}
+}
+
+proc measure::emission_limit {k} {
+    variable emission_limits
+    dict get $emission_limits [emission_band $k]
 }

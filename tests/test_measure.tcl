@@ -448,7 +448,7 @@ test log-transient-op {a log with a transient operating point fails} -body {
 
 test log-timestep {a log with a too small timestep fails} -body {
     measure::check_log [file join $cases log_timestep.log]
-} -returnCodes error -match glob -result {*timestep*}
+} -returnCodes error -match glob -result {*too small timestep*}
 
 test log-missing {a missing log fails} -body {
     measure::check_log [file join $cases no_such.log]
