@@ -173,10 +173,7 @@ proc measure::tone {times values frequency start stop} {
     set re 0.0
     set im 0.0
     set previous {}
-    foreach t $times v $values {
-        if {$t < $start || $t > $stop} {
-            continue
-        }
+    foreach {t v} [window_points $times $values $start $stop] {
         set fr [expr {$v * cos($omega * $t)}]
         set fi [expr {-$v * sin($omega * $t)}]
         if {$previous ne {}} {
@@ -188,6 +185,30 @@ proc measure::tone {times values frequency start stop} {
         set previous [list $t $fr $fi]
     }
     list [expr {2.0 * $re / $span}] [expr {2.0 * $im / $span}]
+}
+
+# Samples inside [start, stop] as a flat {t v ...} list, with both edges
+# interpolated. A window that stops at the last time step inside it is short
+# by up to one step, which leaks the passband tone into the image bins and
+# moves S11 with the simulator's choice of steps.
+proc measure::window_points {times values start stop} {
+    set points {}
+    set previous {}
+    foreach t $times v $values {
+        if {$previous ne {}} {
+            lassign $previous tp vp
+            foreach edge [list $start $stop] {
+                if {$tp < $edge && $t > $edge} {
+                    lappend points $edge [expr {$vp + ($v - $vp) * ($edge - $tp) / ($t - $tp)}]
+                }
+            }
+        }
+        if {$t >= $start && $t <= $stop} {
+            lappend points $t $v
+        }
+        set previous [list $t $v]
+    }
+    return $points
 }
 
 #-------------------------------------------------------------------------------
@@ -305,10 +326,7 @@ proc measure::sample {times values at} {
 proc measure::mean {times values start stop} {
     set sum 0.0
     set previous {}
-    foreach t $times v $values {
-        if {$t < $start || $t > $stop} {
-            continue
-        }
+    foreach {t v} [window_points $times $values $start $stop] {
         if {$previous ne {}} {
             lassign $previous tp vp
             set sum [expr {$sum + 0.5 * ($t - $tp) * ($v + $vp)}]

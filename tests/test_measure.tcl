@@ -100,6 +100,26 @@ test tone-nonuniform {unevenly spaced samples give the same phasor} -body {
     near [measure::cabs [measure::tone $times $values 125e6 0 8e-9]] 0.2 1e-4
 } -result 1
 
+# Steps of 7 ps from 0.3 ns put neither window edge on a sample. Cut at the
+# last sample inside, a 0.3 V passband tone leaks about 0.5 mV into the
+# 0.5 fs bin, where nothing stands.
+test tone-window-edges {window edges between samples leak no tone into an empty bin} -body {
+    lassign [synth {{375e6 0.3 20} {250e6 0.01 0}} 0.3e-9 10e-9 7e-12] times values
+    set empty [measure::tone $times $values 125e6 1e-9 9e-9]
+    set carrier [measure::tone $times $values 250e6 1e-9 9e-9]
+    list [expr {[measure::cabs $empty] < 1e-5}] [near [measure::cabs $carrier] 0.01 2e-5]
+} -result {1 1}
+
+test mean-window-edges {the mean of a ramp over a window between samples is exact} -body {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 100} {incr k} {
+        lappend times [expr {$k * 7e-12}]
+        lappend values [expr {$k * 7e-12 * 1e9}]
+    }
+    near [measure::mean $times $values 0.1e-9 0.6e-9] 0.35 1e-9
+} -result 1
+
 test tone-window-outside {a window beyond the samples fails} -body {
     lassign [synth {{250e6 0.1 0}} 0 4e-9 1e-12] times values
     measure::tone $times $values 250e6 0 8e-9
