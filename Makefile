@@ -5,6 +5,7 @@
 CONFIG ?= signoff/dantrap.toml
 BENCH  ?= notch
 CORNER ?= tt
+JOBS   ?= 3
 
 .PHONY: setup test signoff sim transfer-data transfer-png clean
 
@@ -17,8 +18,9 @@ test: setup
 signoff: setup layout ctrl-netlist
 	signoff run $(CONFIG)
 
+# A command bench run by hand may use more than one core
 sim: layout ctrl-netlist
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+	DANTRAP_JOBS=$(JOBS) signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # The model's transfer at tt, from the parameters of the model bench's run,
 # and its chart with the transistor depths of the same run
@@ -39,3 +41,4 @@ include sweeps/crossings.mk
 include benches/logic/logic.mk
 include flow/flow.mk
 include sweeps/trim_codes.mk
+include sweeps/noise.mk

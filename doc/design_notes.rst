@@ -374,3 +374,25 @@ code 0 at ss_cold rose to +20.9 ps. The decode alone cannot bring the
 spread under 22 ps, so the trailing inverters and the divider outputs must
 be matched better too, and the ramp retuned for the overlap at ss_cold.
 None of the three changes was kept.
+
+28. Looser tolerances on the whole circuit
+------------------------------------------
+
+Method trap with reltol 2e-3, in place of gear with 1e-3, was run on the
+notch deck at tt beside the deck as signed off, one thread each. It took
+187.5 CPU seconds against 205.2 (8.6 % less), and moved rejection at fs by
+0.08 dB, loss by 0.01 dB and S11 by 0.004 dB, but the harmonic-mixing
+images by 1.6 dB (0.5 fs) and 3.8 dB (2.5 fs) and three of the eight
+handover gaps by 0.45 to 0.57 ps. The images and gaps miss the 0.1 dB and
+0.5 ps that a shorter run must keep, so the tolerances stay as they are.
+
+29. Clock line at 8 fs over the receiver limit at tt
+-----------------------------------------------------
+
+The first tone-free run, at tt, code 0 and fs = 250 MHz, read the line at
+8 fs (2 GHz) at -54.8 dBm against the -57 dBm that every line with k up to
+9 is held to, and the 16 fs line at -52.2 dBm against -47 dBm. The lines
+at 8 fs and 16 fs come from the handovers, where the closing and the
+opening switch move charge into rf_in at slightly different times, so
+they follow the gaps. The rows stand in the pending list with their
+figures, and the handovers are to be charge-balanced next.

@@ -585,12 +585,15 @@ proc model::trim_drift {code} {
 # Bench
 #-------------------------------------------------------------------------------
 
-proc model::figure_names {} {
+proc model::figure_names {mode} {
+    if {$mode eq "trim"} {
+        return {trim_code rsw_kept_ohm nd_kept_fs100 nd_kept_fs250 nf_fs100_db nf_fs250_db}
+    }
     set names {depth_error_db}
     foreach tag {fs100 fs250} {
         lappend names model_depth_${tag}_db transistor_depth_${tag}_db nd_${tag}
     }
-    lappend names rsw_ohm cap_pf ctop_pf cin_pf cout_pf trim_code
+    lappend names rsw_ohm cap_pf ctop_pf cin_pf cout_pf
     return $names
 }
 
@@ -607,20 +610,30 @@ proc model::mean {values} {
     expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
 }
 
-proc model::main {} {
+# The agreement at the default code and the trim on the model are two benches,
+# so that the planted neighbour-gate fault reruns the agreement alone
+proc model::main {mode} {
     variable compiled
-    if {[catch {exec nproc --all} count] || ![string is integer -strict $count] || $count < 1} {
-        error "model: the number of cores is unknown ($count)"
+    if {$mode ni {agreement trim}} {
+        error "model: mode must be agreement or trim, not '$mode'"
     }
-    # one third of the cores, as signoff runs the three corners side by side
-    set trim::jobs_at_once [expr {max(1, $count / 3)}]
-    set trim::log [open [file join [trim::env SIGNOFF_DIR] model_trim.log] w]
+    set trim::jobs_at_once [trim::pool_size]
+    set trim::log [open [file join [trim::env SIGNOFF_DIR] model_$mode.log] w]
     trim::say "corner [trim::env SIGNOFF_CORNER], $trim::jobs_at_once runs at once"
     set compiled [compile [file join [trim::env SIGNOFF_DIR] model]]
-
-    # Model against transistors at the default code
-    set code $trim::default_code
     set own [trim::own_name]
+    if {$mode eq "agreement"} {
+        agreement $own
+    } else {
+        model_trim $own
+    }
+    close $trim::log
+    set trim::log {}
+}
+
+# Model against transistors at the default code
+proc model::agreement {own} {
+    set code $trim::default_code
     set main {}
     set blocks {}
     foreach fs $trim::fs_list {
@@ -657,23 +670,62 @@ proc model::main {} {
     print ctop_pf %.4f [expr {1e12 * [mean [lmap path $paths {dict get $path ctop}]]}]
     print cin_pf %.4f [expr {1e12 * [dict get $params cin]}]
     print cout_pf %.4f [expr {1e12 * [dict get $params cout]}]
+}
 
+proc model::model_trim {own} {
     # Production trim on the model
     lassign [trim::search model::trim_step model::trim_drift] kept steps
     if {$kept < 0} {
         bench::void "the model part fails trim"
     }
     print trim_code %d $kept
-    close $trim::log
-    set trim::log {}
+
+    # Noise figure estimate at the kept code
+    # The trim and its guard have run the kept code at the trim, hot and cold
+    # conditions, which are the three corners' own, so this simulates nothing
+    # there and only a corner of other conditions gets new block runs. An
+    # estimate that cannot be made prints its figures as failed and leaves
+    # the figures above standing.
+    set noise_names {rsw_kept_ohm nd_kept_fs100 nd_kept_fs250 nf_fs100_db nf_fs250_db}
+    if {[catch {
+        uplevel #0 [list source [file join $::root scripts noise.tcl]]
+        simulate {} [lmap fs $trim::fs_list {list $own $fs $kept}]
+        set inputs {}
+        foreach fs $trim::fs_list {
+            set paths [dict get [params_at $own $fs $kept] paths]
+            set rsw [mean [lmap path $paths {dict get $path rsw}]]
+            set nd [expr {[tcl::mathop::+ {*}[lmap path $paths {dict get $path width}]] * $fs}]
+            dict set inputs $fs [list $rsw $nd]
+        }
+        print rsw_kept_ohm %.3f $rsw
+        dict for {fs pair} $inputs {
+            print nd_kept_fs[expr {int($fs / 1e6)}] %.4f [lindex $pair 1]
+        }
+        dict for {fs pair} $inputs {
+            lassign $pair rsw nd
+            set tag fs[expr {int($fs / 1e6)}]
+            set nf [noise::figure_db $rsw $nd]
+            trim::say [format "%s: code %d at %s, Rsw %.2f ohm, N.D %.4f, equation (12) NF %.2f dB and loss %.2f dB (estimate, tank as a short)" \
+                $tag $kept [trim::describe own] $rsw $nd $nf [noise::loss_db $rsw $nd]]
+            print nf_${tag}_db %.3f $nf
+        }
+    } message]} {
+        trim::say "noise estimate failed: $message"
+        foreach name $noise_names {
+            if {$name ni $model::printed} {
+                puts "$name = failed"
+            }
+        }
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {model::main} message options]} {
+    set mode [lindex $argv 0]
+    if {[catch {model::main $mode} message options]} {
         if {[bench::is_void $options] && $trim::log ne {}} {
             puts $trim::log "run void: $message"
         }
         bench::finish_failed model $message $options \
-            [lmap name [model::figure_names] {expr {$name in $model::printed ? [continue] : $name}}]
+            [lmap name [model::figure_names $mode] {expr {$name in $model::printed ? [continue] : $name}}]
     }
 }

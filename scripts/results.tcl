@@ -191,12 +191,12 @@ proc results::trim_table {} {
     set rows {}
     foreach corner $corners {
         lappend rows [list $corner \
-            [figure trim $corner untrimmed_rejection_fs100_db] \
-            [figure trim $corner untrimmed_rejection_fs250_db] \
+            [figure model $corner transistor_depth_fs100_db] \
+            [figure model $corner transistor_depth_fs250_db] \
             [figure trim $corner rejection_fs100_db] \
             [figure trim $corner rejection_fs250_db] \
             [figure trim $corner code 0] \
-            [figure model $corner trim_code 0]]
+            [figure model_trim $corner trim_code 0]]
     }
     table {Corner {Before, 100 MHz} {Before, 250 MHz} {After, 100 MHz} {After, 250 MHz}
         {Code kept} {Code kept on the model}} $rows
@@ -224,6 +224,47 @@ proc results::mixing_table {} {
         lappend rows [list $where [figure mixing $where code 0] [value harmonic_mixing $where 1]]
     }
     table {Sample {Code kept} {Largest product (stretch), dBc}} $rows
+}
+
+# Worst clock line of each band and fs, with its line number k, after trim
+proc results::leakage_table {} {
+    variable corners
+    set rows {}
+    set places {}
+    foreach corner $corners {
+        lappend places $corner trim $corner {}
+    }
+    foreach sample {1 2 3 4 5} {
+        lappend places "tt sample $sample" mixing "tt sample $sample" _mismatch
+    }
+    foreach {where bench label suffix} $places {
+        set cells [list $label]
+        foreach tag {fs100 fs250} {
+            foreach band {low high} {
+                lappend cells "[value leakage_${band}_${tag}${suffix} $where 1] ([figure $bench $where leakage_${band}_${tag}_line 0] fs)"
+            }
+        }
+        lappend rows $cells
+    }
+    table {Corner {100 MHz, k <= 9, dBm} {100 MHz, k >= 10, dBm} {250 MHz, k <= 9, dBm}
+        {250 MHz, k >= 10, dBm}} $rows
+}
+
+# Equation (12) estimate at the kept code, from the trim on the model, beside
+# the loss measured on the transistors after trim
+proc results::noise_table {} {
+    variable corners
+    set rows {}
+    foreach corner $corners {
+        foreach tag {fs100 fs250} {
+            lappend rows [list $corner [string range $tag 2 end] \
+                [figure model_trim $corner rsw_kept_ohm] \
+                [figure model_trim $corner nd_kept_$tag 4] \
+                [figure model_trim $corner nf_${tag}_db] \
+                [figure trim $corner loss_${tag}_db]]
+        }
+    }
+    table {Corner {fs, MHz} {Rsw, ohm} N·D {NF estimate, dB} {Loss after trim, dB}} $rows
 }
 
 proc results::model_table {} {
@@ -308,7 +349,9 @@ two tones 5 MHz apart at 1.5 fs.
 Rejection at fs before trim (default code 8) and after trim, with the
 codes kept on the transistors and on the model, is listed in the table
 below. The trim runs at 1.2 V and 27 C on each process corner, and both
-figures are taken at the corner's own supply and temperature.
+figures are taken at the corner's own supply and temperature. The figure
+before trim is the model bench's own transistor run of the whole circuit
+at the default code, so the trim bench does not run that code again.
 
 }
     append text [trim_table] \n\n
@@ -327,6 +370,17 @@ table below.
 
 }
     append text [mixing_table] \n\n
+    append text {The clock lines that the macro sends back into the 50 ohm antenna port
+are read from a run with no tone at the kept code, after trim, at every
+corner and in every mismatch sample. Each line k fs up to 6 GHz is held to
+the receiver spurious-emission limits of CEPT/ERC Recommendation 74-01,
+-57 dBm below 1 GHz and -47 dBm from 1 GHz up. The notch tunes
+continuously down to 100 MHz, so every line with k up to 9 is held to
+-57 dBm at both fs. The worst line of each band is listed in the table
+below with its k.
+
+}
+    append text [leakage_table] \n\n
     append text {5.4 Model against transistors
 -----------------------------
 
@@ -336,6 +390,15 @@ below. The specification allows 1.5 dB between them.
 
 }
     append text [model_table] \n\n
+    append text {The passband noise figure at 1.5 fs is estimated from equation (12) of
+"Tunable N-Path Notch Filters for Blocker Suppression: Modeling and
+Verification" (section IV-C), with the switch resistance and N·D that the
+trim on the model measured at the kept code and the corner's own supply
+and temperature. The estimates are listed in the table below beside the
+insertion loss measured on the transistors after trim.
+
+}
+    append text [noise_table] \n\n
     append text {5.5 Start-up and control logic
 ------------------------------
 

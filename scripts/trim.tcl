@@ -25,6 +25,7 @@ namespace eval trim {
     variable blocker_dbm    -10
     variable fs_list        {100e6 250e6}
     variable template       [file join $::root benches notch.sp]
+    variable leakage_deck   [file join $::root benches leakage.sp]
     variable jobs_at_once   1
     variable log            {}
 
@@ -64,14 +65,19 @@ proc trim::env {name} {
     set ::env($name)
 }
 
-# Simulations side by side. signoff runs the three corners, or the five
-# mismatch samples, of a bench together and limits each of its own runs to one
-# thread, so plain nproc prints 1 here and the machine's count is shared out.
-proc trim::pool_size {side_by_side} {
-    if {[catch {exec nproc --all} cores] || ![string is integer -strict $cores] || $cores < 1} {
-        error "trim: the number of cores is unknown ($cores)"
+# Simulations side by side. signoff already runs as many bench points at once
+# as there are cores and counts each point as one, so a point runs one
+# simulation at a time unless DANTRAP_JOBS asks for more, as `make sim` does
+# for a bench run by hand.
+proc trim::pool_size {} {
+    if {![info exists ::env(DANTRAP_JOBS)] || $::env(DANTRAP_JOBS) eq ""} {
+        return 1
     }
-    expr {max(1, ($cores + $side_by_side - 1) / $side_by_side)}
+    set jobs $::env(DANTRAP_JOBS)
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "trim: DANTRAP_JOBS must be a whole number of at least 1, not '$jobs'"
+    }
+    return $jobs
 }
 
 #-------------------------------------------------------------------------------
@@ -305,7 +311,7 @@ proc trim::figures {conditions kind fs code} {
     dict get $results [run_name $conditions $kind $fs $code]
 }
 
-proc trim::offset_runs {conditions code} {
+proc trim::offset_decks {conditions code} {
     variable fs_list
     variable offset_hz
     set runs {}
@@ -316,7 +322,13 @@ proc trim::offset_runs {conditions code} {
             window [bench::offset_window $frequency $fs]]
         lappend runs [list [run_name $conditions offset $fs $code] [deck $conditions $values]]
     }
-    set folders [simulate $runs]
+    return $runs
+}
+
+# Rejection at fs + 6 MHz for each fs, from the folders of the offset runs
+proc trim::offset_read {conditions code folders} {
+    variable fs_list
+    variable offset_hz
     set rejections [dict create]
     foreach fs $fs_list {
         set frequency [expr {$fs + $offset_hz}]
@@ -332,6 +344,75 @@ proc trim::offset_runs {conditions code} {
         dict set rejections $fs $rejection
     }
     return $rejections
+}
+
+#-------------------------------------------------------------------------------
+# Clock leakage at the antenna port
+#-------------------------------------------------------------------------------
+
+# One run with no tone at all for each fs. A receiver's emissions are
+# measured with no signal, so these runs are never shared with a tone run.
+proc trim::leakage_decks {conditions code} {
+    variable fs_list
+    variable leakage_deck
+    set runs {}
+    foreach fs $fs_list {
+        set values [dict create fs $fs code $code settle [settle_of $fs] window "{2/fs}"]
+        lappend runs [list [run_name $conditions leakage $fs $code] \
+            [deck $conditions $values $leakage_deck]]
+    }
+    return $runs
+}
+
+# Every line k fs at the port for each fs, logged, with the worst line of
+# each band
+proc trim::leakage_read {conditions code folders} {
+    variable fs_list
+    set readings [dict create]
+    foreach fs $fs_list {
+        set name [run_name $conditions leakage $fs $code]
+        set folder [dict get $folders $name]
+        if {[catch {
+            bench::analyse_leakage [file join $folder leakage.dat] [list [file join $folder run.log]] \
+                $fs [bench::spice_number [settle_of $fs]] [bench::window $fs] [vdd $conditions]
+        } reading options]} {
+            failed_run $name $reading $options
+        }
+        say "leakage at code $code, fs = [expr {int($fs / 1e6)}] MHz, [describe $conditions]:"
+        say "  [bench::leakage_heading]"
+        foreach line [dict get $reading lines] {
+            say "  [bench::leakage_line $line]"
+        }
+        dict set readings $fs $reading
+    }
+    return $readings
+}
+
+# Figures of the worst line against each limit, for each fs
+proc trim::print_leakage {readings} {
+    variable fs_list
+    foreach fs $fs_list {
+        set tag fs[expr {int($fs / 1e6)}]
+        foreach band {low high} {
+            set line [dict get $readings $fs $band]
+            say [format "%s: worst line held to %g dBm is %d fs at %.2f dBm, margin %.2f dB" \
+                $tag [dict get $line limit] [dict get $line k] [dict get $line dbm] [dict get $line margin]]
+            puts [format "leakage_%s_%s_dbm = %.3f" $band $tag [dict get $line dbm]]
+            puts [format "leakage_%s_%s_margin_db = %.3f" $band $tag [dict get $line margin]]
+            puts [format "leakage_%s_%s_line = %d" $band $tag [dict get $line k]]
+        }
+    }
+}
+
+proc trim::leakage_names {} {
+    set names {}
+    foreach tag {fs100 fs250} {
+        foreach band {low high} {
+            lappend names leakage_${band}_${tag}_dbm leakage_${band}_${tag}_margin_db \
+                leakage_${band}_${tag}_line
+        }
+    }
+    return $names
 }
 
 #-------------------------------------------------------------------------------
@@ -469,34 +550,36 @@ proc trim::step_of {steps code} {
 # Benches
 #-------------------------------------------------------------------------------
 
+# Every run at the corner's own supply and temperature goes to the pool at
+# once: the kept code with its blocker, offset tone and tone-free runs
 proc trim::judge {kept} {
     variable fs_list
-    variable default_code
     variable blocker_dbm
 
-    # At the corner's own supply and temperature
     set conditions [own_name]
     say "judged at [describe own]"
 
     set requests {}
     foreach fs $fs_list {
         lappend requests [list $conditions step $fs $kept -20] \
-            [list $conditions step $fs $default_code -20] \
             [list $conditions blocker $fs $kept $blocker_dbm]
     }
-    main_runs $requests
-    set offsets [offset_runs $conditions $kept]
+    set runs [concat [main_decks $requests] [offset_decks $conditions $kept] \
+                     [leakage_decks $conditions $kept]]
+    set folders [simulate $runs]
+    main_read $requests $folders
+    set offsets [offset_read $conditions $kept $folders]
+    set leakage [leakage_read $conditions $kept $folders]
 
     foreach fs $fs_list {
         set tag fs[expr {int($fs / 1e6)}]
         set main [figures $conditions step $fs $kept]
-        set untrimmed [figures $conditions step $fs $default_code]
         set blocker [figures $conditions blocker $fs $kept]
         set offset [dict get $offsets $fs]
 
-        say [format "%s: rejection %.2f dB, offset %.2f dB, loss %.2f dB, S11 %.2f dB, blocker %.2f dB, untrimmed %.2f dB" \
+        say [format "%s: rejection %.2f dB, offset %.2f dB, loss %.2f dB, S11 %.2f dB, blocker %.2f dB" \
             $tag [dict get $main rejection] $offset [dict get $main loss] [dict get $main s11] \
-            [dict get $blocker rejection] [dict get $untrimmed rejection]]
+            [dict get $blocker rejection]]
         puts [format "rejection_%s_db = %.3f" $tag [dict get $main rejection]]
         puts [format "offset_rejection_%s_db = %.3f" $tag $offset]
         puts [format "loss_%s_db = %.3f" $tag [dict get $main loss]]
@@ -504,8 +587,8 @@ proc trim::judge {kept} {
             puts [format "s11_%s_db = %.3f" $tag [dict get $main s11]]
         }
         puts [format "blocker_rejection_%s_db = %.3f" $tag [dict get $blocker rejection]]
-        puts [format "untrimmed_rejection_%s_db = %.3f" $tag [dict get $untrimmed rejection]]
     }
+    print_leakage $leakage
     puts "code = $kept"
 }
 
@@ -536,7 +619,12 @@ proc trim::mixing {kept steps} {
     set product [measure::worst [list [dict get $step image_fs100] [dict get $step image_fs250]] max]
     say [format "images at the kept code: %.2f dBc at 100 MHz, %.2f dBc at 250 MHz" \
         [dict get $step image_fs100] [dict get $step image_fs250]]
+
+    # Figures go out only once every run has been read
+    set conditions [own_name]
+    set leakage [leakage_read $conditions $kept [simulate [leakage_decks $conditions $kept]]]
     puts [format "product_dbc = %.3f" $product]
+    print_leakage $leakage
     puts "code = $kept"
 }
 
@@ -544,7 +632,7 @@ proc trim::mixing {kept steps} {
 # circuit voids a run
 proc trim::figure_names {mode} {
     if {$mode eq "mixing"} {
-        return {product_dbc code}
+        return [list product_dbc {*}[leakage_names] code]
     }
     set names {}
     foreach tag {fs100 fs250} {
@@ -552,9 +640,9 @@ proc trim::figure_names {mode} {
         if {$tag eq "fs250"} {
             lappend names s11_${tag}_db
         }
-        lappend names blocker_rejection_${tag}_db untrimmed_rejection_${tag}_db
+        lappend names blocker_rejection_${tag}_db
     }
-    lappend names code
+    lappend names {*}[leakage_names] code
     if {[guard_corner]} {
         foreach name {hot cold} {
             lappend names guard_${name}_rejection_fs100_db guard_${name}_rejection_fs250_db \
@@ -575,7 +663,7 @@ proc trim::main {mode} {
     if {$mode ni {trim mixing}} {
         error "trim: mode must be trim or mixing, not '$mode'"
     }
-    set jobs_at_once [pool_size [expr {$mode eq "trim" ? 3 : 5}]]
+    set jobs_at_once [pool_size]
     set log [open [file join [env SIGNOFF_DIR] trim.log] w]
     set seed none
     if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
