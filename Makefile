@@ -42,3 +42,4 @@ include benches/logic/logic.mk
 include flow/flow.mk
 include sweeps/trim_codes.mk
 include sweeps/noise.mk
+include sweeps/leakage_tolerance.mk

@@ -147,7 +147,110 @@ CI run of commit 301f809), as the parallel RLC tank predicts ("Tunable
 N-Path Notch Filters for Blocker Suppression: Modeling and Verification",
 section III-D). The test fails if either figure is off by a factor of 2.
 
-7. Curves
+7. Noise
+========
+
+The notch is a periodically switched circuit, and ngspice has neither a
+periodic noise analysis nor device noise in transient. Every noise figure
+in this section is therefore an estimate, and none is backed by a periodic
+noise analysis or a measurement.
+
+7.1 Passband noise figure
+-------------------------
+
+The passband estimate is equation (12) of "Tunable N-Path Notch Filters
+for Blocker Suppression: Modeling and Verification" (section IV-C). The
+tank is taken as a short, and the part of each period in which no switch
+conducts, (1 - N·D)/fs, acts as a mixer that opens the loop, so the source
+and switch noise reach the load directly and folded from every harmonic
+of fs. The noise factor is the output noise over the source's own noise at
+the load, with A_v = N·D·R_L/R_T and R_T = R_L + R_S + R_SW. The folding
+series is summed whole, in closed form. R_SW and N·D are taken by the trim
+on the model from block simulations at the kept code and the corner's own
+supply and temperature, and the figures at every corner are in section 5.4.
+
+At fs = 100 MHz the estimate lies about 1.5 to 2 dB below the loss
+measured at 1.5 fs, because at 150 MHz the tank, with its notches at 100
+and 200 MHz, is no short, and equation (12) does not see that loss. By the
+reference paper's rule of thumb (section IV-C) the noise figure at 1.5 fs
+lies nearer the measured loss.
+
+7.2 Noise of the switch and the bias feed
+-----------------------------------------
+
+The device noise behind these figures is confirmed by a time-invariant
+.noise run of one path held on between the 50 ohm ports, with the rppd
+bias feed and KLU off (benches/noise.sp). Each part of the output noise
+density is divided by the transfer from its own source and set against
+4kT times the device's conductance. The results of make noise
+(scripts/noise_runs.tcl, schematic cells) are listed in the table below,
+alike at both 1.5 fs points. The rppd resistors do make noise.
+
+=======  =========  ===========  =========  ===========  ===============
+Corner   R_on       Switch/4kTR  Feed/4kTR  Source/4kTR  One-path NF, dB
+=======  =========  ===========  =========  ===========  ===============
+tt       8.91 ohm   1.036        1.000      1.000        0.74
+ss_cold  12.71 ohm  1.036        1.000      1.000        1.01
+ff_hot   8.68 ohm   1.037        1.000      1.000        0.73
+=======  =========  ===========  =========  ===========  ===============
+
+The one-path figure has no handover gap and no folding. It stays below the
+loss and does not follow the trim code, so it serves only as this check.
+
+7.3 With the transmitter at fs
+------------------------------
+
+A -10 dBm transmitter at fs leaves 0.19 V on the path capacitors at the
+ideal depth, and each capacitor holds the tone's mean over its own eighth
+of the period, so adjacent capacitors differ by up to 0.142 V. The timing
+error of each handover moves one step of this staircase and leaves a pulse
+at the load of area R_L/R_T times the step times the error, at a rate of
+8 fs (reference paper, section IV-F). The jitter of one edge is taken from
+a .noise deck for each stage of a leading edge, held at half the supply
+(the shaper's ramp at the trip point of its inverter, at code 0), with its
+output noise integrated and divided by the stage's slew from a transient
+with real edges and loads, and the stages added in quadrature. The jitter
+of each stage and the resulting estimate, from make noise (schematic
+cells), are listed in the table below.
+
+=======  ===========  =======  ============  =======================
+Corner   Edge jitter  fs, MHz  Added/source  NF with transmitter, dB
+=======  ===========  =======  ============  =======================
+tt       79.3 fs      100      0.13          1.26
+tt       79.3 fs      250      0.35          2.15
+ss_cold  120.3 fs     100      0.30          2.01
+ss_cold  120.3 fs     250      0.82          3.50
+ff_hot   61.7 fs      100      0.08          1.08
+ff_hot   61.7 fs      250      0.21          1.74
+=======  ===========  =======  ============  =======================
+
+The shaper contributes most of the jitter (64, 110 and 45 fs at tt,
+ss_cold and ff_hot), then the divider's output stage (about 40 fs). The
+added noise is a multiple of the source noise at the load, added to the
+equation (12) factor with the driver testbench's ideal phase pulse as its
+input.
+
+7.4 What the estimates leave out
+--------------------------------
+
+Equation (12) leaves out the tank's impedance at 1.5 fs, the capacitance
+on rf_in and rf_out, the load's noise, the rppd feed (under 0.01 dB in the
+noise testbench), mismatch between paths and the drift of the gap. It
+takes the source and the switch at one temperature, where a 290 K source
+would move the figure by about +0.2 dB at ff_hot and -0.2 dB at ss_cold.
+
+The transmitter-on estimate counts each handover as one edge with the
+full step, which is an upper bound within 3 dB because the opening and
+closing edges come through separate drivers. It counts only the output
+stage of each block, so the inner inverters, the flip-flop's internal
+nodes, the decode NOR and the cross-coupled pair's own regeneration are
+left out. It leaves out noise below the integration limit, flicker noise
+among it (the reciprocal mixing near fs of section IV-F), the master
+clock's own phase noise, supply and substrate noise, and any correlation
+between handovers, and it takes the tone at the ideal depth, which gives
+the largest step.
+
+8. Curves
 =========
 
 The transfer around fs at both ends of the tuning range is shown below.
@@ -168,7 +271,7 @@ CI run of 301f809 agrees with it to within 0.1 dB.
 
 .. image:: trim_codes.png
 
-8. Layout
+9. Layout
 =========
 
 The core holds the eight switches, the eight path capacitors and the last
@@ -181,8 +284,8 @@ layout-png (layout/png.py) from the GDS of layout/core.tcl.
 
 .. image:: core_layout.png
 
-9. Verification
-===============
+10. Verification
+================
 
 Every row above is judged by the project's sign-off in CI, which builds
 the core layout and the gate netlist of ctrl from source and runs every

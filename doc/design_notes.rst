@@ -396,3 +396,49 @@ at 8 fs and 16 fs come from the handovers, where the closing and the
 opening switch move charge into rf_in at slightly different times, so
 they follow the gaps. The rows stand in the pending list with their
 figures, and the handovers are to be charge-balanced next.
+
+30. Settle of the whole-circuit runs
+------------------------------------
+
+Runs of 160 ns at tt, ss_cold, ff_hot and mismatch sample 1 (250 MHz)
+were read with the window sliding from 12 ns on, to find what sets the
+60 ns settle. Two faults were found on the way. The tone reading stopped
+at the last time step inside the window, so the same 60 ns window of two
+runs gave images 0.5 and 1.6 dB apart and S11 0.02 dB apart, and the
+window edges are now interpolated. The 60 ns run has not settled at
+ss_cold either, where rejection at fs reads 0.13 dB below the 92 ns window
+and the 0.5 fs image 2.4 dB away.
+
+Against the 92 ns window, rejection at fs binds first (0.82 dB short at
+ss_cold with a 44 ns settle), then the images. Loss and S11 are within
+0.1 dB from 28 ns, the gaps within 0.5 ps from 20 ns, and power from
+12 ns. Initial conditions on the top plates brought rejection within
+0.1 dB at 38 ns in place of 48 ns at tt, but the values depend on the
+corner's gate timing and bias and would have to come from another run,
+and path 0 overwrites its capacitor while the divider is held in reset.
+An extrapolation of the residue from three windows one period apart
+(Aitken's delta-squared) held rejection within 0.02 dB from a 20 ns
+settle, but the images bind at 0.10 dB with a 44 ns settle at ss_cold and
+in sample 1, where a second mode biases the limit, and the saving was
+11 % (175.9 against 198.5 CPU seconds for the tt pair, run side by side).
+No shorter settle was taken, so every whole-circuit run still settles for
+60 ns.
+
+31. Leakage lines at a tenth of the reltol
+------------------------------------------
+
+make leakage-tolerance ran the tone-free runs at tt and code 0 at reltol
+1e-3 (as signed off) and 1e-4, at both fs. At 1e-4 the operating point
+failed every gmin and source step and fell back to a transient one, which
+the log check rejects, so the tighter runs raise ngspice's iteration
+limits (itl1 and itl2 of 5000), which do not change the accuracy of a
+converged point. Every line within 15 dB of its limit agreed within
+0.55 dB (-54.80 against -54.59 dBm at 8 fs and -52.13 against -51.83 dBm
+at 16 fs at 250 MHz, -69.95 against -70.50 dBm at 8 fs at 100 MHz), so the
+worst line of each band, which the rows hold, is read within 1 dB. Lines
+further below their limits did not agree: the largest differences were
+9.9 dB at 4 fs (100 MHz, -97.4 against -107.3 dBm) and 6.9 dB at 10 fs
+(250 MHz, -80.3 against -87.2 dBm), and the loose run read up to 1.5 dB
+lower than the tight one on lines with 16 dB or more of margin. At reltol
+1e-3 the lines below about -75 dBm are therefore not resolved, and the
+leakage table gives only the worst line of each band.

@@ -215,7 +215,80 @@ A second reading of the plan raised the cases below.
      - start-up bench; rows startup_ready, startup_bypass, startup_order
      - covered
 
-3. Simulation cost
+3. Review of the work after the specification
+=============================================
+
+The plan for clock leakage at the antenna port, the cost of sign-off,
+noise, more drawn blocks and the differential version was read by one
+reviewer who had the specification, the plan, the earlier findings and
+the reference paper. Each finding is listed in the table below with the
+test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 20 6
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - high
+     - Leakage read from the tone runs keeps the tones' even-order products,
+       so lines at 2 fs and 3 fs may be distortion.
+     - Leakage from a run with no tone at the kept code, voided by the
+       one-hot check of the gates, and never shared with a tone run.
+     - leakage rows of the trim bench (every corner) and the mixing bench
+       (every sample); leakage reading tests with planted lines of known
+       level, a tone left at the source, and gates out of order
+     - covered
+   * - L2
+     - high
+     - The -57/-47 dBm step at 1 GHz applied at fs = 100 and 250 MHz only
+       passes a 4 fs line that fails a little below 250 MHz, and the
+       reading stopped at 16 fs.
+     - Every line with k up to 9 held to -57 dBm at both fs, the others to
+       -47 dBm, read up to 6 GHz and logged with its limit and margin.
+     - rows leakage_low_* and leakage_high_* for each fs; tests of the
+       band edge (k = 9 and 10 at both fs) and of the worst pick in both
+       orders
+     - covered
+   * - L3
+     - high
+     - A shortening checked only at tt can move what binds elsewhere, and
+       a tolerance error of 0.1 % of rf_in's bias is near the leakage lines.
+     - Each shortening shown at every corner and sample by a recorded make
+       target; the leakage runs at a tenth of the reltol.
+     - make leakage-tolerance (Design failures, section 31): the worst
+       line of each band agrees within 0.55 dB at reltol 1e-4, but lines
+       16 dB or more below their limits differ by up to 9.9 dB, so not
+       every line holds 1 dB; no run was shortened, because the looser
+       tolerances and the shorter settles that were tried moved figures
+       by more than allowed (sections 28 and 30)
+     - open
+   * - L4
+     - medium
+     - A .noise of one conducting path reads below the loss and the same at
+       every code.
+     - Equation (12) with the block-simulated R_SW and N·D at the kept
+       code, .noise only for the switch and rppd noise, and a
+       transmitter-on estimate from the phase path's jitter.
+     - datasheet, section 7; the trim on the model prints the estimate at
+       every corner; make noise
+     - covered
+   * - L5
+     - medium
+     - Pulse shapers, trim DAC and gate drivers drawn as separate leaves
+       give eight copies of one extraction and leave the phase-line loads
+       out.
+     - The phase path drawn as one leaf cell with one layout key.
+     - not built yet: the phase path stays a schematic with its estimated
+       wire loads
+     - open
+
+4. Simulation cost
 ==================
 
 One run of .ci/run on a fresh clone of commit 301f809, on 8 cores, took

@@ -127,7 +127,9 @@ machine.
     make test       # tests of the measurement code, the model and the netlist writer
     make signoff    # builds the core layout and ctrl's netlist, then signs off signoff/dantrap.toml
 
-`make sim BENCH=trim CORNER=ss_cold` runs one bench at one corner, and
+`make sim BENCH=trim CORNER=ss_cold` runs one bench at one corner (a
+command bench then runs JOBS simulations at once, 3 by default, where
+sign-off runs one for each bench point), and
 `make signoff CONFIG=signoff/core.toml` signs off the drawn core alone.
 The other targets are listed in the table below.
 
@@ -140,6 +142,8 @@ The other targets are listed in the table below.
 | `make flow`         | Places and routes ctrl with the kit's stock OpenROAD flow and prints its slack and violations |
 | `make crossings`    | Runs the block benches at the crossings, outside CI, into build/crossings/results.txt |
 | `make trim-codes`   | Runs the whole circuit at tt over trim codes and draws doc/trim_codes.png (about 40 minutes) |
+| `make noise`        | Runs the .noise testbenches of the switch, the bias feed and the phase path at tt, ss_cold and ff_hot, and writes the noise estimates to build/noise/results.txt |
+| `make leakage-tolerance` | Runs the tone-free leakage runs at tt at a tenth of the reltol beside the signed-off one, and writes the largest line difference to build/leakage_tolerance/results.txt |
 | `make transfer-png` | Runs the model from 0.5 fs to 1.5 fs with the parameters of a model bench run at tt (MODEL_RUN, by default that of the last `make signoff`) and draws doc/transfer.png |
 
 ImageMagick draws the charts, because no plotting package is installed on
