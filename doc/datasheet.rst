@@ -168,6 +168,9 @@ the load, with A_v = N·D·R_L/R_T and R_T = R_L + R_S + R_SW. The folding
 series is summed whole, in closed form. R_SW and N·D are taken by the trim
 on the model from block simulations at the kept code and the corner's own
 supply and temperature, and the figures at every corner are in section 5.4.
+At ff_hot the kept code 0 gives a slight overlap (N·D of 1.0006 and
+1.0033 in the CI run of 23f9ec5), which equation (12) does not cover, so
+no estimate is given there.
 
 At fs = 100 MHz the estimate lies about 1.5 to 2 dB below the loss
 measured at 1.5 fs, because at 150 MHz the tank, with its notches at 100
@@ -298,10 +301,12 @@ its via (fails the core's LVS) and ctrl releasing the bypass after 8
 cycles (fails the logic testbench). All four were caught in the CI run of
 commit 301f809.
 
-Two items are open in that run. The spread of the eight handover gaps,
-which the project holds to 22 ps in every mismatch sample, was 25.2 ps in
-sample 3, although rejection at fs in that sample is 25.1 dB. The run took
-80 minutes of wall time and 476 minutes of CPU on 8 cores, against an aim
-of 30 minutes. The block testbenches were run at the crossings of supply,
-temperature and passives once before ctrl and the model were added, and
-not again since.
+In the CI run of commit 23f9ec5 every locked row was met and all four
+planted faults were caught. Open items, each in the pending list with its
+figure, are the gap spread in mismatch sample 3 (25.2 ps against 22 ps),
+the clock leakage at the antenna port (worst at ff_hot, -42.4 dBm at 8 fs
+and -38.8 dBm at 24 fs with fs = 250 MHz, against -57 and -47 dBm, and in
+four of five mismatch samples), and the run time (67 minutes of wall time
+and 428 minutes of CPU on 8 cores, against 45 minutes and 250). The block
+testbenches were run at the crossings of supply, temperature and passives
+once before ctrl and the model were added, and not again since.

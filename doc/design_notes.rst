@@ -394,8 +394,11 @@ The first tone-free run, at tt, code 0 and fs = 250 MHz, read the line at
 9 is held to, and the 16 fs line at -52.2 dBm against -47 dBm. The lines
 at 8 fs and 16 fs come from the handovers, where the closing and the
 opening switch move charge into rf_in at slightly different times, so
-they follow the gaps. The rows stand in the pending list with their
-figures, and the handovers are to be charge-balanced next.
+they follow the gaps. In the CI run of 23f9ec5 the lines are worst at
+ff_hot, where the 8 fs line reads -42.4 dBm and the 24 fs line -38.8 dBm
+at 250 MHz, and in mismatch sample 5 (-45.7 dBm at 8 fs). Only ss_cold
+meets every limit at 250 MHz. The rows stand in the pending list with
+their figures, and the handovers are to be charge-balanced next.
 
 30. Settle of the whole-circuit runs
 ------------------------------------

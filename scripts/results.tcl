@@ -250,6 +250,16 @@ proc results::leakage_table {} {
         {250 MHz, k >= 10, dBm}} $rows
 }
 
+# The estimate is printed as failed where N·D exceeds 1, which equation (12)
+# does not cover
+proc results::noise_figure {corner tag} {
+    set found [figures model_trim $corner]
+    if {![dict exists $found nf_${tag}_db]} {
+        return "none (N·D over 1)"
+    }
+    number [dict get $found nf_${tag}_db] 2
+}
+
 # Equation (12) estimate at the kept code, from the trim on the model, beside
 # the loss measured on the transistors after trim
 proc results::noise_table {} {
@@ -260,7 +270,7 @@ proc results::noise_table {} {
             lappend rows [list $corner [string range $tag 2 end] \
                 [figure model_trim $corner rsw_kept_ohm] \
                 [figure model_trim $corner nd_kept_$tag 4] \
-                [figure model_trim $corner nf_${tag}_db] \
+                [noise_figure $corner $tag] \
                 [figure trim $corner loss_${tag}_db]]
         }
     }

@@ -26,11 +26,17 @@ production trim as the transistors. The datasheet is doc/datasheet.rst.
 ## 1. Results
 
 Every figure below comes from one run of `.ci/run` on a fresh clone of
-commit 301f809. `signoff run signoff/core.toml` ended SIGNOFF PASS.
-`signoff run signoff/dantrap.toml` ended SIGNOFF FAIL, because the row
-gap_spread_mismatch, met in the run before, was missed in one mismatch
-sample. That row now stands in signoff/pending with its figure, so the
-configuration reads OPEN until the pulse shaper's matching is mended. The
+commit 301f809, except where a later run is named. `signoff run
+signoff/core.toml` ended SIGNOFF PASS. The run of commit 23f9ec5 added
+the clock leakage at the antenna port and met every locked row again
+(rejection_fs250 20.5 dB at ff_hot, offset_rejection_fs250 12.5 dB at
+ss_cold, loss_fs100 2.98 dB at ff_hot, S11 -11.75 dB at ff_hot,
+model_agreement 1.29 dB at ss_cold, harmonic mixing -47.0 dBc in sample 3).
+Its leakage rows miss at ff_hot and in four of five mismatch samples
+(worst -38.8 dBm at 24 fs, fs = 250 MHz, ff_hot), and they stand in
+signoff/pending with the gap spread in mismatch sample 3 and the run
+time, so the configuration reads OPEN. doc/results.rst holds every table
+of that run, the leakage lines and the noise estimates among them. The
 core (switches, path capacitors and last driver stages) is simulated from
 its extracted layout in every bench that holds it, and every other block
 from its schematic; the column Source says which. Where a row holds at
