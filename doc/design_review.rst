@@ -291,6 +291,17 @@ test or run that covers it.
 4. Simulation cost
 ==================
 
+One run of .ci/run on a fresh clone of commit 23f9ec5, on 8 cores with
+nothing else running, took 67.1 minutes of wall time, 65.8 of them and
+428 CPU minutes in the sign-off of signoff/dantrap.toml (the spec stage
+56 minutes, the three planted faults 9.4). Against the run of 8ef0107
+(425 CPU minutes) it adds the tone-free leakage runs at every corner and
+sample, and removes the trim bench's default-code runs and two corners of
+the neighbour-gate fault. Each bench point now runs one simulation at a
+time, so no more simulations run than cores. The 45-minute and
+250-CPU-minute budget is missed, and the figures below are those of the
+earlier run of 301f809.
+
 One run of .ci/run on a fresh clone of commit 301f809, on 8 cores, took
 79.7 minutes of wall time and 476 minutes of CPU, against the 30-minute
 aim of finding R8. Other simulations shared the machine for its last
