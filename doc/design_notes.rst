@@ -445,3 +445,33 @@ further below their limits did not agree: the largest differences were
 lower than the tight one on lines with 16 dB or more of margin. At reltol
 1e-3 the lines below about -75 dBm are therefore not resolved, and the
 leakage table gives only the worst line of each band.
+
+32. Fingers of the extracted core simulated one by one
+------------------------------------------------------
+
+Magic writes each finger of a multi-finger PCell as a device of its own,
+so the extracted core held 288 MOS (the 20 fingers of each switch, the 12
+and 4 of each last stage) against 24 in the schematic. The kit's model
+divides the outer fringe capacitance (cfrw) by ng, so a finger simulated
+alone carries the fringe of a one-finger device. An AC run of one switch
+at tt gave 146 fF of gate capacitance for 20 separate fingers of 5 um
+against 108 fF for the same device as one with ng = 20, at the same drain
+current. The extracted core therefore loaded the drivers and rf_in with
+fringe that the drawn device does not have, and it was 49 % of the MOS
+that every whole-circuit run evaluates.
+
+The core is now extracted by layout/extract.tcl, and
+scripts/core_netlist.tcl joins the parallel fingers of each device into
+one with ng fingers and the summed widths, areas and perimeters, keeps
+every wiring capacitance of Magic's extraction (1820 fF), and names the
+phase lines and top plates as in the schematic. Both configurations
+simulate this netlist. The notch deck at tt, run side by side with one
+thread each, took 145.0 CPU seconds against 223.3 with the fingers apart
+(35 % less), and read 25.75 dB of rejection against 25.50 dB, 1.60 dB of
+loss against 1.63 dB, -12.45 dB of S11 against -12.07 dB, 3.12 mW against
+3.39 mW and handover gaps 0.4 to 1.0 ps wider. The core's capacitance on
+rf_in with every switch open fell from 0.744 to 0.592 pF at tt. These
+figures move because the view is corrected, not because a run is
+shortened, so they are not held to the 0.1 dB of a shorter run. Every
+mismatch sample draws fewer numbers, so the five samples are other parts
+than before.

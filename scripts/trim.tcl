@@ -23,6 +23,7 @@ namespace eval trim {
     variable default_code   8
     variable offset_hz      6e6
     variable blocker_dbm    -10
+    variable blocker_corners {tt ss_cold}
     variable fs_list        {100e6 250e6}
     variable template       [file join $::root benches notch.sp]
     variable leakage_deck   [file join $::root benches leakage.sp]
@@ -561,8 +562,10 @@ proc trim::judge {kept} {
 
     set requests {}
     foreach fs $fs_list {
-        lappend requests [list $conditions step $fs $kept -20] \
-            [list $conditions blocker $fs $kept $blocker_dbm]
+        lappend requests [list $conditions step $fs $kept -20]
+        if {[blocker_corner]} {
+            lappend requests [list $conditions blocker $fs $kept $blocker_dbm]
+        }
     }
     set runs [concat [main_decks $requests] [offset_decks $conditions $kept] \
                      [leakage_decks $conditions $kept]]
@@ -574,19 +577,21 @@ proc trim::judge {kept} {
     foreach fs $fs_list {
         set tag fs[expr {int($fs / 1e6)}]
         set main [figures $conditions step $fs $kept]
-        set blocker [figures $conditions blocker $fs $kept]
         set offset [dict get $offsets $fs]
 
-        say [format "%s: rejection %.2f dB, offset %.2f dB, loss %.2f dB, S11 %.2f dB, blocker %.2f dB" \
-            $tag [dict get $main rejection] $offset [dict get $main loss] [dict get $main s11] \
-            [dict get $blocker rejection]]
+        say [format "%s: rejection %.2f dB, offset %.2f dB, loss %.2f dB, S11 %.2f dB" \
+            $tag [dict get $main rejection] $offset [dict get $main loss] [dict get $main s11]]
         puts [format "rejection_%s_db = %.3f" $tag [dict get $main rejection]]
         puts [format "offset_rejection_%s_db = %.3f" $tag $offset]
         puts [format "loss_%s_db = %.3f" $tag [dict get $main loss]]
         if {$fs == 250e6} {
             puts [format "s11_%s_db = %.3f" $tag [dict get $main s11]]
         }
-        puts [format "blocker_rejection_%s_db = %.3f" $tag [dict get $blocker rejection]]
+        if {[blocker_corner]} {
+            set blocker [figures $conditions blocker $fs $kept]
+            say [format "%s: blocker %.2f dB" $tag [dict get $blocker rejection]]
+            puts [format "blocker_rejection_%s_db = %.3f" $tag [dict get $blocker rejection]]
+        }
     }
     print_leakage $leakage
     puts "code = $kept"
@@ -640,7 +645,9 @@ proc trim::figure_names {mode} {
         if {$tag eq "fs250"} {
             lappend names s11_${tag}_db
         }
-        lappend names blocker_rejection_${tag}_db
+        if {[blocker_corner]} {
+            lappend names blocker_rejection_${tag}_db
+        }
     }
     lappend names {*}[leakage_names] code
     if {[guard_corner]} {
@@ -650,6 +657,13 @@ proc trim::figure_names {mode} {
         }
     }
     return $names
+}
+
+# The blocker is judged where the specification names it, at the typical and
+# slow-cold corners
+proc trim::blocker_corner {} {
+    variable blocker_corners
+    expr {[info exists ::env(SIGNOFF_CORNER)] && $::env(SIGNOFF_CORNER) in $blocker_corners}
 }
 
 # The guard rows hold the typical part alone
