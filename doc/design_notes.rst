@@ -475,3 +475,12 @@ figures move because the view is corrected, not because a run is
 shortened, so they are not held to the 0.1 dB of a shorter run. Every
 mismatch sample draws fewer numbers, so the five samples are other parts
 than before.
+
+The target was run again after the fingers of the extracted core were
+joined (section 32). The lines within 16 dB of their limits agreed within
+0.91 dB, the looser run reading lower on each of them (-63.21 against
+-62.47 dBm at 8 fs, -60.00 against -59.18 dBm at 16 fs and -59.56 against
+-58.65 dBm at 24 fs, all at 250 MHz), and the largest difference was
+10.8 dB on the 4 fs line at 100 MHz (far below its limit). The worst line
+of each band therefore still holds 1 dB, but with less than 0.1 dB to
+spare at 24 fs, and every other line does not.

@@ -261,12 +261,13 @@ test or run that covers it.
        a tolerance error of 0.1 % of rf_in's bias is near the leakage lines.
      - Each shortening shown at every corner and sample by a recorded make
        target; the leakage runs at a tenth of the reltol.
-     - make leakage-tolerance (Design failures, section 31): the worst
-       line of each band agrees within 0.55 dB at reltol 1e-4, but lines
-       16 dB or more below their limits differ by up to 9.9 dB, so not
-       every line holds 1 dB; no run was shortened, because the looser
-       tolerances and the shorter settles that were tried moved figures
-       by more than allowed (sections 28 and 30)
+     - make leakage-tolerance (Design failures, section 31), run again
+       on the core with its fingers joined: the lines within 16 dB of
+       their limits agree within 0.91 dB at reltol 1e-4, but lines further
+       below differ by up to 10.8 dB, so not every line holds 1 dB; no run
+       was shortened, because the looser tolerances and the shorter
+       settles that were tried moved figures by more than allowed
+       (sections 28 and 30)
      - open
    * - L4
      - medium
