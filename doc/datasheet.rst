@@ -168,8 +168,8 @@ the load, with A_v = N·D·R_L/R_T and R_T = R_L + R_S + R_SW. The folding
 series is summed whole, in closed form. R_SW and N·D are taken by the trim
 on the model from block simulations at the kept code and the corner's own
 supply and temperature, and the figures at every corner are in section 5.4.
-At ff_hot the kept code 0 gives a slight overlap (N·D of 1.0006 and
-1.0033 in the CI run of 23f9ec5), which equation (12) does not cover, so
+At ff_hot the kept code 0 gives a slight overlap (N·D of 1.0022 and
+1.0072 in the CI run of 85c8c26), which equation (12) does not cover, so
 no estimate is given there.
 
 At fs = 100 MHz the estimate lies about 1.5 to 2 dB below the loss
@@ -259,7 +259,7 @@ the largest step.
 The transfer around fs at both ends of the tuning range is shown below.
 The lines come from the real-number model at tt and the default code, with
 the parameters that the model testbench measured in the CI run of commit
-301f809, and the points are the depths of the whole transistor circuit,
+85c8c26, and the points are the depths of the whole transistor circuit,
 with the extracted core, in the same run. The chart is drawn by
 make transfer-png (scripts/transfer.tcl and scripts/transfer_plot.tcl).
 
@@ -274,6 +274,10 @@ CI run of 301f809 agrees with it to within 0.1 dB.
 
 .. image:: trim_codes.png
 
+This chart was made before the fingers of the extracted core were joined
+(Design failures, section 32), which moves rejection at tt by about
+0.25 dB, and it has not been drawn again since.
+
 9. Layout
 =========
 
@@ -281,8 +285,11 @@ The core holds the eight switches, the eight path capacitors and the last
 driver stages. Its 48 capacitor units sit in a common-centroid array with
 a ring of dummy units, and the eight phase lines are of equal length. The
 core measures 306 by 292 um (0.089 mm2). It passes DRC with no error and
-matches its schematic in LVS, and its extracted netlist is used in every
-testbench that holds the core. The picture below is drawn by make
+matches its schematic in LVS. Magic's extraction of it, with the fingers
+of each device joined into one device as the kit's models expect and every
+wiring capacitance kept (1820 fF), is used in every testbench that holds
+the core (make layout writes it with layout/extract.tcl and
+scripts/core_netlist.tcl). The picture below is drawn by make
 layout-png (layout/png.py) from the GDS of layout/core.tcl.
 
 .. image:: core_layout.png
@@ -291,7 +298,8 @@ layout-png (layout/png.py) from the GDS of layout/core.tcl.
 ================
 
 Every row above is judged by the project's sign-off in CI, which builds
-the core layout and the gate netlist of ctrl from source and runs every
+the core layout, its extraction and the gate netlist of ctrl from source
+and runs every
 testbench at tt, ss_cold and ff_hot, and in five fixed-seed mismatch
 samples at tt. Four planted faults are run as copies and each must fail
 its row. They are a bypass gate drawn as a NAND2 in gate_driver (fails
@@ -299,14 +307,14 @@ the notch testbench), one switch gate wired to its neighbour's driver
 (fails the model's agreement), a capacitor unit whose top plate misses
 its via (fails the core's LVS) and ctrl releasing the bypass after 8
 cycles (fails the logic testbench). All four were caught in the CI run of
-commit 301f809.
+commit 85c8c26.
 
-In the CI run of commit 23f9ec5 every locked row was met and all four
+In the CI run of commit 85c8c26 every locked row was met and all four
 planted faults were caught. Open items, each in the pending list with its
-figure, are the gap spread in mismatch sample 3 (25.2 ps against 22 ps),
-the clock leakage at the antenna port (worst at ff_hot, -42.4 dBm at 8 fs
-and -38.8 dBm at 24 fs with fs = 250 MHz, against -57 and -47 dBm, and in
-four of five mismatch samples), and the run time (67 minutes of wall time
-and 428 minutes of CPU on 8 cores, against 45 minutes and 250). The block
-testbenches were run at the crossings of supply, temperature and passives
+figure, are the gap spread in mismatch sample 3 (23.7 ps against 22 ps),
+the clock leakage at 250 MHz at ff_hot (-46.1 dBm at 8 fs and -41.6 dBm
+at 24 fs, against -57 and -47 dBm) and in mismatch samples 1, 3 and 5,
+and the run time (41.9 minutes of wall time, within its 45, and
+254.6 minutes of CPU on 8 cores, against 250). The block testbenches were
+run at the crossings of supply, temperature and passives
 once before ctrl and the model were added, and not again since.

@@ -400,6 +400,14 @@ at 250 MHz, and in mismatch sample 5 (-45.7 dBm at 8 fs). Only ss_cold
 meets every limit at 250 MHz. The rows stand in the pending list with
 their figures, and the handovers are to be charge-balanced next.
 
+With the fingers of the extracted core joined (section 32), which removes
+fringe capacitance between each gate and rf_in, the CI run of 85c8c26
+read the 8 fs line at tt at -63.2 dBm, within its limit, and every line
+at 100 MHz within its limits at every corner and in every sample. At
+250 MHz the 8 fs line still reads -46.1 dBm and the 24 fs line -41.6 dBm
+at ff_hot, and mismatch samples 1, 3 and 5 miss, with -50.1 dBm at 8 fs
+in sample 5 the worst.
+
 30. Settle of the whole-circuit runs
 ------------------------------------
 

@@ -292,86 +292,85 @@ test or run that covers it.
 4. Simulation cost
 ==================
 
-One run of .ci/run on a fresh clone of commit 23f9ec5, on 8 cores with
-nothing else running, took 67.1 minutes of wall time, 65.8 of them and
-428 CPU minutes in the sign-off of signoff/dantrap.toml (the spec stage
-56 minutes, the three planted faults 9.4). Against the run of 8ef0107
-(425 CPU minutes) it adds the tone-free leakage runs at every corner and
-sample, and removes the trim bench's default-code runs and two corners of
-the neighbour-gate fault. Each bench point now runs one simulation at a
-time, so no more simulations run than cores. The 45-minute and
-250-CPU-minute budget is missed, and the figures below are those of the
-earlier run of 301f809.
+One run of .ci/run on a fresh clone of commit 85c8c26, on 8 cores with
+nothing else running, took 41.9 minutes of wall time and 254.6 minutes of
+CPU (user and system), against the 45 minutes and 250 CPU minutes of the
+budget, so the wall time is met and the CPU time is missed by 2 %. The
+sign-off of signoff/dantrap.toml took 40.1 minutes of wall time and
+251.7 CPU minutes (the spec stage 33.9 minutes, the three planted faults
+6.2), signoff/core.toml 0.5 CPU minutes, and the tests and builds the
+rest. Against the run of 23f9ec5 (67.1 minutes and 428 CPU minutes) the
+saving comes from the core's fingers joined into one device each, which
+takes 35 % off every whole-circuit run (Design failures, section 32),
+and from the blocker runs at ff_hot, where no row judges them. No run was
+shortened, so the figures move only by the correction of the view.
 
-One run of .ci/run on a fresh clone of commit 301f809, on 8 cores, took
-79.7 minutes of wall time and 476 minutes of CPU, against the 30-minute
-aim of finding R8. Other simulations shared the machine for its last
-27 minutes, while the planted faults ran. At 476 CPU minutes on 8 cores
-no run can finish under 60 minutes, so the aim is out of reach with the
-testbenches that the specification asks for. The trim searches set the
-length of the run. The wall time of each bench point, from its first to
-its last file, is listed in the table below. All points of all benches
-run side by side, so these times overlap, and more simulations ran than
-there are cores.
+Every bench point runs one simulation at a time, so no more simulations
+run than cores. The CPU minutes of each bench are listed in the table
+below, summed over its points, with its longest point. They are read from
+the first and last file of each point in the run, which with every core
+busy equals its CPU time within a few percent.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 30 14 12
+   :widths: 14 26 12 12
 
    * - Bench
-     - Corner or sample
-     - Wall time, min
-     - Simulations
-   * - trim
-     - tt, ss_cold, ff_hot
-     - 43.3, 42.8, 46.7
-     - 12 each
+     - Points
+     - CPU, min
+     - Longest point, min
    * - mixing
      - samples 1 to 5
-     - 23.6, 24.8, 24.0, 23.1, 20.6
-     - 6 each
+     - 82.7
+     - 16.8
+   * - trim
+     - tt, ss_cold, ff_hot
+     - 73.0
+     - 25.7 (tt)
+   * - notch
+     - the three corners and samples 1 to 5
+     - 21.8
+     - 3.1
+   * - model
+     - the three corners
+     - 18.8
+     - 6.8
+   * - model_trim
+     - the three corners
+     - 16.5
+     - 5.7
+   * - shaper
+     - the three corners
+     - 11.0
+     - 4.1
    * - linearity
      - tt
-     - 27.4
-     - 1
-   * - model
-     - tt, ss_cold, ff_hot
-     - 17.9, 17.3, 19.6
-     - 2 whole circuit, 8 phase path, 3 core (at tt)
-   * - notch
-     - each of tt, ss_cold, ff_hot and samples 1 to 5
-     - 3.8 to 5.4
-     - 1
-   * - shaper
-     - each corner
-     - 6.4 to 8.5
-     - 1
+     - 8.5
+     - 8.5
    * - startup
-     - each corner
-     - 3.4 to 4.1
-     - 1
-   * - divider, driver
-     - each corner
-     - 1.2 to 2.5
-     - 1
-   * - flow, logic
-     - once
-     - 1.5, under 0.1
-     - 1
-   * - planted faults (notch, model at every corner, logic)
-     - as their rows
-     - 25.5 in all
-     - as their benches
-   * - core configuration (DRC, LVS, extraction, core bench, layout fault)
-     - tt, ss_cold, ff_hot
-     - under 1
-     - 1
+     - the three corners
+     - 8.4
+     - 3.1
+   * - divider, driver, flow, logic
+     - the three corners, or once
+     - 3.9
+     - 1.2
+   * - planted faults
+     - notch and model at tt, logic
+     - about 7
+     - 6.2 (wall)
 
-Each simulation of the whole circuit holds the fs tone at 0 and at
-180 degrees, so it is two transient runs of 68 ns (fs = 250 MHz) or 80 ns
-(fs = 100 MHz). Every part in this run keeps code 0, so a trim search is
-two simulations, and the guard at the hot and cold conditions adds four.
-The rest of each trim bench is the judging at the corner's own conditions
-(offset tone, blocker and default code). Two ways of shortening each
-simulation, a shorter settle and a longer largest time step, were tried
-and saved nothing usable (Design failures, section 20).
+A trim point at tt runs eleven whole-circuit pairs in sequence (the search
+and the guard's hot and cold runs at both fs, the blocker and offset-tone
+pairs and the two tone-free runs), and each mismatch sample seven. The two
+benches hold 61 % of the CPU time and the trim point at tt sets the wall
+time of the spec stage.
+
+The levers of the plan were weighed as follows. Method trap with reltol
+2e-3 saved 8.6 % but moved the images by up to 3.8 dB (Design failures,
+section 28). The 60 ns settle is needed at ss_cold, and initial conditions
+or an extrapolated settle did not hold the images (section 30). Running
+the linearity bench's two fs apart would shorten wall time only, and the
+guard's runs at the corners' own conditions were already shared. The
+rest is the number of runs that the trim rule asks for at every corner
+and sample.

@@ -2,7 +2,7 @@
    results.rst  Written by scripts/results.tcl from one sign-off run; not edited by hand
 
 Every figure in this section comes from one run of .ci/run on a fresh clone
-of commit 23f9ec5. The whole circuit is simulated with the core extracted
+of commit 85c8c26. The whole circuit is simulated with the core extracted
 from its layout and every other block from its schematic, at the corners
 below, and the model figures come from the real-number model with the
 parameters measured at the same corner.
@@ -26,18 +26,18 @@ two tones 5 MHz apart at 1.5 fs.
 ==========================================  ===========  ======  =======  ======  ====
 Parameter                                   Limit        tt      ss_cold  ff_hot  Unit
 ==========================================  ===========  ======  =======  ======  ====
-Rejection at fs, 100 MHz                    at least 18  26.10   26.67    24.22   dB
-Rejection at fs, 250 MHz                    at least 18  23.83   24.85    20.52   dB
-Rejection at fs + 6 MHz, 100 MHz            at least 12  13.50   12.79    14.30   dB
-Rejection at fs + 6 MHz, 250 MHz            at least 12  13.23   12.51    13.83   dB
-Insertion loss at 1.5 fs, 100 MHz           at most 3.5  2.47    2.50     2.98    dB
-Insertion loss at 1.5 fs, 250 MHz           at most 3.5  1.36    1.71     1.47    dB
-S11 at 1.5 fs, 250 MHz                      at most -10  -12.30  -12.23   -11.75  dB
-Rejection of a -10 dBm blocker, 100 MHz     at least 15  26.05   26.71    --      dB
-Rejection of a -10 dBm blocker, 250 MHz     at least 15  23.70   24.86    --      dB
-Supply power, 250 MHz                       at most 6    3.39    --       --      mW
+Rejection at fs, 100 MHz                    at least 18  26.17   26.64    24.16   dB
+Rejection at fs, 250 MHz                    at least 18  23.96   24.79    20.47   dB
+Rejection at fs + 6 MHz, 100 MHz            at least 12  13.49   12.78    14.30   dB
+Rejection at fs + 6 MHz, 250 MHz            at least 12  13.20   12.48    13.79   dB
+Insertion loss at 1.5 fs, 100 MHz           at most 3.5  2.43    2.45     2.97    dB
+Insertion loss at 1.5 fs, 250 MHz           at most 3.5  1.30    1.61     1.43    dB
+S11 at 1.5 fs, 250 MHz                      at most -10  -12.72  -12.65   -12.12  dB
+Rejection of a -10 dBm blocker, 100 MHz     at least 15  26.11   26.71    --      dB
+Rejection of a -10 dBm blocker, 250 MHz     at least 15  23.84   24.85    --      dB
+Supply power, 250 MHz                       at most 6    3.12    --       --      mW
 Passband IIP3 at 1.5 fs, 100 MHz (stretch)  at least 10  12.92   --       --      dBm
-Passband IIP3 at 1.5 fs, 250 MHz (stretch)  at least 10  13.55   --       --      dBm
+Passband IIP3 at 1.5 fs, 250 MHz (stretch)  at least 10  13.61   --       --      dBm
 ==========================================  ===========  ======  =======  ======  ====
 
 5.2 Before and after trim
@@ -53,9 +53,9 @@ at the default code, so the trim bench does not run that code again.
 =======  ===============  ===============  ==============  ==============  =========  ======================
 Corner   Before, 100 MHz  Before, 250 MHz  After, 100 MHz  After, 250 MHz  Code kept  Code kept on the model
 =======  ===============  ===============  ==============  ==============  =========  ======================
-tt       26.88            25.50            26.10           23.83           0          0
-ss_cold  27.96            27.77            26.67           24.85           0          0
-ff_hot   26.22            23.91            24.22           20.52           0          0
+tt       26.95            25.75            26.17           23.96           0          0
+ss_cold  27.96            27.80            26.64           24.79           0          0
+ff_hot   26.33            24.20            24.16           20.47           0          0
 =======  ===============  ===============  ==============  ==============  =========  ======================
 
 5.3 Default code and mismatch
@@ -68,14 +68,14 @@ The gap spread is the range of the eight handover gaps.
 ===========  ===================  ==================  ==============
 Corner       Rejection at fs, dB  Loss at 1.5 fs, dB  Gap spread, ps
 ===========  ===================  ==================  ==============
-tt           25.50                1.63                4.2
-ss_cold      27.77                2.47                5.6
-ff_hot       23.91                1.43                3.0
-tt sample 1  25.34                1.59                20.0
-tt sample 2  25.45                1.62                18.8
-tt sample 3  25.10                1.57                25.2
-tt sample 4  25.58                1.62                12.4
-tt sample 5  25.19                1.55                20.5
+tt           25.75                1.60                4.0
+ss_cold      27.80                2.40                5.5
+ff_hot       24.20                1.37                3.0
+tt sample 1  25.55                1.55                20.1
+tt sample 2  25.66                1.59                17.4
+tt sample 3  25.30                1.53                23.7
+tt sample 4  25.81                1.58                11.5
+tt sample 5  25.41                1.51                17.9
 ===========  ===================  ==================  ==============
 
 The largest image of a 1.5 fs tone at 0.5 fs or 2.5 fs (harmonic
@@ -85,11 +85,11 @@ table below.
 ===========  =========  ==============================
 Sample       Code kept  Largest product (stretch), dBc
 ===========  =========  ==============================
-tt sample 1  0          -50.9
-tt sample 2  0          -48.7
-tt sample 3  0          -47.0
-tt sample 4  0          -48.8
-tt sample 5  0          -47.5
+tt sample 1  0          -51.6
+tt sample 2  0          -46.9
+tt sample 3  0          -44.9
+tt sample 4  0          -49.0
+tt sample 5  0          -47.4
 ===========  =========  ==============================
 
 The clock lines that the macro sends back into the 50 ohm antenna port
@@ -104,14 +104,14 @@ below with its k.
 ===========  ====================  =====================  ====================  =====================
 Corner       100 MHz, k <= 9, dBm  100 MHz, k >= 10, dBm  250 MHz, k <= 9, dBm  250 MHz, k >= 10, dBm
 ===========  ====================  =====================  ====================  =====================
-tt           -70.0 (8 fs)          -60.6 (48 fs)          -54.8 (8 fs)          -52.1 (16 fs)
-ss_cold      -70.0 (8 fs)          -62.2 (32 fs)          -58.3 (8 fs)          -56.9 (16 fs)
-ff_hot       -57.0 (8 fs)          -46.6 (56 fs)          -42.4 (8 fs)          -38.8 (24 fs)
-tt sample 1  -62.9 (2 fs)          -55.2 (48 fs)          -49.9 (8 fs)          -46.7 (24 fs)
-tt sample 2  -67.5 (8 fs)          -57.6 (48 fs)          -52.8 (8 fs)          -49.6 (24 fs)
-tt sample 3  -62.6 (8 fs)          -52.8 (48 fs)          -47.7 (8 fs)          -44.7 (24 fs)
-tt sample 4  -71.3 (3 fs)          -62.8 (48 fs)          -57.9 (8 fs)          -54.8 (24 fs)
-tt sample 5  -61.0 (8 fs)          -51.1 (56 fs)          -45.7 (8 fs)          -42.5 (24 fs)
+tt           -77.9 (8 fs)          -68.4 (56 fs)          -63.2 (8 fs)          -59.6 (24 fs)
+ss_cold      -78.9 (9 fs)          -68.4 (55 fs)          -67.4 (9 fs)          -59.1 (24 fs)
+ff_hot       -60.8 (8 fs)          -49.3 (56 fs)          -46.1 (8 fs)          -41.6 (24 fs)
+tt sample 1  -64.9 (2 fs)          -58.5 (58 fs)          -55.0 (6 fs)          -51.3 (24 fs)
+tt sample 2  -67.2 (2 fs)          -62.8 (56 fs)          -58.3 (2 fs)          -54.5 (24 fs)
+tt sample 3  -66.4 (5 fs)          -57.2 (56 fs)          -53.0 (8 fs)          -49.1 (24 fs)
+tt sample 4  -70.2 (3 fs)          -66.7 (59 fs)          -60.9 (3 fs)          -58.7 (19 fs)
+tt sample 5  -65.7 (8 fs)          -54.6 (56 fs)          -50.1 (8 fs)          -46.0 (24 fs)
 ===========  ====================  =====================  ====================  =====================
 
 5.4 Model against transistors
@@ -124,9 +124,9 @@ below. The specification allows 1.5 dB between them.
 =======  ==============  ====================  ==============  ====================  ==============
 Corner   Model, 100 MHz  Transistors, 100 MHz  Model, 250 MHz  Transistors, 250 MHz  Difference, dB
 =======  ==============  ====================  ==============  ====================  ==============
-tt       26.99           26.88                 26.06           25.50                 0.56
-ss_cold  28.09           27.96                 29.06           27.77                 1.29
-ff_hot   26.34           26.22                 24.28           23.91                 0.37
+tt       27.02           26.95                 26.19           25.75                 0.45
+ss_cold  28.08           27.96                 29.08           27.80                 1.28
+ff_hot   26.42           26.33                 24.49           24.20                 0.30
 =======  ==============  ====================  ==============  ====================  ==============
 
 The passband noise figure at 1.5 fs is estimated from equation (12) of
@@ -139,12 +139,12 @@ insertion loss measured on the transistors after trim.
 =======  =======  ========  ======  =================  ===================
 Corner   fs, MHz  Rsw, ohm  N·D     NF estimate, dB    Loss after trim, dB
 =======  =======  ========  ======  =================  ===================
-tt       100      8.86      0.9845  0.84               2.47
-tt       250      8.86      0.9626  1.03               1.36
-ss_cold  100      12.59     0.9724  1.22               2.50
-ss_cold  250      12.59     0.9316  1.57               1.71
-ff_hot   100      8.65      1.0006  none (N·D over 1)  2.98
-ff_hot   250      8.65      1.0033  none (N·D over 1)  1.47
+tt       100      8.86      0.9876  0.82               2.43
+tt       250      8.86      0.9696  0.97               1.30
+ss_cold  100      12.59     0.9771  1.17               2.45
+ss_cold  250      12.59     0.9430  1.47               1.61
+ff_hot   100      8.65      1.0022  none (N·D over 1)  2.97
+ff_hot   250      8.65      1.0072  none (N·D over 1)  1.43
 =======  =======  ========  ======  =================  ===================
 
 5.5 Start-up and control logic

@@ -26,44 +26,41 @@ production trim as the transistors. The datasheet is doc/datasheet.rst.
 ## 1. Results
 
 Every figure below comes from one run of `.ci/run` on a fresh clone of
-commit 301f809, except where a later run is named. `signoff run
-signoff/core.toml` ended SIGNOFF PASS. The run of commit 23f9ec5 added
-the clock leakage at the antenna port and met every locked row again
-(rejection_fs250 20.5 dB at ff_hot, offset_rejection_fs250 12.5 dB at
-ss_cold, loss_fs100 2.98 dB at ff_hot, S11 -11.75 dB at ff_hot,
-model_agreement 1.29 dB at ss_cold, harmonic mixing -47.0 dBc in sample 3).
-Its leakage rows miss at ff_hot and in four of five mismatch samples
-(worst -38.8 dBm at 24 fs, fs = 250 MHz, ff_hot), and they stand in
-signoff/pending with the gap spread in mismatch sample 3 and the run
-time, so the configuration reads OPEN. doc/results.rst holds every table
+commit 85c8c26, which ended with exit 0 after 41.9 minutes of wall time
+and 254.6 minutes of CPU on 8 cores. `signoff run signoff/core.toml` ended
+SIGNOFF PASS, and `signoff run signoff/dantrap.toml` SIGNOFF OPEN: every
+locked row was met, all four planted faults were caught, and what failed
+stands in signoff/pending. These are the gap spread in mismatch sample 3,
+the clock leakage at 250 MHz at ff_hot and in mismatch samples, and the
+CPU time, which misses its 250 minutes. doc/results.rst holds every table
 of that run, the leakage lines and the noise estimates among them. The
 core (switches, path capacitors and last driver stages) is simulated from
-its extracted layout in every bench that holds it, and every other block
-from its schematic; the column Source says which. Where a row holds at
-several corners or samples, the worst figure is given with the corner that
-made it.
+Magic's extraction of its layout, with the fingers of each device joined,
+in every bench that holds it, and every other block from its schematic;
+the column Source says which. Where a row holds at several corners or
+samples, the worst figure is given with the corner that made it.
 
 The locked rows of the specification are listed in the table below.
 
 | Row                       | Limit      | Worst figure | Corner      | Source                 | Status |
 |---------------------------|------------|--------------|-------------|------------------------|--------|
-| function_typical          | >= 18 dB   | 25.5 dB      | tt          | extracted core         | met    |
-| function_corners          | >= 18 dB   | 23.9 dB      | ff_hot      | extracted core         | met    |
-| function_mismatch         | >= 18 dB   | 25.1 dB      | tt sample 3 | extracted core         | met    |
+| function_typical          | >= 18 dB   | 25.7 dB      | tt          | extracted core         | met    |
+| function_corners          | >= 18 dB   | 24.2 dB      | ff_hot      | extracted core         | met    |
+| function_mismatch         | >= 18 dB   | 25.3 dB      | tt sample 3 | extracted core         | met    |
 | rejection_fs100           | >= 18 dB   | 24.2 dB      | ff_hot      | extracted core         | met    |
 | rejection_fs250           | >= 18 dB   | 20.5 dB      | ff_hot      | extracted core         | met    |
 | offset_rejection_fs100    | >= 12 dB   | 12.8 dB      | ss_cold     | extracted core         | met    |
 | offset_rejection_fs250    | >= 12 dB   | 12.5 dB      | ss_cold     | extracted core         | met    |
-| loss_fs100                | <= 3.5 dB  | 2.98 dB      | ff_hot      | extracted core         | met    |
-| loss_fs250                | <= 3.5 dB  | 1.71 dB      | ss_cold     | extracted core         | met    |
-| s11_fs250                 | <= -10 dB  | -11.8 dB     | ff_hot      | extracted core         | met    |
-| blocker_fs100             | >= 15 dB   | 26.0 dB      | tt          | extracted core         | met    |
-| blocker_fs250             | >= 15 dB   | 23.7 dB      | tt          | extracted core         | met    |
-| power                     | <= 6 mW    | 3.39 mW      | tt          | extracted core         | met    |
+| loss_fs100                | <= 3.5 dB  | 2.97 dB      | ff_hot      | extracted core         | met    |
+| loss_fs250                | <= 3.5 dB  | 1.61 dB      | ss_cold     | extracted core         | met    |
+| s11_fs250                 | <= -10 dB  | -12.1 dB     | ff_hot      | extracted core         | met    |
+| blocker_fs100             | >= 15 dB   | 26.1 dB      | tt          | extracted core         | met    |
+| blocker_fs250             | >= 15 dB   | 23.8 dB      | tt          | extracted core         | met    |
+| power                     | <= 6 mW    | 3.12 mW      | tt          | extracted core         | met    |
 | iip3_fs100 (stretch)      | >= +10 dBm | +12.9 dBm    | tt          | extracted core         | met    |
 | iip3_fs250 (stretch)      | >= +10 dBm | +13.6 dBm    | tt          | extracted core         | met    |
-| harmonic_mixing (stretch) | <= -40 dBc | -46.8 dBc    | tt sample 3 | extracted core         | met    |
-| model_agreement           | <= 1.5 dB  | 1.31 dB      | ss_cold     | model, extracted core  | met    |
+| harmonic_mixing (stretch) | <= -40 dBc | -44.9 dBc    | tt sample 3 | extracted core         | met    |
+| model_agreement           | <= 1.5 dB  | 1.28 dB      | ss_cold     | model, extracted core  | met    |
 | logic_bench               | 0          | 0            |             | Icarus                 | met    |
 | logic_reset               | 0          | 0            |             | Icarus                 | met    |
 | flow_setup_slack          | >= 0 ns    | 0.824 ns     | slow        | routed ctrl            | met    |
@@ -77,9 +74,9 @@ and temperature.
 
 | Corner  | Before, 100 MHz | Before, 250 MHz | After, 100 MHz | After, 250 MHz |
 |---------|-----------------|-----------------|----------------|----------------|
-| tt      | 26.9 dB         | 25.5 dB         | 26.1 dB        | 23.8 dB        |
-| ss_cold | 28.0 dB         | 27.7 dB         | 26.7 dB        | 24.8 dB        |
-| ff_hot  | 26.2 dB         | 23.9 dB         | 24.2 dB        | 20.5 dB        |
+| tt      | 27.0 dB         | 25.8 dB         | 26.2 dB        | 24.0 dB        |
+| ss_cold | 28.0 dB         | 27.8 dB         | 26.6 dB        | 24.8 dB        |
+| ff_hot  | 26.3 dB         | 24.2 dB         | 24.2 dB        | 20.5 dB        |
 
 Before trim is the default code 8. After trim is lower because the trim
 keeps the smallest gap that reaches 21 dB, which holds loss and S11 best.
@@ -92,33 +89,39 @@ in the table below.
 | divider_recovery           | <= 8 edges | 5 edges      | all         | schematic      | met    |
 | divider_sequence           | 0          | 0            | all         | schematic      | met    |
 | divider_clock_edge         | <= 40 ps   | 39.2 ps      | ss_cold     | schematic      | met    |
-| shaper_overlap             | <= 0 ps    | -5.6 ps      | ss_cold     | extracted core | met    |
-| shaper_range               | >= 40 ps   | 59.4 ps      | ff_hot      | extracted core | met    |
-| shaper_step                | <= 15 ps   | 11.2 ps      | ff_hot      | extracted core | met    |
+| shaper_overlap             | <= 0 ps    | -4.0 ps      | ss_cold     | extracted core | met    |
+| shaper_range               | >= 40 ps   | 60.1 ps      | ff_hot      | extracted core | met    |
+| shaper_step                | <= 15 ps   | 11.1 ps      | ff_hot      | extracted core | met    |
 | shaper_monotonic           | 0          | 0            | all         | extracted core | met    |
-| gate_edge                  | <= 50 ps   | 44.0 ps      | ss_cold     | extracted core | met    |
-| edge_duty_fs250            | >= 0.88    | 0.939        | ss_cold     | extracted core | met    |
-| edge_duty_fs100            | >= 0.95    | 0.986        | ss_cold     | extracted core | met    |
+| gate_edge                  | <= 50 ps   | 35.5 ps      | ss_cold     | extracted core | met    |
+| edge_duty_fs250            | >= 0.88    | 0.947        | ss_cold     | extracted core | met    |
+| edge_duty_fs100            | >= 0.95    | 0.989        | ff_hot      | extracted core | met    |
 | switch_resistance          | <= 14 ohm  | 12.7 ohm     | ss_cold     | extracted core | met    |
-| rf_in_capacitance          | <= 1.0 pF  | 0.76 pF      | ss_cold     | extracted core | met    |
-| gap_spread                 | <= 10 ps   | 5.6 ps       | ss_cold     | extracted core | met    |
-| gap_spread_mismatch        | <= 22 ps   | 25.2 ps      | tt sample 3 | extracted core | missed |
+| rf_in_capacitance          | <= 1.0 pF  | 0.60 pF      | ss_cold     | extracted core | met    |
+| gap_spread                 | <= 10 ps   | 5.5 ps       | ss_cold     | extracted core | met    |
+| gap_spread_mismatch        | <= 22 ps   | 23.7 ps      | tt sample 3 | extracted core | missed |
 | startup_ready              | 60 to 64 ns | 62.2 to 62.9 ns | all      | extracted core, ctrl as standard cells | met |
 | startup_bypass             | 0          | 0            | all         | extracted core, ctrl as standard cells | met |
 | startup_order              | 0          | 0            | all         | extracted core, ctrl as standard cells | met |
-| guard_hot rows (tt part)   | 18 dB, 3.5 dB, -10 dB | 21.7 dB, 2.56 dB, -12.3 dB | 1.32 V, 125 C | extracted core | met |
-| guard_cold rows (tt part)  | 18 dB, 3.5 dB, -10 dB | 24.3 dB, 2.59 dB, -12.2 dB | 1.08 V, -40 C | extracted core | met |
-| core_rf_in_capacitance     | <= 1.0 pF  | 0.75 pF      | ss_cold     | extracted layout | met  |
+| guard_hot rows (tt part)   | 18 dB, 3.5 dB, -10 dB | 21.7 dB, 2.54 dB, -12.7 dB | 1.32 V, 125 C | extracted core | met |
+| guard_cold rows (tt part)  | 18 dB, 3.5 dB, -10 dB | 24.3 dB, 2.55 dB, -12.5 dB | 1.08 V, -40 C | extracted core | met |
+| core_rf_in_capacitance     | <= 1.0 pF  | 0.60 pF      | ss_cold     | extracted layout | met  |
+| leakage_low_fs100          | <= -57 dBm | -60.8 dBm    | ff_hot      | extracted core | met    |
+| leakage_high_fs100         | <= -47 dBm | -49.3 dBm    | ff_hot      | extracted core | met    |
+| leakage_low_fs250          | <= -57 dBm | -46.1 dBm    | ff_hot      | extracted core | missed |
+| leakage_high_fs250         | <= -47 dBm | -41.6 dBm    | ff_hot      | extracted core | missed |
+| leakage_low_fs100_mismatch | <= -57 dBm | -64.9 dBm    | tt sample 1 | extracted core | met    |
+| leakage_high_fs100_mismatch | <= -47 dBm | -54.6 dBm   | tt sample 5 | extracted core | met    |
+| leakage_low_fs250_mismatch | <= -57 dBm | -50.1 dBm    | tt sample 5 | extracted core | missed |
+| leakage_high_fs250_mismatch | <= -47 dBm | -46.0 dBm   | tt sample 5 | extracted core | missed |
 
 The drawn core measures 306 by 292 um (0.089 mm2), passes DRC with no
 error and matches its schematic in LVS. The four planted faults were
 caught: the gate_driver fault, which holds every switch open, by
 function_typical; one switch gate wired to its neighbour's driver by
-model_agreement; a capacitor unit whose top plate misses its via by the
+model_agreement_typical; a capacitor unit whose top plate misses its via by the
 core's LVS; and ctrl releasing the bypass after 8 cycles by logic_bench.
-The run took 80 minutes of wall time and 476 minutes of CPU on 8 cores,
-which misses the 30-minute aim; section 3 of the design review gives the
-cost of each bench. The block benches were run once at the crossings of
+Section 4 of the design review gives the cost of each bench in that run. The block benches were run once at the crossings of
 the supply, temperature and passive ranges before ctrl and the model were
 added (project crossings record), and not since.
 
@@ -141,7 +144,7 @@ The other targets are listed in the table below.
 
 | Target              | What it does |
 |---------------------|--------------|
-| `make layout`       | Writes the core's GDS to build/layout from layout/core.tcl |
+| `make layout`       | Writes the core's GDS to build/layout from layout/core.tcl, and its extraction with the fingers of each device joined (layout/extract.tcl, scripts/core_netlist.tcl) |
 | `make layout-png`   | Draws doc/core_layout.png from that GDS with KLayout |
 | `make ctrl-netlist` | Synthesises rtl/ctrl.sv to the kit's standard cells with Yosys and writes build/ctrl/ctrl.spice for ngspice |
 | `make logic`        | Runs ctrl's testbench and reset test in Icarus |
