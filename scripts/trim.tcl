@@ -3,6 +3,7 @@
 #-------------------------------------------------------------------------------
 
 # Usage: tclsh scripts/trim.tcl trim|mixing
+#        tclsh scripts/trim.tcl yield CODE
 #
 # Runs under signoff as a command bench: the corner's models come from
 # SIGNOFF_HEADER and the cells from SIGNOFF_NETLIST. Figures go to standard
@@ -633,11 +634,108 @@ proc trim::mixing {kept steps} {
     puts "code = $kept"
 }
 
+#-------------------------------------------------------------------------------
+# Yield sample
+#-------------------------------------------------------------------------------
+
+# Handovers in the order handover_gaps returns them, 0-1 to 7-0
+proc trim::handover_names {} {
+    lmap p {0 1 2 3 4 5 6 7} {format gap_%d%d_ps $p [expr {($p + 1) % 8}]}
+}
+
+# The sample's seed, which the header's .option line must carry too
+proc trim::sample_seed {} {
+    set seed [env SIGNOFF_SEED]
+    if {![string is integer -strict $seed]} {
+        error "trim: SIGNOFF_SEED is '$seed', not a whole number"
+    }
+    set found [regexp -all -inline -line {^\.option\s.*\mseed\s*=\s*(\S+)} \
+        [bench::read_file [env SIGNOFF_HEADER]]]
+    if {[llength $found] != 2 || [lindex $found 1] != $seed} {
+        error "trim: the header's .option seed does not match SIGNOFF_SEED $seed"
+    }
+    return $seed
+}
+
+# Figures go to standard output for signoff and to figures.txt for the yield
+# script, which cannot tell them from the step log in command.log
+proc trim::yield_figure {name value} {
+    variable figures
+    puts "$name = $value"
+    puts $figures "$name = $value"
+    flush $figures
+}
+
+# One mismatch sample at one code, fs = 250 MHz, at the corner's own supply
+# and temperature: the notch pair and the tone-free run, with no trim search
+proc trim::yield_sample {code} {
+    variable fs_list
+    variable figures
+
+    if {![string is integer -strict $code] || $code < 0 || $code > 15} {
+        error "trim: the code must be 0 to 15, not '$code'"
+    }
+    set figures [open [file join [env SIGNOFF_DIR] figures.txt] w]
+    yield_figure seed [sample_seed]
+    yield_figure code $code
+
+    set fs 250e6
+    set fs_list [list $fs]
+    set conditions [own_name]
+    say "yield sample at code $code, fs = 250 MHz, [describe own]"
+
+    if {[catch {
+        set requests [list [list $conditions step $fs $code -20]]
+        set folders [simulate [concat [main_decks $requests] [leakage_decks $conditions $code]]]
+        set main [dict get [main_read $requests $folders] [run_name $conditions step $fs $code]]
+        set leakage [dict get [leakage_read $conditions $code $folders] $fs]
+    } message options]} {
+        if {[bench::is_void $options]} {
+            foreach name [figure_names yield] {
+                puts $figures "$name = failed"
+            }
+        }
+        close $figures
+        return -options $options $message
+    }
+
+    set gaps [dict get $main gaps]
+    set spread [measure::gap_spread $gaps]
+    say "handover gaps 0-1 to 7-0, ps: [join [lmap gap $gaps {format %.2f [expr {1e12 * $gap}]}] { }]"
+
+    yield_figure rejection_fs250_db [format %.3f [dict get $main rejection]]
+    yield_figure loss_fs250_db      [format %.3f [dict get $main loss]]
+    yield_figure s11_fs250_db       [format %.3f [dict get $main s11]]
+    yield_figure supply_power_mw    [format %.4f [dict get $main power_mw]]
+    foreach name [handover_names] gap $gaps {
+        yield_figure $name [format %.2f [expr {1e12 * $gap}]]
+    }
+    yield_figure gap_min_ps    [format %.2f [expr {1e12 * [dict get $spread min]}]]
+    yield_figure gap_max_ps    [format %.2f [expr {1e12 * [dict get $spread max]}]]
+    yield_figure gap_spread_ps [format %.2f [expr {1e12 * [dict get $spread spread]}]]
+    foreach band {low high} {
+        set line [dict get $leakage $band]
+        yield_figure leakage_${band}_fs250_dbm       [format %.3f [dict get $line dbm]]
+        yield_figure leakage_${band}_fs250_margin_db [format %.3f [dict get $line margin]]
+        yield_figure leakage_${band}_fs250_line      [dict get $line k]
+    }
+    close $figures
+}
+
 # Figures of each mode, printed as failed when the part fails trim or the
 # circuit voids a run
 proc trim::figure_names {mode} {
     if {$mode eq "mixing"} {
         return [list product_dbc {*}[leakage_names] code]
+    }
+    if {$mode eq "yield"} {
+        set names {rejection_fs250_db loss_fs250_db s11_fs250_db supply_power_mw}
+        lappend names {*}[handover_names] gap_min_ps gap_max_ps gap_spread_ps
+        foreach band {low high} {
+            lappend names leakage_${band}_fs250_dbm leakage_${band}_fs250_margin_db \
+                leakage_${band}_fs250_line
+        }
+        return $names
     }
     set names {}
     foreach tag {fs100 fs250} {
@@ -671,11 +769,11 @@ proc trim::guard_corner {} {
     expr {[info exists ::env(SIGNOFF_CORNER)] && $::env(SIGNOFF_CORNER) eq "tt"}
 }
 
-proc trim::main {mode} {
+proc trim::main {mode {code {}}} {
     variable log
     variable jobs_at_once
-    if {$mode ni {trim mixing}} {
-        error "trim: mode must be trim or mixing, not '$mode'"
+    if {$mode ni {trim mixing yield}} {
+        error "trim: mode must be trim, mixing or yield, not '$mode'"
     }
     set jobs_at_once [pool_size]
     set log [open [file join [env SIGNOFF_DIR] trim.log] w]
@@ -684,6 +782,13 @@ proc trim::main {mode} {
         set seed $::env(SIGNOFF_SEED)
     }
     say "corner [env SIGNOFF_CORNER], seed $seed, $jobs_at_once runs at once"
+
+    if {$mode eq "yield"} {
+        yield_sample $code
+        close $log
+        set log {}
+        return
+    }
 
     lassign [search] kept steps
     if {$kept < 0} {
@@ -703,7 +808,7 @@ proc trim::main {mode} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set mode [lindex $argv 0]
-    if {[catch {trim::main $mode} message options]} {
+    if {[catch {trim::main {*}$argv} message options]} {
         if {[bench::is_void $options] && $trim::log ne {}} {
             puts $trim::log "run void: $message"
         }
