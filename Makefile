@@ -43,3 +43,4 @@ include flow/flow.mk
 include sweeps/trim_codes.mk
 include sweeps/noise.mk
 include sweeps/leakage_tolerance.mk
+include sweeps/yield.mk
