@@ -17,7 +17,7 @@ source [file join $root scripts plot.tcl]
 
 namespace eval yield {
     variable config   sweeps/yield.toml
-    variable folder   [file join $::root build yield]
+    variable folder   build/yield
     variable records  [file join $::root build yield records.txt]
     variable document [file join $::root doc yield.rst]
     variable chart    [file join $::root doc gap_spread.png]
@@ -626,17 +626,17 @@ proc yield::commit {} {
 proc yield::simulate {samples jobs code} {
     variable config
     variable folder
+    cd $::root
     set out [file join $folder sim]
     set log [file join $folder sim.log]
     set times [file join $folder time.txt]
     file mkdir $folder
     file delete $times
-    set command [list signoff sim $config yield --samples $samples -j $jobs \
-        --out [file join build yield sim] -D yield_code=$code]
+    set command [list signoff sim $config yield --samples $samples -j $jobs --out $out \
+        -D yield_code=$code]
 
     # One ngspice at a time in each sample, whatever the caller's setting
     unset -nocomplain ::env(DANTRAP_JOBS)
-    cd $::root
     set status 0
     if {[catch {exec /usr/bin/time -o $times -f "%e %U %S" {*}$command >$log 2>@1} message options]} {
         set code_list [dict get $options -errorcode]
@@ -655,11 +655,10 @@ proc yield::simulate {samples jobs code} {
     }
     lassign $fields wall user system
     dict create command [join $command] wall_s $wall cpu_s [expr {$user + $system}] \
-        signoff_exit $status folder [file join build yield sim]
+        signoff_exit $status folder $out
 }
 
 proc yield::run {samples jobs code} {
-    variable folder
     variable records
     foreach {name value least} [list samples $samples 2 jobs $jobs 1] {
         if {![string is integer -strict $value] || $value < $least} {
