@@ -429,7 +429,6 @@ proc yield::fixed {value digits} {
 
 proc yield::render {run samples png} {
     variable rows
-    variable config
     set count [llength $samples]
     set read [llength [read_ok $samples]]
     set failed [with_status $samples failed]
@@ -452,7 +451,9 @@ proc yield::render {run samples png} {
         No trim search is run. [code_sentence $code] The other corners, fs = 100 MHz, the offset\
         tone and the blocker were not run."] ""
     lappend text [wrap "The samples carry the seeds [seed_range $seeds], which signoff gives them\
-        through SIGNOFF_SEED and the .option seed line of each sample's header. The run that\
+        through SIGNOFF_SEED and the .option seed line of each sample's header. Sign-off's five\
+        mismatch samples carry seeds 1 to 5 as well, so at the same commit they are the same\
+        parts as the samples of those seeds here. The run that\
         made every figure of this document is listed in the table below. signoff sim exits with status 1\
         when a row is missed in any sample, so its status is recorded and not acted on. A\
         sample counts as failed only when its own run failed or could not be read."] ""
