@@ -44,3 +44,4 @@ include sweeps/trim_codes.mk
 include sweeps/noise.mk
 include sweeps/leakage_tolerance.mk
 include sweeps/yield.mk
+include sweeps/gap_budget.mk
