@@ -323,18 +323,20 @@ proc gap::read_gaps {path fs settle periods vdd} {
     return $result
 }
 
-# Slew (V/s) and sense of the last crossing of threshold before a time,
-# from the two samples around it
+# Slew (V/s) and sense of the last crossing of threshold at or before a
+# time, from the two samples around it. A crossing within a femtosecond of
+# the time counts, so a gate's own edge is found at its own crossing.
 proc gap::slew_before {times values threshold before} {
     set found {}
     set previous {}
     foreach t $times v $values {
-        if {$t > $before} {
-            break
-        }
         if {$previous ne {}} {
             lassign $previous tp vp
             if {($vp < $threshold) != ($v < $threshold) && $t > $tp} {
+                set crossing [expr {$tp + ($threshold - $vp) * ($t - $tp) / ($v - $vp)}]
+                if {$crossing > $before + 1e-15} {
+                    break
+                }
                 set found [list [expr {abs($v - $vp) / ($t - $tp)}] [expr {$v > $vp ? "rise" : "fall"}]]
             }
         }

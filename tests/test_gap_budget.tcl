@@ -203,15 +203,18 @@ test groups-places {items spread over the places, the last run short} -body {
 # Waveforms and logs
 #-------------------------------------------------------------------------------
 
-# A 0 to 1 V edge over 100 ps is 10 V/ns at its middle
+# A 0 to 1 V edge over 100 ps is 10 V/ns at its middle, and an edge that
+# crosses at the time asked counts
 test slew-known {slew and sense of the last crossing before a time} -body {
     set times  {0 100e-12 200e-12 300e-12 400e-12 500e-12}
     set values {0 0       1       1       0       0}
     lassign [gap::slew_before $times $values 0.5 250e-12] rise sense_rise
     lassign [gap::slew_before $times $values 0.5 450e-12] fall sense_fall
-    list [near $rise 1e10 1] $sense_rise [near $fall 1e10 1] $sense_fall \
+    lassign [gap::slew_before $times $values 0.5 350e-12] own sense_own
+    lassign [gap::slew_before $times $values 0.5 349e-12] early sense_early
+    list [near $rise 1e10 1] $sense_rise [near $fall 1e10 1] $sense_fall $sense_own $sense_early \
         [fails {gap::slew_before $times $values 0.5 50e-12}]
-} -result {1 rise 1 fall 1}
+} -result {1 rise 1 fall fall rise 1}
 
 # Eight gates of one 4 ns period, each high for 500 ps less the 10 ps gap
 # and the rise of gate 4 5 ps late, written with 1 ps edges
