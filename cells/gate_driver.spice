@@ -13,7 +13,7 @@
 * is low and a falling in charges only the output.
 xnor_pby    nor_mid bypass  vdd     vdd     sg13_lv_pmos  w=4u      l=0.13u   ng=1    $ series pair, four times the nMOS
 xnor_pin    nor     in      nor_mid vdd     sg13_lv_pmos  w=4u      l=0.13u   ng=1
-xnor_nin    nor     in      vss     vss     sg13_lv_nmos  w=1u      l=0.13u   ng=1
+xnor_nin    nor     in      vss     vss     sg13_lv_nmos  w=2u      l=0.13u   ng=1    $ starts every phase, twice the area of the bypass nMOS
 xnor_nby    nor     bypass  vss     vss     sg13_lv_nmos  w=1u      l=0.13u   ng=1
 
 *-------------------------------------------------------------------------------

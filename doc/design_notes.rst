@@ -492,3 +492,98 @@ joined (section 32). The lines within 16 dB of their limits agreed within
 10.8 dB on the 4 fs line at 100 MHz (far below its limit). The worst line
 of each band therefore still holds 1 dB, but with less than 0.1 dB to
 spare at 24 fs, and every other line does not.
+
+33. Code 0 gap moving with process, supply and passives
+-------------------------------------------------------
+
+The clock lines at 8, 16 and 24 fs come from the handovers. Hand runs of
+the tone-free leakage deck at ff_hot, 250 MHz and codes 0, 4, 7 and 9 on the
+cells of commit cd9b0d1 (extracted core of the CI run of 85c8c26) read the
+8 fs line at -46.1, -53.3, -57.8 and -46.4 dBm for mean gaps of -17.1,
+-10.3, -2.1 and +5.9 ps. The line grows with the distance of the mean gap
+from about -5 ps, where the charge that the closing switch gives rf_in and
+the charge that the opening switch takes from it arrive together. Every
+part keeps code 0, so the code 0 gap must sit near that point at every
+corner, and the trim cannot move it there because it keeps the first code
+that reaches 21 dB.
+
+The code 0 gap of the shaper bench was -4.0 ps at ss_cold, -6.0 ps at tt and
+-15.8 ps at ff_hot, and -19.5 ps at ss_bcs and -24.6 ps at ff_lowv at the
+crossings. Two causes were found. The rppd reference made the ramp current
+follow the resistor corner (15 ps between ss_cold and ss_bcs), and the
+starved delay shrank further at the fast corner than the inverters of the
+trailing edge. The reference is now an nMOS of 1.0 um by 1.2 um held on by
+vdd, so the ramp current follows the drive of the inverters. With MOS
+capacitors, a minimum length left ff_hot 9 ps deeper in overlap than
+ss_cold (-20.8 against -11.6 ps) and a 16 um channel left ss_cold 22 ps
+deeper (-23.7 against -1.6 ps). Both
+capacitors of the shaper stay cap_cmim, because one MOS and one MIM
+capacitor moved the slow-corner gap by 25 ps with the passives. The trip
+nMOS of the ramp is three times the width of before, which lowers the trip
+point at the fast corner and lengthens the ramp there, and the ramp
+capacitor was reduced to 2.4 um by 2.4 um to keep the code 0 gap.
+
+With the sizing of section 34, the shaper bench gives -1.9, -7.5 and -2.4 ps
+at code 0 at tt, ss_cold and ff_hot (hand runs of benches/shaper.sp on the
+cells of this change). The tone-free run at code 0 and 250 MHz reads the
+worst line below 1 GHz at -61.3 dBm at tt, -58.9 dBm at ss_cold and
+-63.6 dBm at ff_hot (-46.1 dBm before), and the worst line above at
+-55.9, -56.2 and -59.3 dBm (-41.6 dBm before). The rejection at fs at code
+0 at ff_hot at its own supply and temperature rose from 20.5 to 23.1 dB.
+Other trials on the way are listed in the table below. Each row gives the
+code 0 gap of the shaper bench at tt, ss_cold and ff_hot.
+
+===========================================================  =====  =======  ======
+Cells                                                        tt     ss_cold  ff_hot
+===========================================================  =====  =======  ======
+rppd reference (before)                                      -6.0   -4.0     -15.8
+nMOS reference, 0.15 um by 0.13 um, MOS capacitors           -14.4  -11.6    -20.8
+nMOS reference, 0.5 um by 16 um, MOS capacitors              -5.6   -23.7    -1.6
+nMOS reference, 0.5 um by 0.4 um, MIM capacitors             -1.6   -0.8     -5.7
+nMOS reference, 1.0 um by 1.2 um, sizing of section 34       -3.0   -3.7     -8.8
+as above, load of 3.7 um, trip nMOS of 6 um, ramp of 2.4 um  -1.9   -7.5     -2.4
+===========================================================  =====  =======  ======
+
+34. Handover mismatch budget
+----------------------------
+
+make gap-budget (doc/gap_budget.rst) moved each device of the phase path
+alone by one sigma of the kit's threshold, current factor, length and width
+at tt and code 8, on the cells of commit 4b32a67. A gap carried 5.48 ps of
+sigma against the 4 ps budget, 3.57 ps of it from the pulse shaper,
+3.43 ps from the gate driver, 2.28 ps from the counter outputs and 0.56 ps
+from the last stage, and the trim DAC moved all eight gaps together by
+5.42 ps of sigma. The largest parts are listed in the table below.
+
+===========================================================  =====  =======  ======
+Device             Size, um       Share, ps  Dominant draw
+===========================================================  =====  =======  ======
+xdac.xdiode_s      1.6 by 0.25    4.26       threshold, all eight gaps
+xdac.xmirror_r     1.0 by 1.0     2.82       threshold, all eight gaps
+xdrive.xnor_nin    1.0 by 0.13    2.07       threshold
+xshape.xinv_b2_n   1.2 by 0.13    1.63       threshold
+xdrive.xinv1_p     8.0 by 0.13    1.61       length
+xshape.xsrc_a      16 by 0.25     1.58       threshold
+xshape.xnor_n2     1.0 by 0.13    1.55       threshold
+xdivider.xmnb      1.0 by 0.13    1.40       threshold
+xdrive.xnor_pin    4.0 by 0.13    1.32       length
+xdivider.xmnq      1.0 by 0.13    1.22       threshold
+===========================================================  =====  =======  ======
+
+The kit draws the length and width of a device once, whatever its width or
+fingers, so a wider device lowers only the threshold and current-factor
+parts. The devices whose threshold leads were enlarged: the driver's input
+nMOS and the decode's ending nMOS to 2 um, the late inverter's nMOS to
+2 um, the trailing inverter's nMOS to 4.8 um with a load capacitor of
+3.7 um by 3.7 um, the starved source to 32 um by 0.5 um and the DAC diode
+to 3.2 um by 0.5 um, which keeps their ratio. The rppd reference and its
+mirror were removed (section 33). From the table, these changes should
+take the gap sigma to about 4.7 ps, so the budget is still missed, and the
+rest lies mostly in the length draws of the minimum-length pMOS of the gate
+driver and the counter outputs.
+
+Two changes were tried and not kept. Doubling the nMOS of the counter's q
+and qb output stages moved the q and qb edges apart, so the gaps after a
+rising and a falling counter edge split by 7 to 10 ps instead of 2.5 ps.
+A first inverter of the gate driver 1.5 times wider moved the code 0 gap
+by -14 ps at tt and -23 ps at ss_cold, out of the tracking of section 33.
