@@ -7,14 +7,16 @@ source [file join [file dirname [info script]] rows.tcl]
 set config    [expr {[llength $argv] > 0 ? [lindex $argv 0] : "sweeps/crossings.toml"}]
 set out       build/crossings
 set crossings {ff_lowv ss_bcs ff_wcs}
-set benches   {divider shaper driver notch}
+set benches   {divider shaper driver notch startup model}
 
 # Figures read with no row of their own
 set informative [dict create \
     divider {} \
     shaper  {} \
     driver  {} \
-    notch   {loss_db s11_db}]
+    notch   {loss_db s11_db} \
+    startup {} \
+    model   {model_depth_fs100_db transistor_depth_fs100_db model_depth_fs250_db transistor_depth_fs250_db}]
 
 #-------------------------------------------------------------------------------
 # Rows of the configuration
