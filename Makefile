@@ -45,3 +45,4 @@ include sweeps/noise.mk
 include sweeps/leakage_tolerance.mk
 include sweeps/yield.mk
 include sweeps/gap_budget.mk
+include sweeps/settle_check.mk

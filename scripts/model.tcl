@@ -239,8 +239,25 @@ proc model::ideal_params {fs cap {rsw 1e-3}} {
 namespace eval model {
     variable core_deck   [file normalize [file join [file dirname [info script]] .. benches model_core.sp]]
     variable phase_deck  [file normalize [file join [file dirname [info script]] .. benches model_phase.sp]]
-    variable phase_settle 40n
     variable wave_samples 2048
+
+    # Settle of the phase-path run before its period is read. Each is a whole
+    # number of periods, because the windows read from one period shift with
+    # the phase at which that period starts, and the settle check compares
+    # against a run of 40 ns at both fs.
+    variable phase_settle [dict create \
+        100e6   40n \
+        250e6   40n]
+}
+
+proc model::phase_settle_of {fs} {
+    variable phase_settle
+    dict for {frequency value} $phase_settle {
+        if {abs($frequency - $fs) < 1.0} {
+            return $value
+        }
+    }
+    error "model: no phase-path settle for fs = $fs"
 }
 
 # Capacitances and conductance tables of the core run in folder. Returns a
@@ -432,7 +449,6 @@ proc model::block_decks {requests} {
     variable windows
     variable core_deck
     variable phase_deck
-    variable phase_settle
     set runs {}
     set names {}
     foreach request $requests {
@@ -441,7 +457,7 @@ proc model::block_decks {requests} {
         if {![dict exists $windows $name] && $name ni $names} {
             lappend names $name
             lappend runs [list $name [trim::deck $conditions \
-                [dict create fs $fs code $code settle $phase_settle] $phase_deck]]
+                [dict create fs $fs code $code settle [phase_settle_of $fs]] $phase_deck]]
         }
     }
     foreach request $requests {
@@ -458,7 +474,6 @@ proc model::block_decks {requests} {
 proc model::block_read {requests folders} {
     variable cores
     variable windows
-    variable phase_settle
     foreach request $requests {
         set conditions [lindex $request 0]
         if {![dict exists $cores $conditions]} {
@@ -475,7 +490,7 @@ proc model::block_read {requests folders} {
         if {![dict exists $windows $name]} {
             if {[catch {
                 read_phase [dict get $folders $name] [dict get $cores $conditions] $fs \
-                    [bench::spice_number $phase_settle] [trim::vdd $conditions]
+                    [bench::spice_number [phase_settle_of $fs]] [trim::vdd $conditions]
             } figures options]} {
                 trim::failed_run $name $figures $options
             }
