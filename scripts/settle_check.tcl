@@ -88,6 +88,10 @@ proc settle::compare {pairs} {
             lappend verdicts [list {*}$pair absent missed]
             continue
         }
+        if {$reference eq "failed" || $short eq "failed"} {
+            lappend verdicts [list {*}$pair failed [expr {$reference eq $short ? "met" : "missed"}]]
+            continue
+        }
         set difference [difference $reference $short $wrap]
         lappend verdicts [list {*}$pair $difference \
             [expr {abs($difference) <= $tolerance * (1.0 + 1e-9) ? "met" : "missed"}]]
@@ -138,8 +142,11 @@ proc settle::largest {verdicts unit} {
         if {$kind ne $unit} {
             continue
         }
-        if {$difference eq "absent"} {
-            return $verdict
+        if {$difference eq "absent" || $difference eq "failed"} {
+            if {[lindex $verdict 7] eq "missed"} {
+                return $verdict
+            }
+            continue
         }
         set share [expr {$tolerance > 0 ? abs($difference) / $tolerance : (abs($difference) > 0 ? 1e300 : 0.0)}]
         if {$share > $worst_share} {
@@ -207,7 +214,14 @@ proc settle::model_figures {own} {
             set paths [dict get [model::params_at $own $fs $kept] paths]
             set rsw [model::mean [lmap path $paths {dict get $path rsw}]]
             set nd [expr {[tcl::mathop::+ {*}[lmap path $paths {dict get $path width}]] * $fs}]
-            lappend figures [figure nf_kept_[tag $fs] dB [noise::figure_db $rsw $nd]]
+
+            # model_trim prints an estimate that equation (12) does not cover
+            # (N·D above 1) as failed, so the check compares it as failed
+            if {[catch {noise::figure_db $rsw $nd} nf]} {
+                trim::say "noise estimate at [tag $fs] failed: $nf"
+                set nf failed
+            }
+            lappend figures [figure nf_kept_[tag $fs] dB $nf]
         }
     }
 
@@ -431,7 +445,7 @@ proc settle::read_corner {path} {
                 number $tolerance "the tolerance of $name"
                 number $wrap "the period of $name"
                 foreach value [list $reference $short] {
-                    if {$value ne "absent"} {
+                    if {$value ni {absent failed}} {
                         number $value "$name in $path"
                     }
                 }
@@ -488,8 +502,8 @@ proc settle::table {heading rows} {
 }
 
 proc settle::format_value {unit value} {
-    if {$value eq "absent"} {
-        return absent
+    if {$value in {absent failed}} {
+        return $value
     }
     switch -- $unit {
         code    { format %d [expr {int($value)}] }
@@ -662,7 +676,9 @@ proc settle::record {folder path status} {
         within $gap_ps ps. N·D holds $gap_ps ps on each of the eight windows, which is\
         [format %.4f [expr {8 * 100e6 * $gap_ps * 1e-12}]] at 100 MHz and\
         [format %.4f [expr {8 * 250e6 * $gap_ps * 1e-12}]] at 250 MHz. The kept code must be the\
-        same. A figure that one settle gives and the other does not is missed."
+        same. A figure that one settle gives and the other does not is missed, and\
+        so is a noise estimate that fails at one settle only (model_trim prints an\
+        estimate outside equation (12), with N·D above 1, as failed)."
     lappend text ""
     lappend text "3. Model figures"
     lappend text "----------------"

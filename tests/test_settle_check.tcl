@@ -75,6 +75,12 @@ test tolerance-4 {a figure that one settle lacks is missed} -body {
     lmap verdict [settle::compare $pairs] {list [lindex $verdict 0] [lindex $verdict 7]}
 } -result {{a met} {b missed} {c missed}}
 
+test tolerance-6 {an estimate that fails at both settles is met, at one only missed} -body {
+    lmap verdict [settle::compare {{nf dB 0.1 0 failed failed} {nf dB 0.1 0 failed 0.9} {nf dB 0.1 0 0.9 failed}}] {
+        lindex $verdict 7
+    }
+} -result {met missed missed}
+
 test tolerance-5 {a figure given twice fails} -body {
     settle::pair [list [settle::figure a dB 20.0] [settle::figure a dB 20.0]] {}
 } -returnCodes error -match glob -result {*twice}
@@ -161,6 +167,18 @@ test record-3 {a failed signoff run is a problem even with good files} -body {
     set good [file join $cases settle_corner_good.txt]
     set folder [corner_tree status [list tt $good ss_cold $good ff_hot $good]]
     settle::record $folder [file join $work status.rst] 1
+} -result 1
+
+test record-5 {corners run at other settles are a problem} -body {
+    set good [file join $cases settle_corner_good.txt]
+    set folder [corner_tree settles [list tt $good ss_cold $good ff_hot $good]]
+    set path [file join $folder spec settle_check ff_hot settle_check.txt]
+    set text [bench::read_file $path]
+    regsub {fs250 40n 16n} $text {fs250 40n 20n} text
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    settle::record $folder [file join $work settles.rst] 0
 } -result 1
 
 test record-4 {a missed figure is a problem} -body {
