@@ -351,10 +351,10 @@ proc model::read_phase {folder core fs start vdd} {
         set sum_cos 0.0
         set sum_sin 0.0
         set previous {}
-        foreach t $times v [lindex $gates $k] {
-            if {$t < $start || $t > $stop} {
-                continue
-            }
+
+        # The period's ends are interpolated, because a window that crosses
+        # them otherwise loses up to one time step at each end
+        foreach {t v} [measure::window_points $times [lindex $gates $k] $start $stop] {
             set g [conductance $table $v]
             set phase [expr {$omega * ($t - $start)}]
             set gc [expr {$g * cos($phase)}]

@@ -241,6 +241,31 @@ test phase-windows {duty and centre of each path from its gate waveform} -body {
     expr {$worst < 1.0}
 } -result 1
 
+# Coarse steps of 20 ps, with the period read from 10 ps, so that path 0
+# conducts across both ends of the period
+test phase-ends {a window across the period ends keeps its whole duty} -body {
+    set folder [file join $work phase_ends]
+    file mkdir $folder
+    write_log $folder
+    set fs 250e6
+    set channel [open [file join $folder gates.dat] w]
+    puts $channel "time [join [lmap k {0 1 2 3 4 5 6 7} {format v(xcore.g%d) $k}] { }]"
+    for {set step -50} {$step <= 250} {incr step} {
+        set t [expr {$step * 20e-12}]
+        set values [list $t]
+        for {set k 0} {$k < 8} {incr k} {
+            # high from 80 ps before the slot to 320 ps into it, 20 ps edges
+            set phase [expr {fmod($t - $k * 500e-12 + 100e-12 + 8e-9, 4e-9)}]
+            set level [expr {min(1.0, max(0.0, $phase / 20e-12), max(0.0, (440e-12 - $phase) / 20e-12))}]
+            lappend values [expr {1.2 * $level}]
+        }
+        puts $channel [join $values { }]
+    }
+    close $channel
+    set windows [model::read_phase $folder [step_core 9.0] $fs 10e-12 1.2]
+    lmap window $windows {expr {abs([lindex $window 0] - 0.105) < 5e-4}}
+} -result {1 1 1 1 1 1 1 1}
+
 test phase-order {gates out of order void the run} -body {
     set folder [file join $work phase_swapped]
     file mkdir $folder
