@@ -246,8 +246,8 @@ namespace eval model {
     # the phase at which that period starts, and the settle check compares
     # against a run of 40 ns at both fs.
     variable phase_settle [dict create \
-        100e6   40n \
-        250e6   40n]
+        100e6   20n \
+        250e6   16n]
 }
 
 proc model::phase_settle_of {fs} {
