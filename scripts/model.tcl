@@ -242,8 +242,8 @@ namespace eval model {
     variable wave_samples 2048
 
     # Settle of the phase-path run before its period is read. Each is a whole
-    # number of periods, because the windows read from one period shift with
-    # the phase at which that period starts, and the settle check compares
+    # number of periods, because the model's depths move by up to 0.1 dB with
+    # the phase at which the period read starts, and the settle check compares
     # against a run of 40 ns at both fs.
     variable phase_settle [dict create \
         100e6   20n \
