@@ -10,7 +10,7 @@ Dantrap model phase-path testbench: switch gates at one code and fs
 
 .param fs       = 250e6
 .param code     = 8
-.param settle   = 60n
+.param settle   = 16n
 .param master   = {1/(8*fs)}
 .param edge     = 40p
 

@@ -587,3 +587,34 @@ and qb output stages moved the q and qb edges apart, so the gaps after a
 rising and a falling counter edge split by 7 to 10 ps instead of 2.5 ps.
 A first inverter of the gate driver 1.5 times wider moved the code 0 gap
 by -14 ps at tt and -23 ps at ss_cold, out of the tracking of section 33.
+
+35. Runs with one block's mismatch off
+--------------------------------------
+
+Section 27 compared the five samples with the mismatch of one block switched
+off (mm_ok=0 on its devices). A hand run of mismatch sample 3 at code 0 with
+mm_ok=0 on the trim DAC alone changed the eight gaps from 3.0, 6.1, 8.9, 1.8,
+5.0, 6.3, -0.1 and 7.0 ps to 2.2, 10.0, 0.5, -6.3, -11.2, -6.4, -2.1 and
+-7.9 ps, although the DAC can only move all eight gaps together. The devices
+after the DAC in the netlist had therefore drawn other numbers, and such a
+run is a redraw of the later blocks as well as the loss of one block's
+mismatch. The shares of section 27 mixed both, and they named the NOR decode
+first where the budget of section 34 names the driver's input nMOS. The block runs were not repeated after the change. The budget of
+section 34, which moves one device at a time without mismatch, and the
+50-sample yield run stand in their place.
+
+36. Phase-path window read across the period ends
+-------------------------------------------------
+
+The model benches integrate one period of each switch's conductance from
+the phase-path run. The reading dropped the part of a window that crossed
+either end of the period, up to one 10 ps time step, so N·D read 0 to
+0.0025 low depending on where the steps fell, and a shorter settle moved
+single windows by 2 to 10 ps. The period ends are now interpolated (the
+model's depths moved by at most 0.002 dB, N·D at 250 MHz at tt from 0.9085
+to 0.9105). With that reading, make settle-check (doc/settle_check.rst)
+held every figure of the two model benches within 0.1 dB and 0.5 ps with
+20 ns of settle at 100 MHz and 16 ns at 250 MHz against the 40 ns of
+section 24, each a whole number of periods so that the period read starts
+at the same phase, and the phase-path runs of those benches take 48 % less
+CPU time.

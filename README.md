@@ -154,6 +154,7 @@ The other targets are listed in the table below.
 | `make noise`        | Runs the .noise testbenches of the switch, the bias feed and the phase path at tt, ss_cold and ff_hot, and writes the noise estimates to build/noise/results.txt |
 | `make leakage-tolerance` | Runs the tone-free leakage runs at tt at a tenth of the reltol beside the signed-off one, and writes the largest line difference to build/leakage_tolerance/results.txt |
 | `make gap-budget`   | Runs the phase path at tt with one device moved at a time and writes each device's share of the handover-gap sigma to doc/gap_budget.rst (about 15 CPU minutes) |
+| `make settle-check` | Runs the phase-path runs of the model benches at the signed-off settle and at 40 ns at tt, ss_cold and ff_hot, and writes the comparison to doc/settle_check.rst (about 38 CPU minutes) |
 | `make yield`        | Runs the whole circuit in 50 fixed-seed mismatch samples at tt, code 0 and fs = 250 MHz, and writes doc/yield.rst and doc/gap_spread.png from build/yield/records.txt (about 3.5 CPU hours, or 30 minutes on 8 cores) |
 | `make transfer-png` | Runs the model from 0.5 fs to 1.5 fs with the parameters of a model bench run at tt (MODEL_RUN, by default that of the last `make signoff`) and draws doc/transfer.png |
 
