@@ -213,25 +213,26 @@ a .noise deck for each stage of a leading edge, held at half the supply
 (the shaper's ramp at the trip point of its inverter, at code 0), with its
 output noise integrated and divided by the stage's slew from a transient
 with real edges and loads, and the stages added in quadrature. The jitter
-of each stage and the resulting estimate, from make noise (schematic
-cells), are listed in the table below.
+of one edge, from make noise on the cells of commit 10d9e56 (schematic
+cells), is listed in the table below.
 
-=======  ===========  =======  ============  =======================
-Corner   Edge jitter  fs, MHz  Added/source  NF with transmitter, dB
-=======  ===========  =======  ============  =======================
-tt       79.3 fs      100      0.13          1.26
-tt       79.3 fs      250      0.35          2.15
-ss_cold  120.3 fs     100      0.30          2.01
-ss_cold  120.3 fs     250      0.82          3.50
-ff_hot   61.7 fs      100      0.08          1.08
-ff_hot   61.7 fs      250      0.21          1.74
-=======  ===========  =======  ============  =======================
+=======  ===========  ==============  ===============
+Corner   Edge jitter  Shaper jitter   Divider jitter
+=======  ===========  ==============  ===============
+tt       70.0 fs      50.4 fs         45.7 fs
+ss_cold  88.7 fs      73.2 fs         47.3 fs
+ff_hot   74.1 fs      59.3 fs         41.0 fs
+=======  ===========  ==============  ===============
 
-The shaper contributes most of the jitter (64, 110 and 45 fs at tt,
-ss_cold and ff_hot), then the divider's output stage (about 40 fs). The
-added noise is a multiple of the source noise at the load, added to the
-equation (12) factor with the driver testbench's ideal phase pulse as its
-input.
+The estimate with the transmitter adds the handover pulses to the equation
+(12) factor, with the N·D of the driver testbench's ideal phase pulse. In
+that run the pulse gives N·D of 1.024, 1.043 and 1.015 at 100 MHz at tt,
+ss_cold and ff_hot, because the gate driver's input nMOS was doubled for
+matching, so the driver now lengthens a pulse and the shaper's own pulse
+is shorter for the same code 0 gap. Equation
+(12) does not cover N·D above 1, so the noise figure with the transmitter
+is not given for these cells. The earlier cells of commit 85c8c26 gave 1.3
+to 3.5 dB.
 
 7.4 What the estimates leave out
 --------------------------------
