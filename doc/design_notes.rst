@@ -577,16 +577,31 @@ nMOS and the decode's ending nMOS to 2 um, the late inverter's nMOS to
 2 um, the trailing inverter's nMOS to 4.8 um with a load capacitor of
 3.7 um by 3.7 um, the starved source to 32 um by 0.5 um and the DAC diode
 to 3.2 um by 0.5 um, which keeps their ratio. The rppd reference and its
-mirror were removed (section 33). From the table, these changes should
-take the gap sigma to about 4.7 ps, so the budget is still missed, and the
-rest lies mostly in the length draws of the minimum-length pMOS of the gate
-driver and the counter outputs.
+mirror were removed (section 33). make gap-budget on the cells of commit
+10d9e56 then gave 4.67 ps a gap (4.75 ps after a rising counter edge and
+4.58 ps after a falling one) and 2.20 ps common to all eight gaps from the
+DAC, so the budget is still missed. The largest parts are now the length
+draws of the minimum-length pMOS (the driver's first inverter 1.61 ps, its
+second 1.15 ps, the trip inverter 1.15 ps, the driver's NOR 1.14 ps), the
+counter's output nMOS (1.23 and 1.11 ps) and the last stage's pMOS
+(1.52 ps, of which 1.39 ps is a current-factor part read from a width step
+at the noise floor of the runs).
 
 Two changes were tried and not kept. Doubling the nMOS of the counter's q
 and qb output stages moved the q and qb edges apart, so the gaps after a
 rising and a falling counter edge split by 7 to 10 ps instead of 2.5 ps.
 A first inverter of the gate driver 1.5 times wider moved the code 0 gap
 by -14 ps at tt and -23 ps at ss_cold, out of the tracking of section 33.
+
+The DAC diode moves all eight gaps together, and in mismatch samples this
+common shift moves the mean gap away from the point where the handover
+charges cancel. A diode of four times the width with four times the leg
+current (a fifteen-unit pMOS diode on the same reference) was tried to cut
+its share by half. The larger diode voltage left the reference device too
+little drain voltage, so the ramp current fell and the code 0 gap rose to
++20 ps at tt. Leg switches of 8 um did not help (+18.9 ps), and the change
+was not kept. The diode was instead given twice the length and width of
+before, with the starved sources, which keeps the ratio and the current.
 
 35. Runs with one block's mismatch off
 --------------------------------------

@@ -264,10 +264,12 @@ test or run that covers it.
      - make leakage-tolerance (Design failures, section 31), run again
        on the core with its fingers joined: the lines within 16 dB of
        their limits agree within 0.91 dB at reltol 1e-4, but lines further
-       below differ by up to 10.8 dB, so not every line holds 1 dB; no run
-       was shortened, because the looser tolerances and the shorter
-       settles that were tried moved figures by more than allowed
-       (sections 28 and 30)
+       below differ by up to 10.8 dB, so not every line holds 1 dB; the
+       whole-circuit runs were not shortened, because the looser
+       tolerances and the shorter settles that were tried moved figures by
+       more than allowed (sections 28 and 30); the phase-path runs of the
+       model benches were shortened and are held by make settle-check at
+       every corner (section 36)
      - open
    * - L4
      - medium
@@ -277,8 +279,10 @@ test or run that covers it.
        code, .noise only for the switch and rppd noise, and a
        transmitter-on estimate from the phase path's jitter.
      - datasheet, section 7; the trim on the model prints the estimate at
-       every corner; make noise
-     - covered
+       every corner; make noise gives the phase-path jitter, but its
+       transmitter-on estimate is not given for the resized cells, whose
+       driver testbench pulse has N·D above 1
+     - open
    * - L5
      - medium
      - Pulse shapers, trim DAC and gate drivers drawn as separate leaves

@@ -1238,8 +1238,9 @@ proc gap::document {study} {
         [list "Trim DAC, common to all gaps" [ps [expr {sqrt($common_squares)}]]]]
     lappend lines [table {Part "Sigma, ps"} $total_rows] ""
     lappend lines "The mean gap sigma of [ps $total] ps is $verdict the budget of [ps $budget 0] ps. The trim DAC" \
-        "moves all eight gaps together, so its part adds no spread between them and" \
-        "is taken out by the trim." ""
+        "moves all eight gaps together, so its part adds no spread between them," \
+        "but it moves the mean gap, which the clock lines at 8 fs and its" \
+        "multiples at the antenna port follow." ""
 
     # Checks
     set floor [tcl::mathfunc::max {*}[lmap value [dict get $study floor] {expr {abs($value)}}]]
@@ -1286,8 +1287,6 @@ proc gap::document {study} {
         "The following were not measured and are not in the totals:" "" \
         "* mismatch of the ramp and load capacitors of the shaper (cap_cmim, xcap_a" \
         "  and xload_b) and of the DAC decoupling capacitor," \
-        "* the reference resistor of the DAC (rppd), which sets the current of all" \
-        "  eight shapers alike," \
         "* the flip-flops of the counter, whose output node drives both the true and" \
         "  the complement output, so they move both edges of a handover alike," \
         "* the load inverters on the counter outputs, the clock buffer and the" \
@@ -1296,7 +1295,9 @@ proc gap::document {study} {
         "* the gate capacitance that a current-factor draw, unlike a width draw," \
         "  does not change." "" \
         "Every sensitivity is one step in one direction, so a gap that responds" \
-        "unevenly to a draw is taken as linear." ""
+        "unevenly to a draw is taken as linear. The current factor is read from" \
+        "the width step, which on a wide device moves the current by less than" \
+        "0.01 %, so its factor part there is the run's noise floor scaled up." ""
 
     lappend lines "7. Cost" "-------" "" \
         "The study took [expr {round([dict get $study cpu] / 60.0 * 10) / 10.0}] CPU minutes in [dict get $study runs] simulations, the" \
