@@ -247,7 +247,7 @@ namespace eval model {
     # against a run of 40 ns at both fs.
     variable phase_settle [dict create \
         100e6   20n \
-        250e6   16n]
+        250e6   20n]
 }
 
 proc model::phase_settle_of {fs} {
