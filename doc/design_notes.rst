@@ -631,5 +631,7 @@ to 0.9105). With that reading, make settle-check (doc/settle_check.rst)
 held every figure of the two model benches within 0.1 dB and 0.5 ps with
 20 ns of settle at 100 MHz and 16 ns at 250 MHz against the 40 ns of
 section 24, each a whole number of periods so that the period read starts
-at the same phase, and the phase-path runs of those benches take 48 % less
-CPU time.
+at the same phase. On the resized cells of section 34 the same check
+missed at ss_cold, code 8 and 250 MHz, where one window's start moved by
+0.534 ps and its width by 0.574 ps, so the 250 MHz runs now settle for
+20 ns.

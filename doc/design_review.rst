@@ -293,7 +293,81 @@ test or run that covers it.
        wire loads
      - open
 
-4. Simulation cost
+4. Review of the phase-path change
+==================================
+
+The change of Design failures, sections 33 and 34 (the trim DAC's reference
+an nMOS held on by vdd in place of the rppd reference, and the resized
+shaper, driver and DAC devices of commit 10d9e56) was read by one reviewer
+who had the specification, the plan and that change. The reviewer ran the
+shaper bench and the tone-free leakage deck by hand at code 0 and 250 MHz
+on those cells, with the extracted core, at supply and temperature points
+that the sign-off corners leave out. Each finding is listed in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 20 6
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - P1
+     - high
+     - At ff, 1.32 V and -40 C the reference carries 186.5 uA, 1.8 times
+       tt, so the mean gap is -9.3 ps and the 8 fs line -53.1 dBm against
+       -57 dBm (-68.4 dBm with the rppd reference).
+     - None yet. An rppd current, which rises with temperature, added to
+       the nMOS current, which falls, would flatten the reference.
+     - hand runs of the reviewer; pending row leakage_range
+     - open
+   * - P2
+     - high
+     - At 1.08 V and 125 C the code 0 gap is +12.9 ps (ss) and +4.0 ps
+       (tt), so no code overlaps there, and the 8 fs line reads -45.1 and
+       -50.2 dBm (ss was -44.8 dBm with the rppd reference as well).
+     - As P1, with the code 0 gap within about 3 ps of the -5 ps point
+       from -40 to 125 C at 1.08 V.
+     - hand runs of the reviewer; pending row leakage_range
+     - open
+   * - P3
+     - medium
+     - The DAC diode (3.2 by 0.5 um) moves the ramp current by 2.6 % a
+       sigma at tt, and one sigma raises the 8 fs line from -61.3 to
+       -57.8 dBm, because every part keeps code 0 and the trim does not
+       remove a common shift.
+     - None yet. A diode and sources of four times the area at the same
+       ratio, with the code 0 gap tuned again.
+     - make yield (50 samples, worst line of each band)
+     - open
+   * - P4
+     - medium
+     - At the ss_bcs crossing the mean gap is -11.0 ps and the 8 fs line
+       -56.4 dBm against -57 dBm.
+     - As P1 to P3.
+     - hand run of the reviewer; pending row leakage_range
+     - open
+   * - P5
+     - low
+     - The DAC and the eight shapers draw 0.645 mW at tt against the plan's
+       0.25 mW for that part (0.48 mW before), though the macro
+       stays near 3.3 mW against 6 mW.
+     - None. The power row holds with margin.
+     - row power
+     - open
+
+The reviewer found sound: the reference needs no start-up (a supply ramp
+to 1.08 V at ss_cold settles to the operating point), the legs and the
+nbias diode stay saturated at every code and corner, the code 0 gap at
+ff_lowv is -1.2 ps (-24.3 ps before) and at ff_wcs -1.0 ps, code 15
+reaches 50 to 197 ps with no lost phase, the gap moves 0.51 ps per 10 mV of
+fast supply step (0.64 ps before), and the reference device's own
+mismatch is 0.73 % of its current.
+
+5. Simulation cost
 ==================
 
 One run of .ci/run on a fresh clone of commit 85c8c26, on 8 cores with

@@ -515,7 +515,8 @@ proc yield::render {run samples png} {
         lappend text [wrap "The mean and sigma of one handover gap over the\
             [dict get $gaps count] gaps of the samples read are listed in the table below. The\
             sigma about each sample's own mean leaves out what moves all eight gaps of a sample\
-            together, which the trim can take out."] ""
+            together. That common part adds no spread, but every sample keeps code 0, so it stays\
+            in the mean gap, which the clock lines at 8 fs and its multiples follow."] ""
         lappend text [table {Figure Value Unit} [list \
             [list {Mean gap} [fixed [dict get $gaps mean] 2] ps] \
             [list {Sigma over every gap} [fixed [dict get $gaps sigma] 2] ps] \
