@@ -40,14 +40,16 @@ of the sign-off configuration, which the crossing configuration
 (sweeps/crossings.toml) includes whole before it adds the three corners. The
 benches that were run are given in the table below.
 
-=======  ==================  ===================================  ================
-Bench    Deck                Blocks                               Core netlist
-=======  ==================  ===================================  ================
-divider  benches/divider.sp  clock buffer, counter, shaper loads  not instantiated
-shaper   benches/shaper.sp   pulse shapers, trim DAC              extracted layout
-driver   benches/driver.sp   gate driver, switch path, bias       extracted layout
-notch    benches/notch.sp    core, bias, whole circuit            extracted layout
-=======  ==================  ===================================  ================
+=======  =============================  ========================================  ================
+Bench    Deck or command                Blocks                                    Core netlist
+=======  =============================  ========================================  ================
+divider  benches/divider.sp             clock buffer, counter, shaper loads       not instantiated
+shaper   benches/shaper.sp              pulse shapers, trim DAC                   extracted layout
+driver   benches/driver.sp              gate driver, switch path, bias            extracted layout
+notch    benches/notch.sp               core, bias, whole circuit                 extracted layout
+startup  benches/startup.sp             whole circuit with ctrl as kit cells      extracted layout
+model    tclsh scripts/model.tcl        real-number model against the circuit     extracted layout
+=======  =============================  ========================================  ================
 
 The core is simulated from its extracted layout (build/layout/core.gds) in
 every bench that holds it. Every other cell is simulated from its schematic.
@@ -58,9 +60,10 @@ core.
 Every row whose figure comes from one of these benches is judged. These are
 the project rows on the blocks, the locked rows function_typical and
 function_corners on the rejection at fs (at least 18 dB), the locked power row
-and the project row gap_spread. The option ``--corner`` places every row at
-the crossing, so function_typical and power, which the specification judges
-at tt alone, also carry a verdict here. The mismatch rows function_mismatch and
+the project row gap_spread, the start-up rows, and model_agreement with
+its typical twin. The option ``--corner`` places every row at
+the crossing, so function_typical, power and model_agreement_typical, which
+are judged at tt alone in sign-off, also carry a verdict here. The mismatch rows function_mismatch and
 gap_spread_mismatch are left out by ``--samples 0``. The notch bench also
 prints the passband loss at 1.5 fs (loss_db) and S11 (s11_db). At the default
 code these two are informative, as the specification bounds loss and S11
@@ -69,11 +72,15 @@ only after trim.
 3. Run
 ======
 
-Every figure in this document comes from one run, started on 2026-12-23 at
-01:52 UTC in a checkout of commit 02041dd. It took 11.6 min of wall time on
-three cores. During the run only the pending list of the sign-off changed,
-and no deck, cell, script, layout or configuration did. The command was the
-following. ::
+Every figure in this document comes from one run, started on 2026-12-24 at
+00:13 UTC in a checkout of commit 7865ee3, whose cells were last changed in
+commit 10d9e56. It took 30.9 min of wall time on three cores, beside other
+runs on the same machine. During the run only documents and the gap-budget
+script were committed (to 59ad299), and no deck, cell, bench script, layout
+or configuration that the crossings use changed. The model bench read its
+phase-path runs after 16 ns of settle at 250 MHz, as that commit took. The
+settle is now 20 ns (Design failures, section 36), which the settle check
+holds against 40 ns. The command was the following. ::
 
    make crossings
 
@@ -127,9 +134,9 @@ Figure               Row                 Limit       ff_lowv       ss_bcs       
 ===================  ==================  ==========  ============  ============  ============
 recovery_edges       divider_recovery    <= 8        5 met         5 met         5 met
 sequence_errors      divider_sequence    <= 0        0 met         0 met         0 met
-clock_edge_ps        divider_clock_edge  <= 40 ps    35.192 met    38.516 met    28.304 met
+clock_edge_ps        divider_clock_edge  <= 40 ps    33.919 met    38.546 met    27.253 met
 sequence_errors_2g5                                  0             0             0
-power_uw                                             1042          920.81        1625.1
+power_uw                                             1057.6        933.28        1650
 ===================  ==================  ==========  ============  ============  ============
 
 4.2 Pulse shaper
@@ -142,16 +149,16 @@ listed in the table below.
 ===============  ================  ==========  ============  ============  ============
 Figure           Row               Limit       ff_lowv       ss_bcs        ff_wcs
 ===============  ================  ==========  ============  ============  ============
-gap_code0_ps     shaper_overlap    <= 0 ps     -24.57 met    -19.53 met    -9.28 met
-gap_code4_ps                                   -16.9         -2.5          0.32
-gap_code8_ps                                   -1.99         25.15         16.62
-gap_code15_ps    shaper_range      >= 40 ps    64.06 met     164.37 met    89.88 met
-max_step_ps      shaper_step       <= 15 ps    13.04 met     11.62 met     9.14 met
-max_step_all_ps                                17.14         37.02         18.61
+gap_code0_ps     shaper_overlap    <= 0 ps     -1.23 met     -9.56 met     -1.00 met
+gap_code4_ps                                   11.07         3.67          9.94
+gap_code8_ps                                   30.31         26.60         26.71
+gap_code15_ps    shaper_range      >= 40 ps    122.46 met    138.95 met    110.94 met
+max_step_ps      shaper_step       <= 15 ps    8.62 met      9.57 met      7.62 met
+max_step_all_ps                                22.28         27.97         20.84
 nonmonotonic     shaper_monotonic  <= 0        0 met         0 met         0 met
 lost_codes                                     0             0             0
-bias_mv                                        434.97        577.46        451.06
-dac_power_uw                                   46.08         36.223        63.229
+bias_mv                                        300.28        481.00        343.23
+dac_power_uw                                   88.035        116.65        165.47
 ===============  ================  ==========  ============  ============  ============
 
 max_step_ps is the largest step over the usable range, from code 0 up to
@@ -167,19 +174,19 @@ resistance and the input capacitance. Its figures are listed in the table below.
 ==================  =================  ==========  ============  ============  ============
 Figure              Row                Limit       ff_lowv       ss_bcs        ff_wcs
 ==================  =================  ==========  ============  ============  ============
-edge_ps             gate_edge          <= 50 ps    37.989 met    43.911 met    29.87 met
-nd_fs250            edge_duty_fs250    >= 0.88     0.94054 met   0.93945 met   0.95513 met
-nd_fs100            edge_duty_fs100    >= 0.95     0.98282 met   0.98603 met   0.98727 met
+edge_ps             gate_edge          <= 50 ps    31.144 met    35.520 met    24.591 met
+nd_fs250            edge_duty_fs250    >= 0.88     1.0363 met    1.0850 met    1.0275 met
+nd_fs100            edge_duty_fs100    >= 0.95     1.0200 met    1.0431 met    1.0145 met
 ron_ohm             switch_resistance  <= 14 ohm   11.465 met    12.709 met    8.6793 met
-cin_pf              rf_in_capacitance  <= 1.0 pF   0.75053 met   0.75616 met   0.74607 met
-rise_ps                                            34.271        41.919        27.195
-fall_ps                                            37.989        43.911        29.87
-bias_mv                                            179.99        180           219.98
-driver_power_uw                                    185.48        164.44        288.49
-delay_rise_out_ps                                  186.32        272.31        141.04
-delay_fall_out_ps                                  169.02        263.11        126.76
-delay_rise_gate_ps                                 211.01        315.39        158.42
-delay_fall_gate_ps                                 203.39        315.91        151.93
+cin_pf              rf_in_capacitance  <= 1.0 pF   0.59848 met   0.60411 met   0.59402 met
+rise_ps                                            28.646        34.497        22.560
+fall_ps                                            31.144        35.520        24.591
+bias_mv                                            179.99        180.00        219.98
+driver_power_uw                                    159.31        138.53        248.44
+delay_rise_out_ps                                  146.91        214.24        111.73
+delay_fall_out_ps                                  173.45        271.49        130.64
+delay_rise_gate_ps                                 166.78        249.78        125.65
+delay_fall_gate_ps                                 202.29        315.31        151.75
 ==================  =================  ==========  ============  ============  ============
 
 4.4 Whole circuit
@@ -192,22 +199,62 @@ Its figures are listed in the table below.
 ===============  ================  ==========  ============  ============  ============
 Figure           Row               Limit       ff_lowv       ss_bcs        ff_wcs
 ===============  ================  ==========  ============  ============  ============
-rejection_db     function_typical  >= 18 dB    24.167 met    26.545 met    24.63 met
-rejection_db     function_corners  >= 18 dB    24.167 met    26.545 met    24.63 met
-loss_db                                        1.659         2.2           1.377
-s11_db                                         -11.738       -11.173       -12.602
-supply_power_mw  power             <= 6 mW     2.8981 met    2.6267 met    4.5166 met
-gap_min_ps                                     -5.99         20.09         13.85
-gap_max_ps                                     -1.9          25.53         16.73
-gap_spread_ps    gap_spread        <= 10 ps    4.09 met      5.45 met      2.88 met
+rejection_db     function_typical  >= 18 dB    26.262 met    26.694 met    25.482 met
+rejection_db     function_corners  >= 18 dB    26.262 met    26.694 met    25.482 met
+loss_db                                        1.941         2.146         1.465
+s11_db                                         -11.723       -11.418       -12.898
+supply_power_mw  power             <= 6 mW     2.8028 met    2.5647 met    4.4422 met
+gap_min_ps                                     27.83         23.20         24.28
+gap_max_ps                                     31.67         28.84         27.58
+gap_spread_ps    gap_spread        <= 10 ps    3.85 met      5.65 met      3.30 met
 ===============  ================  ==========  ============  ============  ============
+
+The driver testbench drives the gate driver with an ideal phase pulse of
+one eighth of the period, and its N·D above 1 shows that the driver now
+lengthens a pulse (its input nMOS was doubled for matching, Design failures,
+section 34). The row asks only for a lower bound.
+
+4.5 Start-up
+------------
+
+The start-up testbench runs the whole circuit with ctrl as kit standard-cell
+transistors, at fs = 250 MHz, from reset release until the switches run in
+order. Its figures are listed in the table below.
+
+==============  ==============  ===========  ============  ============  ============
+Figure          Row             Limit        ff_lowv       ss_bcs        ff_wcs
+==============  ==============  ===========  ============  ============  ============
+ready_delay_ns  startup_ready   60 to 64 ns  62.425 met    62.885 met    62.216 met
+bypass_errors   startup_bypass  <= 0         0 met         0 met         0 met
+order_errors    startup_order   <= 0         0 met         0 met         0 met
+==============  ==============  ===========  ============  ============  ============
+
+4.6 Model
+---------
+
+The model testbench takes the model's parameters from block runs at the
+crossing, runs the real-number model in Icarus and sets its notch depth at
+the default code beside one transistor run of the whole circuit. Its
+figures are listed in the table below.
+
+=========================  =======================  =========  ============  ============  ============
+Figure                     Row                      Limit      ff_lowv       ss_bcs        ff_wcs
+=========================  =======================  =========  ============  ============  ============
+depth_error_db             model_agreement          <= 1.5 dB  0.430 met     0.905 met     0.286 met
+model_depth_fs100_db                                           27.406        27.740        26.777
+transistor_depth_fs100_db                                      27.308        27.661        26.700
+model_depth_fs250_db                                           26.692        27.599        25.768
+transistor_depth_fs250_db                                      26.262        26.694        25.482
+=========================  =======================  =========  ============  ============  ============
 
 5. Failures
 ===========
 
-Every row is met at every crossing in this run. An earlier run on commit
-f779074 had two failures, both since mended in the circuit or the bench
-and listed in the table below.
+Every row is met at every crossing in this run. A run on commit 02041dd,
+before the phase path was resized, was met at every crossing as well, with
+a code 0 gap of -24.6 ps at ff_lowv and -19.5 ps at ss_bcs (now -1.2 and
+-9.6 ps). An earlier run on commit f779074 had two failures, both since
+mended in the circuit or the bench and listed in the table below.
 
 ============  ========  ===================================  ====================================
 Bench         Crossing  Failure in the earlier run           Mend
@@ -223,7 +270,11 @@ shaper        ff_lowv   shaper_step missed, 15.32 ps         larger ramp capacit
 6. Benches not run
 ==================
 
-All four block benches ran at all three crossings. The trim, mixing and
-linearity benches of the sign-off configuration are not the shortest bench of
-any block and were not run at the crossings. The mismatch rows were not run,
-as stated in section 2.
+All six benches ran at all three crossings. The trim, mixing, linearity and
+model_trim benches of the sign-off configuration are not the shortest bench
+of any block and were not run at the crossings. The mismatch rows were not
+run, as stated in section 2. The tone-free leakage run is part of the trim
+bench and was not run here either. Hand runs of it at other points of the
+supply and temperature range (design review, section 4) found the clock line
+at 8 fs over -57 dBm at ff with 1.32 V and -40 C, at 1.08 V and 125 C and at
+ss_bcs, and these stand in the pending list.

@@ -555,9 +555,9 @@ sigma against the 4 ps budget, 3.57 ps of it from the pulse shaper,
 from the last stage, and the trim DAC moved all eight gaps together by
 5.42 ps of sigma. The largest parts are listed in the table below.
 
-===========================================================  =====  =======  ======
+=================  =============  =========  ==========================
 Device             Size, um       Share, ps  Dominant draw
-===========================================================  =====  =======  ======
+=================  =============  =========  ==========================
 xdac.xdiode_s      1.6 by 0.25    4.26       threshold, all eight gaps
 xdac.xmirror_r     1.0 by 1.0     2.82       threshold, all eight gaps
 xdrive.xnor_nin    1.0 by 0.13    2.07       threshold
@@ -568,7 +568,7 @@ xshape.xnor_n2     1.0 by 0.13    1.55       threshold
 xdivider.xmnb      1.0 by 0.13    1.40       threshold
 xdrive.xnor_pin    4.0 by 0.13    1.32       length
 xdivider.xmnq      1.0 by 0.13    1.22       threshold
-===========================================================  =====  =======  ======
+=================  =============  =========  ==========================
 
 The kit draws the length and width of a device once, whatever its width or
 fingers, so a wider device lowers only the threshold and current-factor
@@ -586,6 +586,17 @@ second 1.15 ps, the trip inverter 1.15 ps, the driver's NOR 1.14 ps), the
 counter's output nMOS (1.23 and 1.11 ps) and the last stage's pMOS
 (1.52 ps, of which 1.39 ps is a current-factor part read from a width step
 at the noise floor of the runs).
+
+make yield (doc/yield.rst) ran 50 fixed-seed samples at tt, code 0 and
+250 MHz on the same cells. One gap has a sigma of 5.02 ps over the 400 gaps
+and 4.97 ps about each sample's own mean, against the 4.67 ps of the budget
+(at code 8, without the capacitors, the flip-flops and the coupling between
+shapers that share a counter output) and the 4 ps of the plan. The gap
+spread is 14.4 ps on average, and 2 of the 50 samples spread by more than
+22 ps (28.6 ps at worst). The worst clock line below 1 GHz misses -57 dBm
+in 15 of the 50 samples (-50.6 dBm at worst, at 8 fs), and the worst line
+above 1 GHz misses -47 dBm in 2 (-46.0 dBm). Rejection at fs lies between
+23.8 and 24.7 dB in every sample.
 
 Two changes were tried and not kept. Doubling the nMOS of the counter's q
 and qb output stages moved the q and qb edges apart, so the gaps after a
