@@ -168,9 +168,10 @@ the load, with A_v = N·D·R_L/R_T and R_T = R_L + R_S + R_SW. The folding
 series is summed whole, in closed form. R_SW and N·D are taken by the trim
 on the model from block simulations at the kept code and the corner's own
 supply and temperature, and the figures at every corner are in section 5.4.
-At ff_hot the kept code 0 gives a slight overlap (N·D of 1.0022 and
-1.0072 in the CI run of 85c8c26), which equation (12) does not cover, so
-no estimate is given there.
+In the CI run of commit 7e4d498 N·D at the kept code lies between 0.9505
+and 0.9922, so equation (12) gives an estimate at every corner (at ff_hot
+the kept code overlapped before the phase path was resized, and no
+estimate was given there).
 
 At fs = 100 MHz the estimate lies about 1.5 to 2 dB below the loss
 measured at 1.5 fs, because at 150 MHz the tank, with its notches at 100
@@ -260,7 +261,7 @@ the largest step.
 The transfer around fs at both ends of the tuning range is shown below.
 The lines come from the real-number model at tt and the default code, with
 the parameters that the model testbench measured in the CI run of commit
-85c8c26, and the points are the depths of the whole transistor circuit,
+7e4d498, and the points are the depths of the whole transistor circuit,
 with the extracted core, in the same run. The chart is drawn by
 make transfer-png (scripts/transfer.tcl and scripts/transfer_plot.tcl).
 
@@ -308,14 +309,17 @@ the notch testbench), one switch gate wired to its neighbour's driver
 (fails the model's agreement), a capacitor unit whose top plate misses
 its via (fails the core's LVS) and ctrl releasing the bypass after 8
 cycles (fails the logic testbench). All four were caught in the CI run of
-commit 85c8c26.
+commit 7e4d498.
 
-In the CI run of commit 85c8c26 every locked row was met and all four
+In the CI run of commit 7e4d498 every locked row was met and all four
 planted faults were caught. Open items, each in the pending list with its
-figure, are the gap spread in mismatch sample 3 (23.7 ps against 22 ps),
-the clock leakage at 250 MHz at ff_hot (-46.1 dBm at 8 fs and -41.6 dBm
-at 24 fs, against -57 and -47 dBm) and in mismatch samples 1, 3 and 5,
-and the run time (41.9 minutes of wall time, within its 45, and
-254.6 minutes of CPU on 8 cores, against 250). The block testbenches were
-run at the crossings of supply, temperature and passives
-once before ctrl and the model were added, and not again since.
+figure, are the gap spread in mismatch sample 5 (23.6 ps against 22 ps)
+and the clock leakage at 250 MHz in mismatch samples 1, 3, 4 and 5
+(-50.7 dBm at 8 fs and -46.0 dBm at 24 fs in sample 3, against -57 and
+-47 dBm). The leakage rows at the three corners are met (-58.9 dBm at
+ss_cold is the worst line below 1 GHz). Hand runs found the 8 fs line over
+its limit at points of the supply and temperature range that sign-off does
+not run (design review, section 4). The run took 39.0 minutes of wall time
+and 248.4 minutes of CPU on 8 cores. The block testbenches, the start-up
+testbench and the model were run at the crossings of supply, temperature
+and passives on the same cells, and every row was met there.

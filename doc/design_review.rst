@@ -370,18 +370,18 @@ mismatch is 0.73 % of its current.
 5. Simulation cost
 ==================
 
-One run of .ci/run on a fresh clone of commit 85c8c26, on 8 cores with
-nothing else running, took 41.9 minutes of wall time and 254.6 minutes of
-CPU (user and system), against the 45 minutes and 250 CPU minutes of the
-budget, so the wall time is met and the CPU time is missed by 2 %. The
-sign-off of signoff/dantrap.toml took 40.1 minutes of wall time and
-251.7 CPU minutes (the spec stage 33.9 minutes, the three planted faults
-6.2), signoff/core.toml 0.5 CPU minutes, and the tests and builds the
-rest. Against the run of 23f9ec5 (67.1 minutes and 428 CPU minutes) the
-saving comes from the core's fingers joined into one device each, which
-takes 35 % off every whole-circuit run (Design failures, section 32),
-and from the blocker runs at ff_hot, where no row judges them. No run was
-shortened, so the figures move only by the correction of the view.
+One run of .ci/run on a fresh clone of commit 7e4d498, on 8 cores with
+nothing else running, took 39.0 minutes of wall time and 248.4 minutes of
+CPU (user and system), within the 45 minutes and 250 CPU minutes of the
+budget. The sign-off of signoff/dantrap.toml took 37.5 minutes of wall
+time and 245.8 CPU minutes of user time, signoff/core.toml 0.5 CPU
+minutes, and the tests and builds the rest. Against the run of 85c8c26
+(41.9 minutes and 254.6 CPU minutes) the saving comes from the phase-path
+runs of the model benches, which settle for 20 ns in place of 40 ns and
+are held by make settle-check (Design failures, section 36). The run of
+a762f83 before it took 246.6 CPU minutes, but its bypass-gate fault patch
+did not apply to the resized gate driver and simulated nothing, so it is
+not taken as the cost.
 
 Every bench point runs one simulation at a time, so no more simulations
 run than cores. The CPU minutes of each bench are listed in the table
@@ -399,54 +399,55 @@ busy equals its CPU time within a few percent.
      - Longest point, min
    * - mixing
      - samples 1 to 5
-     - 82.7
-     - 16.8
+     - 89.1
+     - 18.2
    * - trim
      - tt, ss_cold, ff_hot
-     - 73.0
-     - 25.7 (tt)
+     - 75.2
+     - 26.4 (tt)
    * - notch
      - the three corners and samples 1 to 5
-     - 21.8
-     - 3.1
+     - 18.6
+     - 2.5
    * - model
      - the three corners
-     - 18.8
-     - 6.8
+     - 16.1
+     - 5.6
    * - model_trim
      - the three corners
-     - 16.5
-     - 5.7
+     - 9.2
+     - 3.2
    * - shaper
      - the three corners
-     - 11.0
-     - 4.1
+     - 10.0
+     - 3.5
    * - linearity
      - tt
-     - 8.5
-     - 8.5
+     - 9.1
+     - 9.1
    * - startup
      - the three corners
-     - 8.4
-     - 3.1
+     - 7.5
+     - 2.6
    * - divider, driver, flow, logic
      - the three corners, or once
      - 3.9
-     - 1.2
+     - 1.1
    * - planted faults
      - notch and model at tt, logic
      - about 7
-     - 6.2 (wall)
+     - 5.9 (wall)
 
 A trim point at tt runs eleven whole-circuit pairs in sequence (the search
 and the guard's hot and cold runs at both fs, the blocker and offset-tone
 pairs and the two tone-free runs), and each mismatch sample seven. The two
-benches hold 61 % of the CPU time and the trim point at tt sets the wall
+benches hold 66 % of the CPU time and the trim point at tt sets the wall
 time of the spec stage.
 
 The levers of the plan were weighed as follows. Method trap with reltol
 2e-3 saved 8.6 % but moved the images by up to 3.8 dB (Design failures,
-section 28). The 60 ns settle is needed at ss_cold, and initial conditions
+section 28). The 60 ns settle of the whole-circuit runs is needed at
+ss_cold, and initial conditions
 or an extrapolated settle did not hold the images (section 30). Running
 the linearity bench's two fs apart would shorten wall time only, and the
 guard's runs at the corners' own conditions were already shared. The

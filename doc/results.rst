@@ -2,7 +2,7 @@
    results.rst  Written by scripts/results.tcl from one sign-off run; not edited by hand
 
 Every figure in this section comes from one run of .ci/run on a fresh clone
-of commit 85c8c26. The whole circuit is simulated with the core extracted
+of commit 7e4d498. The whole circuit is simulated with the core extracted
 from its layout and every other block from its schematic, at the corners
 below, and the model figures come from the real-number model with the
 parameters measured at the same corner.
@@ -26,18 +26,18 @@ two tones 5 MHz apart at 1.5 fs.
 ==========================================  ===========  ======  =======  ======  ====
 Parameter                                   Limit        tt      ss_cold  ff_hot  Unit
 ==========================================  ===========  ======  =======  ======  ====
-Rejection at fs, 100 MHz                    at least 18  26.17   26.64    24.16   dB
-Rejection at fs, 250 MHz                    at least 18  23.96   24.79    20.47   dB
-Rejection at fs + 6 MHz, 100 MHz            at least 12  13.49   12.78    14.30   dB
-Rejection at fs + 6 MHz, 250 MHz            at least 12  13.20   12.48    13.79   dB
-Insertion loss at 1.5 fs, 100 MHz           at most 3.5  2.43    2.45     2.97    dB
-Insertion loss at 1.5 fs, 250 MHz           at most 3.5  1.30    1.61     1.43    dB
-S11 at 1.5 fs, 250 MHz                      at most -10  -12.72  -12.65   -12.12  dB
-Rejection of a -10 dBm blocker, 100 MHz     at least 15  26.11   26.71    --      dB
-Rejection of a -10 dBm blocker, 250 MHz     at least 15  23.84   24.85    --      dB
-Supply power, 250 MHz                       at most 6    3.12    --       --      mW
-Passband IIP3 at 1.5 fs, 100 MHz (stretch)  at least 10  12.92   --       --      dBm
-Passband IIP3 at 1.5 fs, 250 MHz (stretch)  at least 10  13.61   --       --      dBm
+Rejection at fs, 100 MHz                    at least 18  26.29   26.54    26.10   dB
+Rejection at fs, 250 MHz                    at least 18  24.27   24.61    23.67   dB
+Rejection at fs + 6 MHz, 100 MHz            at least 12  13.49   12.78    14.28   dB
+Rejection at fs + 6 MHz, 250 MHz            at least 12  13.20   12.51    13.96   dB
+Insertion loss at 1.5 fs, 100 MHz           at most 3.5  2.43    2.43     2.71    dB
+Insertion loss at 1.5 fs, 250 MHz           at most 3.5  1.33    1.58     1.35    dB
+S11 at 1.5 fs, 250 MHz                      at most -10  -12.71  -12.68   -12.29  dB
+Rejection of a -10 dBm blocker, 100 MHz     at least 15  26.27   26.57    --      dB
+Rejection of a -10 dBm blocker, 250 MHz     at least 15  24.21   24.62    --      dB
+Supply power, 250 MHz                       at most 6    3.31    --       --      mW
+Passband IIP3 at 1.5 fs, 100 MHz (stretch)  at least 10  12.96   --       --      dBm
+Passband IIP3 at 1.5 fs, 250 MHz (stretch)  at least 10  13.62   --       --      dBm
 ==========================================  ===========  ======  =======  ======  ====
 
 5.2 Before and after trim
@@ -53,9 +53,9 @@ at the default code, so the trim bench does not run that code again.
 =======  ===============  ===============  ==============  ==============  =========  ======================
 Corner   Before, 100 MHz  Before, 250 MHz  After, 100 MHz  After, 250 MHz  Code kept  Code kept on the model
 =======  ===============  ===============  ==============  ==============  =========  ======================
-tt       26.95            25.75            26.17           23.96           0          0
-ss_cold  27.96            27.80            26.64           24.79           0          0
-ff_hot   26.33            24.20            24.16           20.47           0          0
+tt       26.94            25.74            26.29           24.27           0          0
+ss_cold  27.44            26.67            26.54           24.61           0          0
+ff_hot   26.90            25.46            26.10           23.67           0          0
 =======  ===============  ===============  ==============  ==============  =========  ======================
 
 5.3 Default code and mismatch
@@ -68,14 +68,14 @@ The gap spread is the range of the eight handover gaps.
 ===========  ===================  ==================  ==============
 Corner       Rejection at fs, dB  Loss at 1.5 fs, dB  Gap spread, ps
 ===========  ===================  ==================  ==============
-tt           25.75                1.60                4.0
-ss_cold      27.80                2.40                5.5
-ff_hot       24.20                1.37                3.0
-tt sample 1  25.55                1.55                20.1
-tt sample 2  25.66                1.59                17.4
-tt sample 3  25.30                1.53                23.7
-tt sample 4  25.81                1.58                11.5
-tt sample 5  25.41                1.51                17.9
+tt           25.74                1.60                3.0
+ss_cold      26.67                2.04                5.0
+ff_hot       25.46                1.58                3.2
+tt sample 1  26.00                1.64                14.2
+tt sample 2  25.72                1.58                20.5
+tt sample 3  26.17                1.71                12.6
+tt sample 4  25.51                1.54                12.8
+tt sample 5  25.95                1.59                23.6
 ===========  ===================  ==================  ==============
 
 The largest image of a 1.5 fs tone at 0.5 fs or 2.5 fs (harmonic
@@ -85,11 +85,11 @@ table below.
 ===========  =========  ==============================
 Sample       Code kept  Largest product (stretch), dBc
 ===========  =========  ==============================
-tt sample 1  0          -51.6
-tt sample 2  0          -46.9
-tt sample 3  0          -44.9
-tt sample 4  0          -49.0
-tt sample 5  0          -47.4
+tt sample 1  0          -49.7
+tt sample 2  0          -52.6
+tt sample 3  0          -49.7
+tt sample 4  0          -50.9
+tt sample 5  0          -51.6
 ===========  =========  ==============================
 
 The clock lines that the macro sends back into the 50 ohm antenna port
@@ -104,14 +104,14 @@ below with its k.
 ===========  ====================  =====================  ====================  =====================
 Corner       100 MHz, k <= 9, dBm  100 MHz, k >= 10, dBm  250 MHz, k <= 9, dBm  250 MHz, k >= 10, dBm
 ===========  ====================  =====================  ====================  =====================
-tt           -77.9 (8 fs)          -68.4 (56 fs)          -63.2 (8 fs)          -59.6 (24 fs)
-ss_cold      -78.9 (9 fs)          -68.4 (55 fs)          -67.4 (9 fs)          -59.1 (24 fs)
-ff_hot       -60.8 (8 fs)          -49.3 (56 fs)          -46.1 (8 fs)          -41.6 (24 fs)
-tt sample 1  -64.9 (2 fs)          -58.5 (58 fs)          -55.0 (6 fs)          -51.3 (24 fs)
-tt sample 2  -67.2 (2 fs)          -62.8 (56 fs)          -58.3 (2 fs)          -54.5 (24 fs)
-tt sample 3  -66.4 (5 fs)          -57.2 (56 fs)          -53.0 (8 fs)          -49.1 (24 fs)
-tt sample 4  -70.2 (3 fs)          -66.7 (59 fs)          -60.9 (3 fs)          -58.7 (19 fs)
-tt sample 5  -65.7 (8 fs)          -54.6 (56 fs)          -50.1 (8 fs)          -46.0 (24 fs)
+tt           -76.9 (8 fs)          -67.3 (56 fs)          -61.3 (8 fs)          -55.9 (24 fs)
+ss_cold      -70.8 (8 fs)          -61.4 (48 fs)          -58.9 (8 fs)          -56.2 (16 fs)
+ff_hot       -75.5 (8 fs)          -67.8 (56 fs)          -63.6 (8 fs)          -59.3 (24 fs)
+tt sample 1  -70.6 (8 fs)          -60.2 (56 fs)          -54.9 (8 fs)          -50.2 (24 fs)
+tt sample 2  -66.6 (3 fs)          -61.4 (53 fs)          -57.3 (3 fs)          -53.2 (21 fs)
+tt sample 3  -66.7 (8 fs)          -55.9 (56 fs)          -50.7 (8 fs)          -46.0 (24 fs)
+tt sample 4  -66.0 (3 fs)          -62.7 (53 fs)          -56.8 (3 fs)          -54.1 (21 fs)
+tt sample 5  -66.0 (3 fs)          -61.1 (53 fs)          -56.6 (3 fs)          -52.9 (21 fs)
 ===========  ====================  =====================  ====================  =====================
 
 5.4 Model against transistors
@@ -124,9 +124,9 @@ below. The specification allows 1.5 dB between them.
 =======  ==============  ====================  ==============  ====================  ==============
 Corner   Model, 100 MHz  Transistors, 100 MHz  Model, 250 MHz  Transistors, 250 MHz  Difference, dB
 =======  ==============  ====================  ==============  ====================  ==============
-tt       27.02           26.95                 26.19           25.75                 0.45
-ss_cold  28.08           27.96                 29.08           27.80                 1.28
-ff_hot   26.42           26.33                 24.49           24.20                 0.30
+tt       27.00           26.94                 26.15           25.74                 0.41
+ss_cold  27.56           27.44                 27.67           26.67                 0.99
+ff_hot   26.98           26.90                 25.78           25.46                 0.32
 =======  ==============  ====================  ==============  ====================  ==============
 
 The passband noise figure at 1.5 fs is estimated from equation (12) of
@@ -136,16 +136,16 @@ trim on the model measured at the kept code and the corner's own supply
 and temperature. The estimates are listed in the table below beside the
 insertion loss measured on the transistors after trim.
 
-=======  =======  ========  ======  =================  ===================
-Corner   fs, MHz  Rsw, ohm  N·D     NF estimate, dB    Loss after trim, dB
-=======  =======  ========  ======  =================  ===================
-tt       100      8.86      0.9876  0.82               2.43
-tt       250      8.86      0.9696  0.97               1.30
-ss_cold  100      12.59     0.9771  1.17               2.45
-ss_cold  250      12.59     0.9430  1.47               1.61
-ff_hot   100      8.65      1.0022  none (N·D over 1)  2.97
-ff_hot   250      8.65      1.0072  none (N·D over 1)  1.43
-=======  =======  ========  ======  =================  ===================
+=======  =======  ========  ======  ===============  ===================
+Corner   fs, MHz  Rsw, ohm  N·D     NF estimate, dB  Loss after trim, dB
+=======  =======  ========  ======  ===============  ===================
+tt       100      8.86      0.9862  0.83             2.43
+tt       250      8.86      0.9642  1.02             1.33
+ss_cold  100      12.59     0.9813  1.14             2.43
+ss_cold  250      12.59     0.9505  1.41             1.58
+ff_hot   100      8.65      0.9922  0.76             2.71
+ff_hot   250      8.65      0.9805  0.86             1.35
+=======  =======  ========  ======  ===============  ===================
 
 5.5 Start-up and control logic
 ------------------------------

@@ -26,41 +26,44 @@ production trim as the transistors. The datasheet is doc/datasheet.rst.
 ## 1. Results
 
 Every figure below comes from one run of `.ci/run` on a fresh clone of
-commit 85c8c26, which ended with exit 0 after 41.9 minutes of wall time
-and 254.6 minutes of CPU on 8 cores. `signoff run signoff/core.toml` ended
-SIGNOFF PASS, and `signoff run signoff/dantrap.toml` SIGNOFF OPEN: every
-locked row was met, all four planted faults were caught, and what failed
-stands in signoff/pending. These are the gap spread in mismatch sample 3,
-the clock leakage at 250 MHz at ff_hot and in mismatch samples, and the
-CPU time, which misses its 250 minutes. doc/results.rst holds every table
-of that run, the leakage lines and the noise estimates among them. The
-core (switches, path capacitors and last driver stages) is simulated from
-Magic's extraction of its layout, with the fingers of each device joined,
-in every bench that holds it, and every other block from its schematic;
-the column Source says which. Where a row holds at several corners or
-samples, the worst figure is given with the corner that made it.
+commit 7e4d498, which ended with exit 0 after 39.0 minutes of wall time
+and 248.4 minutes of CPU on 8 cores, within the 45 minutes and 250 CPU
+minutes of the budget. `signoff run signoff/core.toml` ended SIGNOFF PASS,
+and `signoff run signoff/dantrap.toml` SIGNOFF OPEN: every locked row was
+met, all four planted faults were caught, and what failed stands in
+signoff/pending. These are the gap spread in mismatch sample 5 and the
+clock leakage at 250 MHz in mismatch samples 1, 3, 4 and 5. Beside them
+the pending list holds the leakage that a design review found at points of
+the supply and temperature range that sign-off does not run, and the
+differential version. doc/results.rst holds every table of that run, the
+leakage lines and the noise estimates among them. The core (switches,
+path capacitors and last driver stages) is simulated from Magic's
+extraction of its layout, with the fingers of each device joined, in every
+bench that holds it, and every other block from its schematic; the column
+Source says which. Where a row holds at several corners or samples, the
+worst figure is given with the corner that made it.
 
 The locked rows of the specification are listed in the table below.
 
 | Row                       | Limit      | Worst figure | Corner      | Source                 | Status |
 |---------------------------|------------|--------------|-------------|------------------------|--------|
 | function_typical          | >= 18 dB   | 25.7 dB      | tt          | extracted core         | met    |
-| function_corners          | >= 18 dB   | 24.2 dB      | ff_hot      | extracted core         | met    |
-| function_mismatch         | >= 18 dB   | 25.3 dB      | tt sample 3 | extracted core         | met    |
-| rejection_fs100           | >= 18 dB   | 24.2 dB      | ff_hot      | extracted core         | met    |
-| rejection_fs250           | >= 18 dB   | 20.5 dB      | ff_hot      | extracted core         | met    |
+| function_corners          | >= 18 dB   | 25.5 dB      | ff_hot      | extracted core         | met    |
+| function_mismatch         | >= 18 dB   | 25.5 dB      | tt sample 4 | extracted core         | met    |
+| rejection_fs100           | >= 18 dB   | 26.1 dB      | ff_hot      | extracted core         | met    |
+| rejection_fs250           | >= 18 dB   | 23.7 dB      | ff_hot      | extracted core         | met    |
 | offset_rejection_fs100    | >= 12 dB   | 12.8 dB      | ss_cold     | extracted core         | met    |
 | offset_rejection_fs250    | >= 12 dB   | 12.5 dB      | ss_cold     | extracted core         | met    |
-| loss_fs100                | <= 3.5 dB  | 2.97 dB      | ff_hot      | extracted core         | met    |
-| loss_fs250                | <= 3.5 dB  | 1.61 dB      | ss_cold     | extracted core         | met    |
-| s11_fs250                 | <= -10 dB  | -12.1 dB     | ff_hot      | extracted core         | met    |
-| blocker_fs100             | >= 15 dB   | 26.1 dB      | tt          | extracted core         | met    |
-| blocker_fs250             | >= 15 dB   | 23.8 dB      | tt          | extracted core         | met    |
-| power                     | <= 6 mW    | 3.12 mW      | tt          | extracted core         | met    |
-| iip3_fs100 (stretch)      | >= +10 dBm | +12.9 dBm    | tt          | extracted core         | met    |
+| loss_fs100                | <= 3.5 dB  | 2.71 dB      | ff_hot      | extracted core         | met    |
+| loss_fs250                | <= 3.5 dB  | 1.58 dB      | ss_cold     | extracted core         | met    |
+| s11_fs250                 | <= -10 dB  | -12.3 dB     | ff_hot      | extracted core         | met    |
+| blocker_fs100             | >= 15 dB   | 26.3 dB      | tt          | extracted core         | met    |
+| blocker_fs250             | >= 15 dB   | 24.2 dB      | tt          | extracted core         | met    |
+| power                     | <= 6 mW    | 3.31 mW      | tt          | extracted core         | met    |
+| iip3_fs100 (stretch)      | >= +10 dBm | +13.0 dBm    | tt          | extracted core         | met    |
 | iip3_fs250 (stretch)      | >= +10 dBm | +13.6 dBm    | tt          | extracted core         | met    |
-| harmonic_mixing (stretch) | <= -40 dBc | -44.9 dBc    | tt sample 3 | extracted core         | met    |
-| model_agreement           | <= 1.5 dB  | 1.28 dB      | ss_cold     | model, extracted core  | met    |
+| harmonic_mixing (stretch) | <= -40 dBc | -49.7 dBc    | tt sample 3 | extracted core         | met    |
+| model_agreement           | <= 1.5 dB  | 0.99 dB      | ss_cold     | model, extracted core  | met    |
 | logic_bench               | 0          | 0            |             | Icarus                 | met    |
 | logic_reset               | 0          | 0            |             | Icarus                 | met    |
 | flow_setup_slack          | >= 0 ns    | 0.824 ns     | slow        | routed ctrl            | met    |
@@ -74,9 +77,9 @@ and temperature.
 
 | Corner  | Before, 100 MHz | Before, 250 MHz | After, 100 MHz | After, 250 MHz |
 |---------|-----------------|-----------------|----------------|----------------|
-| tt      | 27.0 dB         | 25.8 dB         | 26.2 dB        | 24.0 dB        |
-| ss_cold | 28.0 dB         | 27.8 dB         | 26.6 dB        | 24.8 dB        |
-| ff_hot  | 26.3 dB         | 24.2 dB         | 24.2 dB        | 20.5 dB        |
+| tt      | 26.9 dB         | 25.7 dB         | 26.3 dB        | 24.3 dB        |
+| ss_cold | 27.4 dB         | 26.7 dB         | 26.5 dB        | 24.6 dB        |
+| ff_hot  | 26.9 dB         | 25.5 dB         | 26.1 dB        | 23.7 dB        |
 
 Before trim is the default code 8. After trim is lower because the trim
 keeps the smallest gap that reaches 21 dB, which holds loss and S11 best.
@@ -88,32 +91,32 @@ in the table below.
 |----------------------------|------------|--------------|-------------|----------------|--------|
 | divider_recovery           | <= 8 edges | 5 edges      | all         | schematic      | met    |
 | divider_sequence           | 0          | 0            | all         | schematic      | met    |
-| divider_clock_edge         | <= 40 ps   | 39.2 ps      | ss_cold     | schematic      | met    |
-| shaper_overlap             | <= 0 ps    | -4.0 ps      | ss_cold     | extracted core | met    |
-| shaper_range               | >= 40 ps   | 60.1 ps      | ff_hot      | extracted core | met    |
-| shaper_step                | <= 15 ps   | 11.1 ps      | ff_hot      | extracted core | met    |
+| divider_clock_edge         | <= 40 ps   | 39.0 ps      | ss_cold     | schematic      | met    |
+| shaper_overlap             | <= 0 ps    | -1.9 ps      | tt          | extracted core | met    |
+| shaper_range               | >= 40 ps   | 97.6 ps      | tt          | extracted core | met    |
+| shaper_step                | <= 15 ps   | 10.7 ps      | ss_cold     | extracted core | met    |
 | shaper_monotonic           | 0          | 0            | all         | extracted core | met    |
-| gate_edge                  | <= 50 ps   | 35.5 ps      | ss_cold     | extracted core | met    |
-| edge_duty_fs250            | >= 0.88    | 0.947        | ss_cold     | extracted core | met    |
-| edge_duty_fs100            | >= 0.95    | 0.989        | ff_hot      | extracted core | met    |
+| gate_edge                  | <= 50 ps   | 35.6 ps      | ss_cold     | extracted core | met    |
+| edge_duty_fs250            | >= 0.88    | 1.03         | ff_hot      | extracted core | met    |
+| edge_duty_fs100            | >= 0.95    | 1.01         | ff_hot      | extracted core | met    |
 | switch_resistance          | <= 14 ohm  | 12.7 ohm     | ss_cold     | extracted core | met    |
 | rf_in_capacitance          | <= 1.0 pF  | 0.60 pF      | ss_cold     | extracted core | met    |
-| gap_spread                 | <= 10 ps   | 5.5 ps       | ss_cold     | extracted core | met    |
-| gap_spread_mismatch        | <= 22 ps   | 23.7 ps      | tt sample 3 | extracted core | missed |
+| gap_spread                 | <= 10 ps   | 5.0 ps       | ss_cold     | extracted core | met    |
+| gap_spread_mismatch        | <= 22 ps   | 23.6 ps      | tt sample 5 | extracted core | missed |
 | startup_ready              | 60 to 64 ns | 62.2 to 62.9 ns | all      | extracted core, ctrl as standard cells | met |
 | startup_bypass             | 0          | 0            | all         | extracted core, ctrl as standard cells | met |
 | startup_order              | 0          | 0            | all         | extracted core, ctrl as standard cells | met |
-| guard_hot rows (tt part)   | 18 dB, 3.5 dB, -10 dB | 21.7 dB, 2.54 dB, -12.7 dB | 1.32 V, 125 C | extracted core | met |
-| guard_cold rows (tt part)  | 18 dB, 3.5 dB, -10 dB | 24.3 dB, 2.55 dB, -12.5 dB | 1.08 V, -40 C | extracted core | met |
+| guard_hot rows (tt part)   | 18 dB, 3.5 dB, -10 dB | 24.1 dB, 2.43 dB, -12.7 dB | 1.32 V, 125 C | extracted core | met |
+| guard_cold rows (tt part)  | 18 dB, 3.5 dB, -10 dB | 24.1 dB, 2.55 dB, -12.6 dB | 1.08 V, -40 C | extracted core | met |
 | core_rf_in_capacitance     | <= 1.0 pF  | 0.60 pF      | ss_cold     | extracted layout | met  |
-| leakage_low_fs100          | <= -57 dBm | -60.8 dBm    | ff_hot      | extracted core | met    |
-| leakage_high_fs100         | <= -47 dBm | -49.3 dBm    | ff_hot      | extracted core | met    |
-| leakage_low_fs250          | <= -57 dBm | -46.1 dBm    | ff_hot      | extracted core | missed |
-| leakage_high_fs250         | <= -47 dBm | -41.6 dBm    | ff_hot      | extracted core | missed |
-| leakage_low_fs100_mismatch | <= -57 dBm | -64.9 dBm    | tt sample 1 | extracted core | met    |
-| leakage_high_fs100_mismatch | <= -47 dBm | -54.6 dBm   | tt sample 5 | extracted core | met    |
-| leakage_low_fs250_mismatch | <= -57 dBm | -50.1 dBm    | tt sample 5 | extracted core | missed |
-| leakage_high_fs250_mismatch | <= -47 dBm | -46.0 dBm   | tt sample 5 | extracted core | missed |
+| leakage_low_fs100          | <= -57 dBm | -70.8 dBm    | ss_cold     | extracted core | met    |
+| leakage_high_fs100         | <= -47 dBm | -61.4 dBm    | ss_cold     | extracted core | met    |
+| leakage_low_fs250          | <= -57 dBm | -58.9 dBm    | ss_cold     | extracted core | met    |
+| leakage_high_fs250         | <= -47 dBm | -55.9 dBm    | tt          | extracted core | met    |
+| leakage_low_fs100_mismatch | <= -57 dBm | -66.0 dBm    | tt sample 5 | extracted core | met    |
+| leakage_high_fs100_mismatch | <= -47 dBm | -55.9 dBm   | tt sample 3 | extracted core | met    |
+| leakage_low_fs250_mismatch | <= -57 dBm | -50.7 dBm    | tt sample 3 | extracted core | missed |
+| leakage_high_fs250_mismatch | <= -47 dBm | -46.0 dBm   | tt sample 3 | extracted core | missed |
 
 The drawn core measures 306 by 292 um (0.089 mm2), passes DRC with no
 error and matches its schematic in LVS. The four planted faults were
@@ -121,9 +124,12 @@ caught: the gate_driver fault, which holds every switch open, by
 function_typical; one switch gate wired to its neighbour's driver by
 model_agreement_typical; a capacitor unit whose top plate misses its via by the
 core's LVS; and ctrl releasing the bypass after 8 cycles by logic_bench.
-Section 4 of the design review gives the cost of each bench in that run. The block benches were run once at the crossings of
-the supply, temperature and passive ranges before ctrl and the model were
-added (project crossings record), and not since.
+Section 5 of the design review gives the cost of each bench in that run.
+The block benches, the start-up testbench and the model were run at the
+crossings of the supply, temperature and passive ranges on the cells of
+this run (doc/crossings.rst), and every row was met there. make yield ran
+50 fixed-seed samples at tt and code 0 (doc/yield.rst): 2 of 50 spread by
+more than 22 ps and 15 of 50 miss -57 dBm below 1 GHz at 250 MHz.
 
 ![Core layout](doc/core_layout.png)
 
