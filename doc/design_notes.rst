@@ -646,3 +646,13 @@ at the same phase. On the resized cells of section 34 the same check
 missed at ss_cold, code 8 and 250 MHz, where one window's start moved by
 0.534 ps and its width by 0.574 ps, so the 250 MHz runs now settle for
 20 ns.
+
+37. Planted fault that no longer applied
+----------------------------------------
+
+The CI run of a762f83 ended SIGNOFF FAIL because the patch of the
+bypass-gate fault carried the old line of the driver's input nMOS as its
+context, and section 34 had widened that device, so the patch was rejected
+and the fault simulated nothing. The patch was drawn again on the resized
+cell with the same slip (the bypass gate as a NAND2), and the CI run of
+7e4d498 caught it on function_typical.
