@@ -656,3 +656,75 @@ context, and section 34 had widened that device, so the patch was rejected
 and the fault simulated nothing. The patch was drawn again on the resized
 cell with the same slip (the bypass gate as a NAND2), and the CI run of
 7e4d498 caught it on function_typical.
+
+38. Topology of the differential version
+----------------------------------------
+
+The plan (Dantrap architecture, section 7.4) checked three switch structures
+for the differential version with ideal 5 ohm switches. make topology
+repeated that check on the kit's transistors from the schematics, at tt,
+fs = 100 MHz and code 8, and wrote the record *Topology of the differential
+version*. Each structure is driven by the phase path of the differential
+notch cell (clock buffer, divider, trim DAC, pulse shapers and differential
+gate drivers) and sits in the differential fixture, with anti-phase 50 ohm
+sources behind 1 nF, each output AC-coupled into 50 ohm and the bias of
+every port from the differential bias cell. The runs settle for 60 ns, and
+S21 at 3 fs comes from a pair of runs of its own, because a tone there lands
+on the images of the fs tone.
+
+The two single-ended sets are two instances of the single-ended core (100 um
+switches, 7 pF paths), the one on in_n with its gates four phases later. The
+one set is a study core of sixteen switches, each with the switch and last
+stage of the single-ended core. Capacitor k (7 pF) is switched to in_p in
+phase k and to in_n in phase k+4, and the output plates of capacitors 0 to 3
+are tied to out_p and those of 4 to 7 to out_n, with no output switches. In
+both study cores each gate-driver output drives two single-ended last
+stages, and neither carries the wiring estimates of the product core. The
+input and output sets are the product core, with 32 switches of 64 um and
+14 pF capacitors.
+
+The runs and the plan give the differential S21 below, in dB referred to a
+thru. The image is the larger of those of the 1.5 fs tone at 0.5 fs and
+2.5 fs, referred to a thru in the same way. The plan's -7.8 dB for the one
+set, beside its 17.4 dB of loss, shows that its images were read so too.
+
+=====================  ======  =====  ======  =====  =====  =========
+Structure              Source  fs     1.5 fs  2 fs   3 fs   Image
+=====================  ======  =====  ======  =====  =====  =========
+Two single-ended sets  Runs    -27.2  -2.4    -15.7  -9.6   -55.4
+Two single-ended sets  Plan    -26.9  -2.1    -15.4  -9.2   below -79
+One set                Runs    -42.5  -17.8   -49.8  -52.7  -8.1
+One set                Plan    -77.6  -17.4   -77.4  -70.4  -7.8
+Input and output sets  Runs    -28.7  -3.3    -2.8   -11.0  -54.2
+Input and output sets  Plan    -27.0  -1.9    -1.25  -9.3   below -78
+=====================  ======  =====  ======  =====  =====  =========
+
+The product therefore has 32 switches, and the specification's sixteen
+switches are read as sixteen on each side of the capacitors, which is the
+structure of the reference paper (Tunable N-Path Notch Filters for Blocker
+Suppression: Modeling and Verification, sections II and V). Two single-ended
+sets keep the single-ended notch at 2 fs. One set of sixteen ties each
+output plate to one line, so in one of its two phases every capacitor
+couples the other input line to that output. That set passes only -17.8 dB
+at 1.5 fs and turns the rest into images 9.6 dB above the passband tone at
+its output. Only the output set, which switches each capacitor's output
+plate with its input plate, removes the notch at 2 fs.
+
+The two single-ended sets agree with the plan within 0.4 dB on every S21
+figure. The runs disagree with it in three places. The one set's zeros at
+fs, 2 fs and 3 fs are 18 to 35 dB shallower than with ideal switches,
+although its passband and images agree within 0.4 dB. The product loses
+1.4 dB more at 1.5 fs and 1.5 dB more at 2 fs, and notches 1.7 dB deeper at
+fs and at 3 fs. Its switches are 64 um, about 14 ohm at tt, against the
+5 ohm of the check, and the differential loop holds four of them. At tt its
+loss at 1.5 fs (3.25 dB) keeps 0.25 dB to the 3.5 dB row and its loss at
+2 fs (2.76 dB) keeps 0.74 dB.
+
+The images of the two single-ended sets and of the product lie near -55 dB,
+not below -78 dB. The runs' handover gaps split four against four (9.3 to
+11.2 ps out of phases 0 to 3 against 7.2 to 8.0 ps out of phases 4 to 7 in
+the two single-ended sets, 8.2 to 9.3 ps against 5.7 to 7.0 ps in the
+product). That pattern repeats once a period and so moves a tone by fs, and
+the check's ideal switches had none. Section 30 also found the 0.5 fs image
+of a 60 ns run 2.4 dB from a longer window at ss_cold, and no longer run was
+made here, so the images may move by a few dB with a longer settle.

@@ -12,6 +12,39 @@ namespace eval bench {
     variable loss_void_db 6.0
     # Periods of fs over which the phase order is checked
     variable phase_periods 4
+
+    # Waveform columns of each macro. The differential decks write the
+    # differences of their lines, and the port's common mode for leakage.
+    variable macros [dict create \
+        single  {out v(rf_out) source v(src) port v(port) supply i(vsupply)} \
+        diff    {out out_d source src_d port port_d common port_c supply i(vsupply) second 2.0}]
+    variable macro single
+}
+
+# Selects the macro whose runs are read
+proc bench::use_macro {name} {
+    variable macros
+    variable macro
+    if {![dict exists $macros $name]} {
+        error "bench: no macro named '$name'"
+    }
+    set macro $name
+}
+
+proc bench::has_signal {role} {
+    variable macros
+    variable macro
+    dict exists $macros $macro $role
+}
+
+# Column name of a signal of the selected macro
+proc bench::signal {role} {
+    variable macros
+    variable macro
+    if {![dict exists $macros $macro $role]} {
+        error "bench: the $macro macro has no $role signal"
+    }
+    dict get $macros $macro $role
 }
 
 # Coherent window of the fs and 1.5 fs tones, which holds fs/2 too
@@ -115,18 +148,18 @@ proc bench::notch_figures {run0 run180 fs start window} {
     variable loss_void_db
 
     # Rejection at fs, clock feedthrough removed
-    set out [measure::residue [phasor $run0 v(rf_out) $fs $start $window] \
-                              [phasor $run180 v(rf_out) $fs $start $window]]
-    set source [measure::residue [phasor $run0 v(src) $fs $start $window] \
-                                 [phasor $run180 v(src) $fs $start $window]]
+    set out [measure::residue [phasor $run0 [signal out] $fs $start $window] \
+                              [phasor $run180 [signal out] $fs $start $window]]
+    set source [measure::residue [phasor $run0 [signal source] $fs $start $window] \
+                                 [phasor $run180 [signal source] $fs $start $window]]
     set rejection [measure::rejection_db [measure::s21 $out $source]]
 
     # Passband at 1.5 fs, the same in both runs
     set pass [expr {1.5 * $fs}]
-    set out [measure::cscale [measure::cadd [phasor $run0 v(rf_out) $pass $start $window] \
-                                            [phasor $run180 v(rf_out) $pass $start $window]] 0.5]
-    set source [measure::cscale [measure::cadd [phasor $run0 v(src) $pass $start $window] \
-                                               [phasor $run180 v(src) $pass $start $window]] 0.5]
+    set out [measure::cscale [measure::cadd [phasor $run0 [signal out] $pass $start $window] \
+                                            [phasor $run180 [signal out] $pass $start $window]] 0.5]
+    set source [measure::cscale [measure::cadd [phasor $run0 [signal source] $pass $start $window] \
+                                               [phasor $run180 [signal source] $pass $start $window]] 0.5]
     set loss [measure::loss_db [measure::s21 $out $source]]
     if {$loss > $loss_void_db} {
         void "loss at 1.5 fs is [format %.2f $loss] dB, over $loss_void_db dB, so the switches do not close"
@@ -150,26 +183,38 @@ proc bench::analyse_pair {file0 file180 logs fs start window vdd} {
     set out [dict get $main pass_out]
     set source [dict get $main pass_source]
     set pass [expr {1.5 * $fs}]
-    set port [measure::cscale [measure::cadd [phasor $run0 v(port) $pass $start $window] \
-                                             [phasor $run180 v(port) $pass $start $window]] 0.5]
+    set port [measure::cscale [measure::cadd [phasor $run0 [signal port] $pass $start $window] \
+                                             [phasor $run180 [signal port] $pass $start $window]] 0.5]
     set s11 [measure::s11_db [measure::s11 $port $source]]
+
+    # The differential runs carry a second passband tone at 2 fs, where the
+    # single-ended notch has its next notch
+    set second {}
+    if {[has_signal second]} {
+        set frequency [expr {[signal second] * $fs}]
+        set second [measure::loss_db [measure::s21 \
+            [measure::cscale [measure::cadd [phasor $run0 [signal out] $frequency $start $window] \
+                                            [phasor $run180 [signal out] $frequency $start $window]] 0.5] \
+            [measure::cscale [measure::cadd [phasor $run0 [signal source] $frequency $start $window] \
+                                            [phasor $run180 [signal source] $frequency $start $window]] 0.5]]]
+    }
 
     # Images of the passband tone, relative to it at the output
     set carrier [measure::cabs $out]
     set images {}
     foreach multiple {0.5 2.5} {
         set image [measure::cscale [measure::cadd \
-            [phasor $run0 v(rf_out) [expr {$multiple * $fs}] $start $window] \
-            [phasor $run180 v(rf_out) [expr {$multiple * $fs}] $start $window]] 0.5]
+            [phasor $run0 [signal out] [expr {$multiple * $fs}] $start $window] \
+            [phasor $run180 [signal out] [expr {$multiple * $fs}] $start $window]] 0.5]
         lappend images [measure::db [expr {[measure::cabs $image] / $carrier}]]
     }
 
-    set current [measure::mean [column $run0 time] [column $run0 i(vsupply)] $start [expr {$start + $window}]]
+    set current [measure::mean [column $run0 time] [column $run0 [signal supply]] $start [expr {$start + $window}]]
     set power [expr {-1e3 * $vdd * $current}]
 
     dict create rejection $rejection loss $loss s11 $s11 \
         image_low [lindex $images 0] image_high [lindex $images 1] \
-        power_mw $power edges $edges gaps $gaps
+        power_mw $power edges $edges gaps $gaps loss_second $second
 }
 
 # Run with one tone off the notch at 0 and 180 degrees. The window holds whole
@@ -182,10 +227,10 @@ proc bench::analyse_offset {file0 file180 logs frequency fs start window vdd} {
     set run0 [measure::read_wrdata $file0]
     set run180 [measure::read_wrdata $file180]
     check_phases $run0 $fs $start $vdd
-    set out [measure::residue [phasor $run0 v(rf_out) $frequency $start $window] \
-                              [phasor $run180 v(rf_out) $frequency $start $window]]
-    set source [measure::residue [phasor $run0 v(src) $frequency $start $window] \
-                                 [phasor $run180 v(src) $frequency $start $window]]
+    set out [measure::residue [phasor $run0 [signal out] $frequency $start $window] \
+                              [phasor $run180 [signal out] $frequency $start $window]]
+    set source [measure::residue [phasor $run0 [signal source] $frequency $start $window] \
+                                 [phasor $run180 [signal source] $frequency $start $window]]
     measure::rejection_db [measure::s21 $out $source]
 }
 
@@ -199,13 +244,25 @@ proc bench::offset_window {frequency fs} {
 # Start-up
 #-------------------------------------------------------------------------------
 
-# One run from reset through the rise of ready, with the gates named in gates.
-# Returns the delay from the release of rst_n to ready, the bypass errors
-# (gates that open before ready, or stay closed for the period after it) and
-# the order errors (1 when the phases do not run one-hot in order over the
-# periods that follow).
-proc bench::analyse_startup {data fs vdd gates} {
+# One run from reset through the rise of ready, with the gates named in gates
+# and their levels in bypass in pattern (1 closed, 0 open, every gate closed
+# when empty). Returns the delay from the release of rst_n to ready, the
+# bypass errors (gates that leave their level before ready, or do not start
+# switching within the period after it) and the order errors (1 when the
+# phases do not run one-hot in order over the periods that follow).
+proc bench::analyse_startup {data fs vdd gates {pattern {}}} {
     variable phase_periods
+    if {$pattern eq {}} {
+        set pattern [lrepeat [llength $gates] 1]
+    }
+    if {[llength $pattern] != [llength $gates]} {
+        error "bench: a bypass pattern of [llength $pattern] levels for [llength $gates] gates"
+    }
+    foreach level $pattern {
+        if {$level ni {0 1}} {
+            error "bench: bypass level '$level' is neither 0 nor 1"
+        }
+    }
     set threshold [expr {0.5 * $vdd}]
     set period [expr {1.0 / $fs}]
     set times [column $data time]
@@ -233,15 +290,17 @@ proc bench::analyse_startup {data fs vdd gates} {
         void "the run ends before [format %.4g $stop] s, so the phases after ready are not seen"
     }
 
-    # Every switch closed until ready, every one released within a period
+    # Every switch at its bypass level until ready, every one released within
+    # a period
     set bypass_errors 0
-    foreach gate $gates {
+    foreach gate $gates level $pattern {
         set values [column $data $gate]
-        if {[lindex $values 0] < $threshold} {
+        if {([lindex $values 0] >= $threshold) != $level} {
             incr bypass_errors
         }
+        set leave [expr {$level ? "fall" : "rise"}]
         set released 0
-        foreach t [measure::crossings $times $values $threshold fall] {
+        foreach t [measure::crossings $times $values $threshold $leave] {
             if {$t < $ready} {
                 incr bypass_errors
             } elseif {$t <= $start} {
@@ -263,6 +322,36 @@ proc bench::analyse_startup {data fs vdd gates} {
 
     dict create release $release ready $ready delay [expr {$ready - $release}] \
         bypass_errors $bypass_errors order_errors $order_errors
+}
+
+namespace eval bench {
+    # Wait from the release of rst_n to the loss window. The bypass loop,
+    # 100 ohm and 56 pF a line (5.6 ns), settles from the tone's start by then.
+    variable bypass_settle 20e-9
+}
+
+# Loss window in bypass as {start length}, from the settling time after the
+# release of rst_n to a period before ready, which rises as bypass falls. The
+# length is whole pairs of fs periods, so it holds whole cycles of 1.5 fs.
+proc bench::bypass_window {fs release ready} {
+    variable bypass_settle
+    set period [expr {1.0 / $fs}]
+    set start [expr {$release + $bypass_settle}]
+    set pairs [expr {int(floor(($ready - $period - $start) / (2.0 * $period) + 1e-9))}]
+    if {$pairs < 1} {
+        void [format "no two periods of fs fit in bypass between %.4g s and %.4g s, a period before ready" \
+                  $start [expr {$ready - $period}]]
+    }
+    list $start [expr {2.0 * $pairs * $period}]
+}
+
+# -S21 at 1.5 fs in bypass in dB, with the start and length of its window
+proc bench::bypass_loss {data fs release ready} {
+    lassign [bypass_window $fs $release $ready] start window
+    set pass [expr {1.5 * $fs}]
+    set loss [measure::loss_db [measure::s21 [phasor $data [signal out] $pass $start $window] \
+                                             [phasor $data [signal source] $pass $start $window]]]
+    dict create loss $loss start $start window $window
 }
 
 #-------------------------------------------------------------------------------
@@ -323,8 +412,8 @@ proc bench::analyse_linearity {file logs fs spacing input_dbm start window vdd} 
     check_phases $run $fs $start $vdd
     set f1 [expr {1.5 * $fs}]
     set f2 [expr {$f1 + $spacing}]
-    set fundamental [measure::db [measure::cabs [phasor $run v(rf_out) $f2 $start $window]]]
-    set product [measure::db [measure::cabs [phasor $run v(rf_out) [expr {2.0 * $f2 - $f1}] $start $window]]]
+    set fundamental [measure::db [measure::cabs [phasor $run [signal out] $f2 $start $window]]]
+    set product [measure::db [measure::cabs [phasor $run [signal out] [expr {2.0 * $f2 - $f1}] $start $window]]]
     measure::iip3_dbm $input_dbm $fundamental $product
 }
 
@@ -341,9 +430,10 @@ namespace eval bench {
 # read at the port as the power it delivers into the source resistance, over a
 # window of whole clock periods. Returns the lines (dicts of k, frequency,
 # dbm, limit and margin, the margin positive when met) and, as low and high,
-# the line of least margin in each emission band.
+# the line of least margin in each emission band. A differential port also
+# returns its common-mode lines under common, held to limits raised by the
+# balun's assumed rejection.
 proc bench::analyse_leakage {file logs fs start window vdd} {
-    variable leakage_top
     foreach log $logs {
         measure::check_log $log
     }
@@ -356,12 +446,40 @@ proc bench::analyse_leakage {file logs fs start window vdd} {
         error "bench: a window of [format %.4g $window] s holds no whole number of clock periods"
     }
 
+    set reading [leakage_lines $run port $fs $start $window]
+    if {[has_signal common]} {
+        dict set reading common [leakage_lines $run common $fs $start $window]
+    }
+    return $reading
+}
+
+namespace eval bench {
+    # Load that each port signal delivers its lines into, and the rejection
+    # assumed of the application's balun for the common mode
+    variable line_loads    {port 50.0 common 50.0}
+    variable diff_loads    {port 100.0 common 25.0}
+    variable balun_rejection_db 20.0
+}
+
+# Lines k fs of one port signal, with the worst line of each band
+proc bench::leakage_lines {run role fs start window} {
+    variable leakage_top
+    variable macro
+    variable line_loads
+    variable diff_loads
+    variable balun_rejection_db
+    set loads [expr {$macro eq "diff" ? $diff_loads : $line_loads}]
+    set raise [expr {$role eq "common" ? $balun_rejection_db : 0.0}]
+    # delivered_dbm takes 50 ohm, so other loads are a fixed offset
+    set offset [expr {10.0 * log10(50.0 / [dict get $loads $role])}]
+
     set lines {}
     set count [expr {int(floor($leakage_top / $fs * (1.0 + 1e-9)))}]
     for {set k 1} {$k <= $count} {incr k} {
         set frequency [expr {$k * $fs}]
-        set dbm [measure::delivered_dbm [measure::cabs [phasor $run v(port) $frequency $start $window]]]
-        set limit [measure::emission_limit $k]
+        set dbm [expr {[measure::delivered_dbm [measure::cabs \
+            [phasor $run [signal $role] $frequency $start $window]]] + $offset}]
+        set limit [expr {[measure::emission_limit $k] + $raise}]
         lappend lines [dict create k $k frequency $frequency dbm $dbm limit $limit \
                            margin [expr {$limit - $dbm}]]
     }
@@ -372,9 +490,10 @@ proc bench::analyse_leakage {file logs fs start window vdd} {
 # at exactly zero
 proc bench::check_tone_free {data} {
     set index 0
-    foreach value [column $data v(src)] {
+    set source [signal source]
+    foreach value [column $data $source] {
         if {$value != 0.0} {
-            error "bench: v(src) is $value V at sample $index, so the run is not tone-free"
+            error "bench: $source is $value V at sample $index, so the run is not tone-free"
         }
         incr index
     }

@@ -4,6 +4,13 @@
 
 source [file join [file dirname [info script]] bench.tcl]
 
+# Usage: tclsh scripts/notch_post.tcl [single|diff]
+set macro [expr {[llength $argv] > 0 ? [lindex $argv 0] : "single"}]
+if {[catch {bench::use_macro $macro} message]} {
+    puts stderr "notch_post: $message"
+    exit 1
+}
+
 if {![info exists env(SIGNOFF_DIR)] || ![info exists env(SIGNOFF_VDD)]} {
     puts stderr "notch_post: SIGNOFF_DIR and SIGNOFF_VDD must be set"
     exit 1
@@ -25,7 +32,8 @@ if {[catch {
         [list [file join $dir run.log]] $fs $settle $window $env(SIGNOFF_VDD)
 } figures options]} {
     bench::finish_failed notch_post $figures $options \
-        {rejection_db loss_db s11_db supply_power_mw gap_min_ps gap_max_ps gap_spread_ps}
+        [concat {rejection_db loss_db s11_db supply_power_mw gap_min_ps gap_max_ps gap_spread_ps} \
+            [expr {$macro eq "diff" ? "loss_2fs_db" : ""}]]
 }
 set gaps [measure::gap_spread [dict get $figures gaps]]
 puts stderr "handover gaps 0-1 to 7-0, ps: [join [lmap gap [dict get $figures gaps] {format %.2f [expr {1e12 * $gap}]}] { }]"
@@ -37,3 +45,6 @@ puts [format "supply_power_mw = %.4f" [dict get $figures power_mw]]
 puts [format "gap_min_ps = %.2f" [expr {1e12 * [dict get $gaps min]}]]
 puts [format "gap_max_ps = %.2f" [expr {1e12 * [dict get $gaps max]}]]
 puts [format "gap_spread_ps = %.2f" [expr {1e12 * [dict get $gaps spread]}]]
+if {$macro eq "diff"} {
+    puts [format "loss_2fs_db = %.3f" [dict get $figures loss_second]]
+}

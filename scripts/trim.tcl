@@ -2,7 +2,7 @@
 # trim.tcl  Production trim of the notch, as a tester steps it
 #-------------------------------------------------------------------------------
 
-# Usage: tclsh scripts/trim.tcl trim|mixing
+# Usage: tclsh scripts/trim.tcl trim|mixing [--macro single|diff]
 #        tclsh scripts/trim.tcl yield CODE
 #
 # Runs under signoff as a command bench: the corner's models come from
@@ -28,6 +28,7 @@ namespace eval trim {
     variable fs_list        {100e6 250e6}
     variable template       [file join $::root benches notch.sp]
     variable leakage_deck   [file join $::root benches leakage.sp]
+    variable macro          single
     variable jobs_at_once   1
     variable log            {}
 
@@ -49,6 +50,25 @@ namespace eval trim {
 
     # Figures of every main run so far, by run name
     variable results [dict create]
+}
+
+# Decks of each macro. The differential one keeps its pins and figures beside
+# those of the single-ended one, and the trim rule is the same.
+proc trim::use_macro {name} {
+    variable template
+    variable leakage_deck
+    variable macro
+    set decks [dict create \
+        single  {notch.sp leakage.sp} \
+        diff    {notch_diff.sp leakage_diff.sp}]
+    if {![dict exists $decks $name]} {
+        error "trim: no macro named '$name'"
+    }
+    lassign [dict get $decks $name] notch leakage
+    set template [file join $::root benches $notch]
+    set leakage_deck [file join $::root benches $leakage]
+    set macro $name
+    bench::use_macro $name
 }
 
 proc trim::say {text} {
@@ -380,10 +400,12 @@ proc trim::leakage_read {conditions code folders} {
         } reading options]} {
             failed_run $name $reading $options
         }
-        say "leakage at code $code, fs = [expr {int($fs / 1e6)}] MHz, [describe $conditions]:"
-        say "  [bench::leakage_heading]"
-        foreach line [dict get $reading lines] {
-            say "  [bench::leakage_line $line]"
+        foreach {prefix part} [leakage_parts $reading] {
+            say "$prefix at code $code, fs = [expr {int($fs / 1e6)}] MHz, [describe $conditions]:"
+            say "  [bench::leakage_heading]"
+            foreach line [dict get $part lines] {
+                say "  [bench::leakage_line $line]"
+            }
         }
         dict set readings $fs $reading
     }
@@ -391,27 +413,44 @@ proc trim::leakage_read {conditions code folders} {
 }
 
 # Figures of the worst line against each limit, for each fs
+# The differential port's common-mode lines are printed as leakage_common_*
 proc trim::print_leakage {readings} {
     variable fs_list
     foreach fs $fs_list {
         set tag fs[expr {int($fs / 1e6)}]
-        foreach band {low high} {
-            set line [dict get $readings $fs $band]
-            say [format "%s: worst line held to %g dBm is %d fs at %.2f dBm, margin %.2f dB" \
-                $tag [dict get $line limit] [dict get $line k] [dict get $line dbm] [dict get $line margin]]
-            puts [format "leakage_%s_%s_dbm = %.3f" $band $tag [dict get $line dbm]]
-            puts [format "leakage_%s_%s_margin_db = %.3f" $band $tag [dict get $line margin]]
-            puts [format "leakage_%s_%s_line = %d" $band $tag [dict get $line k]]
+        foreach {prefix reading} [leakage_parts [dict get $readings $fs]] {
+            foreach band {low high} {
+                set line [dict get $reading $band]
+                say [format "%s: worst %s line held to %g dBm is %d fs at %.2f dBm, margin %.2f dB" \
+                    $tag [string map {leakage_ "" _ ""} $prefix] [dict get $line limit] [dict get $line k] \
+                    [dict get $line dbm] [dict get $line margin]]
+                puts [format "%s_%s_%s_dbm = %.3f" $prefix $band $tag [dict get $line dbm]]
+                puts [format "%s_%s_%s_margin_db = %.3f" $prefix $band $tag [dict get $line margin]]
+                puts [format "%s_%s_%s_line = %d" $prefix $band $tag [dict get $line k]]
+            }
         }
     }
 }
 
+# Prefix and reading of each set of lines of one run
+proc trim::leakage_parts {reading} {
+    set parts [list leakage $reading]
+    if {[dict exists $reading common]} {
+        lappend parts leakage_common [dict get $reading common]
+    }
+    return $parts
+}
+
 proc trim::leakage_names {} {
+    variable macro
+    set prefixes [expr {$macro eq "diff" ? {leakage leakage_common} : {leakage}}]
     set names {}
     foreach tag {fs100 fs250} {
-        foreach band {low high} {
-            lappend names leakage_${band}_${tag}_dbm leakage_${band}_${tag}_margin_db \
-                leakage_${band}_${tag}_line
+        foreach prefix $prefixes {
+            foreach band {low high} {
+                lappend names ${prefix}_${band}_${tag}_dbm ${prefix}_${band}_${tag}_margin_db \
+                    ${prefix}_${band}_${tag}_line
+            }
         }
     }
     return $names
@@ -431,7 +470,8 @@ proc trim::step_at_trim {code} {
         loss_fs100 [dict get $at100 loss] loss_fs250 [dict get $at250 loss] \
         s11_fs250 [dict get $at250 s11] \
         image_fs100 [expr {max([dict get $at100 image_low], [dict get $at100 image_high])}] \
-        image_fs250 [expr {max([dict get $at250 image_low], [dict get $at250 image_high])}]]
+        image_fs250 [expr {max([dict get $at250 image_low], [dict get $at250 image_high])}] \
+        gaps_fs250 [dict get $at250 gaps]]
     say_step $step
     return $step
 }
@@ -557,6 +597,7 @@ proc trim::step_of {steps code} {
 proc trim::judge {kept} {
     variable fs_list
     variable blocker_dbm
+    variable macro
 
     set conditions [own_name]
     say "judged at [describe own]"
@@ -587,6 +628,12 @@ proc trim::judge {kept} {
         puts [format "loss_%s_db = %.3f" $tag [dict get $main loss]]
         if {$fs == 250e6} {
             puts [format "s11_%s_db = %.3f" $tag [dict get $main s11]]
+        }
+        if {$macro eq "diff"} {
+            say [format "%s: loss at 2 fs %.2f dB, supply power %.3f mW" \
+                $tag [dict get $main loss_second] [dict get $main power_mw]]
+            puts [format "loss_2fs_%s_db = %.3f" $tag [dict get $main loss_second]]
+            puts [format "supply_power_%s_mw = %.4f" $tag [dict get $main power_mw]]
         }
         if {[blocker_corner]} {
             set blocker [figures $conditions blocker $fs $kept]
@@ -621,6 +668,7 @@ proc trim::guard_rows {kept} {
 # Harmonic mixing after trim: the images of the 1.5 fs tone at 0.5 fs and
 # 2.5 fs, taken from the kept code's own trim runs
 proc trim::mixing {kept steps} {
+    variable macro
     set step [step_of $steps $kept]
     set product [measure::worst [list [dict get $step image_fs100] [dict get $step image_fs250]] max]
     say [format "images at the kept code: %.2f dBc at 100 MHz, %.2f dBc at 250 MHz" \
@@ -630,6 +678,11 @@ proc trim::mixing {kept steps} {
     set conditions [own_name]
     set leakage [leakage_read $conditions $kept [simulate [leakage_decks $conditions $kept]]]
     puts [format "product_dbc = %.3f" $product]
+    if {$macro eq "diff"} {
+        set spread [measure::gap_spread [dict get $step gaps_fs250]]
+        puts [format "rejection_fs250_db = %.3f" [dict get $step rejection_fs250]]
+        puts [format "gap_spread_ps = %.2f" [expr {1e12 * [dict get $spread spread]}]]
+    }
     print_leakage $leakage
     puts "code = $kept"
 }
@@ -725,8 +778,13 @@ proc trim::yield_sample {code} {
 # Figures of each mode, printed as failed when the part fails trim or the
 # circuit voids a run
 proc trim::figure_names {mode} {
+    variable macro
     if {$mode eq "mixing"} {
-        return [list product_dbc {*}[leakage_names] code]
+        set names [list product_dbc]
+        if {$macro eq "diff"} {
+            lappend names rejection_fs250_db gap_spread_ps
+        }
+        return [list {*}$names {*}[leakage_names] code]
     }
     if {$mode eq "yield"} {
         set names {rejection_fs250_db loss_fs250_db s11_fs250_db supply_power_mw}
@@ -742,6 +800,9 @@ proc trim::figure_names {mode} {
         lappend names rejection_${tag}_db offset_rejection_${tag}_db loss_${tag}_db
         if {$tag eq "fs250"} {
             lappend names s11_${tag}_db
+        }
+        if {$macro eq "diff"} {
+            lappend names loss_2fs_${tag}_db supply_power_${tag}_mw
         }
         if {[blocker_corner]} {
             lappend names blocker_rejection_${tag}_db
@@ -807,6 +868,11 @@ proc trim::main {mode {code {}}} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set macro_at [lsearch -exact $argv --macro]
+    if {$macro_at >= 0} {
+        trim::use_macro [lindex $argv $macro_at+1]
+        set argv [lreplace $argv $macro_at $macro_at+1]
+    }
     set mode [lindex $argv 0]
     if {[catch {trim::main {*}$argv} message options]} {
         if {[bench::is_void $options] && $trim::log ne {}} {

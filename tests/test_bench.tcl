@@ -32,7 +32,8 @@ proc phasor_value {phasor omega t} {
 # in the order given (one slot a master period, the rise after slot p late by
 # gap p, in ps), a clock spur at fs and a supply current. Gate edges fall 1 ps
 # after a sample, so each crossing lies halfway between two samples.
-proc write_run {path fs r c f0 phase order {spur 0.002} {gate_high 1.2} {gaps {0 0 0 0 0 0 0 0}}} {
+proc write_run {path fs r c f0 phase order {spur 0.002} {gate_high 1.2} {gaps {0 0 0 0 0 0 0 0}}
+               {multiples {1.0 1.5}} {columns {v(rf_out) v(port) v(src) i(vsupply)}}} {
     global pi
     set amplitude 0.0632
     set master [expr {1.0 / (8.0 * $fs)}]
@@ -40,7 +41,9 @@ proc write_run {path fs r c f0 phase order {spur 0.002} {gate_high 1.2} {gaps {0
     set start 80e-9
     set stop [expr {$start + 2.0 / $fs}]
     set tones {}
-    foreach f [list $fs [expr {1.5 * $fs}]] degrees [list $phase 0.0] {
+    foreach multiple $multiples {
+        set f [expr {$multiple * $fs}]
+        set degrees [expr {$multiple == 1.0 ? $phase : 0.0}]
         set source [list [expr {$amplitude * cos($degrees * $pi / 180.0)}] \
                          [expr {$amplitude * sin($degrees * $pi / 180.0)}]]
         set zin [measure::cadd [tank_impedance $f $r $c $f0] {50.0 0.0}]
@@ -49,7 +52,7 @@ proc write_run {path fs r c f0 phase order {spur 0.002} {gate_high 1.2} {gaps {0
         lappend tones [list [expr {2.0 * $pi * $f}] $source $port $out]
     }
     set channel [open $path w]
-    puts $channel "time v(rf_out) v(port) v(src) i(vsupply) [join $bench::gates { }]"
+    puts $channel "time [join $columns { }] [join $bench::gates { }]"
     set intervals {}
     for {set p 0} {$p < 8} {incr p} {
         set rise [expr {$p * $master + 1e-12 * [lindex $gaps [expr {($p + 7) % 8}]] + 1e-12}]
@@ -217,6 +220,60 @@ test deck-params {plain values are read and replaced, a missing one fails} -body
 test offset-window {the offset window holds whole cycles of the tone} -body {
     list [format %.4e [bench::offset_window 256e6 250e6]] [format %.4e [bench::offset_window 106e6 100e6]]
 } -result {7.8125e-09 1.8868e-08}
+
+#-------------------------------------------------------------------------------
+# Differential runs
+#-------------------------------------------------------------------------------
+
+# The same closed-form tank read as the differential macro's columns, with a
+# third tone at 2 fs
+proc pair_diff {name fs r c f0} {
+    global work
+    set columns {out_d port_d src_d i(vsupply)}
+    foreach phase {0 180} {
+        write_run [file join $work ${name}_$phase.dat] $fs $r $c $f0 $phase.0 {0 1 2 3 4 5 6 7} \
+            0.002 1.2 {0 0 0 0 0 0 0 0} {1.0 1.5 2.0} $columns
+    }
+    write_log [file join $work ${name}.log] "No. of Data Rows : 4001"
+    bench::use_macro diff
+    set code [catch {
+        bench::analyse_pair [file join $work ${name}_0.dat] [file join $work ${name}_180.dat] \
+            [list [file join $work ${name}.log]] $fs 80e-9 [bench::window $fs] 1.2
+    } figures options]
+    bench::use_macro single
+    return -options $options $figures
+}
+
+proc tank_loss {f r c f0} {
+    set zin [measure::cadd [tank_impedance $f $r $c $f0] {50.0 0.0}]
+    expr {-20.0 * log10(100.0 / [measure::cabs [measure::cadd $zin {50.0 0.0}]])}
+}
+
+test diff-second-tone {the differential run reads the loss at 2 fs of its third tone} -body {
+    set figures [pair_diff second 250e6 1900.0 28e-12 250e6]
+    list [format %.2f [dict get $figures rejection]] \
+         [near [dict get $figures loss_second] [tank_loss 500e6 1900.0 28e-12 250e6] 0.01] \
+         [near [dict get $figures loss] [tank_loss 375e6 1900.0 28e-12 250e6] 0.01]
+} -result {26.02 1 1}
+
+test diff-second-notch {a tank centred at 2 fs shows its depth in the loss at 2 fs} -body {
+    set figures [pair_diff notch2 100e6 1900.0 28e-12 200e6]
+    format %.1f [dict get $figures loss_second]
+} -result 26.0
+
+test single-no-second {a single-ended run has no loss at 2 fs} -body {
+    dict get [pair nosecond 250e6 1900.0 28e-12 250e6] loss_second
+} -result {}
+
+test diff-columns-missing {a differential reading of single-ended columns fails} -body {
+    global work
+    pair singlecols 250e6 1900.0 28e-12 250e6
+    bench::use_macro diff
+    set code [catch {bench::analyse_pair [file join $work singlecols_0.dat] [file join $work singlecols_180.dat] \
+        [list [file join $work singlecols.log]] 250e6 80e-9 [bench::window 250e6] 1.2} message]
+    bench::use_macro single
+    list $code [string match "*no column*" $message]
+} -result {1 1}
 
 cleanupTests
 file delete -force $work

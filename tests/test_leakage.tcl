@@ -236,5 +236,87 @@ test log-line {one line prints k, MHz, dBm, limit and margin} -body {
          [catch {bench::leakage_line [dict create k 9 frequency 2.25e9 dbm -60.04]}]
 } -result {{  k       MHz      dBm   limit  margin} {  9    2250.0   -60.04   -57.0    3.04} 1}
 
+#-------------------------------------------------------------------------------
+# Differential port
+#-------------------------------------------------------------------------------
+
+# A differential run from a single-ended one: the port column becomes the
+# difference of the lines, and the common mode gets lines of its own
+proc leakage_diff {name fs lines common} {
+    global work start
+    set single [file join $work $name.single.dat]
+    write_leakage $single $fs $lines
+    set others [file join $work $name.common.dat]
+    write_leakage $others $fs $common
+    set path [file join $work $name.dat]
+    set in [open $single r]
+    set extra [open $others r]
+    set out [open $path w]
+    gets $in header
+    gets $extra
+    puts $out [string map {v(port) port_d v(src) "port_c src_d"} $header]
+    while {[gets $in line] >= 0} {
+        gets $extra other
+        set values [regexp -all -inline {\S+} $line]
+        set values [linsert $values 2 [lindex [regexp -all -inline {\S+} $other] 1]]
+        puts $out [join $values " "]
+    }
+    close $in
+    close $extra
+    close $out
+    write_log [file join $work $name.log]
+    bench::use_macro diff
+    set result [catch {
+        bench::analyse_leakage $path [list [file join $work $name.log]] $fs $start [bench::window $fs] 1.2
+    } reading options]
+    bench::use_macro single
+    return -options $options $reading
+}
+
+# 1 mV peak across the lines delivers -53.0 dBm into 100 ohm, and 1 mV of
+# common mode -47.0 dBm into the 25 ohm of both lines, held 20 dB above
+test diff-lines {differential lines into 100 ohm, common mode into 25 ohm at limits 20 dB up} -body {
+    set reading [leakage_diff diff 250e6 {{8 1e-3 0.0} {12 0.5e-3 0.3}} {{8 2e-3 0.0} {16 1e-3 1.0}}]
+    set low [dict get $reading low]
+    set high [dict get $reading high]
+    set common [dict get $reading common]
+    format "%d %.2f %.1f %d %.2f | %d %.2f %.1f %.2f | %d %.2f %.1f" \
+        [dict get $low k] [dict get $low dbm] [dict get $low limit] \
+        [dict get $high k] [dict get $high dbm] \
+        [dict get $common low k] [dict get $common low dbm] [dict get $common low limit] \
+        [dict get $common low margin] \
+        [dict get $common high k] [dict get $common high dbm] [dict get $common high limit]
+} -result {8 -53.01 -57.0 12 -59.03 | 8 -40.97 -37.0 3.97 | 16 -46.99 -27.0}
+
+test diff-lines-swapped {a larger common mode on the other line changes which common line is worst} -body {
+    set reading [leakage_diff swapped 250e6 {{8 1e-3 0.0}} {{8 1e-3 0.0} {7 4e-3 0.0}}]
+    list [dict get $reading common low k] [format %.2f [dict get $reading common low dbm]]
+} -result {7 -34.95}
+
+test diff-single-unchanged {a single-ended run has no common-mode lines} -body {
+    dict exists [leakage single 250e6 {{8 1e-3 0.0}}] common
+} -result 0
+
+test diff-no-common {a differential run without the common-mode column fails} -body {
+    global work start
+    write_leakage [file join $work nocommon.dat] 250e6 {{8 1e-3 0.0}}
+    set channel [open [file join $work nocommon.dat] r]
+    set text [read $channel]
+    close $channel
+    set channel [open [file join $work nocommon.dat] w]
+    puts -nonewline $channel [string map {v(port) port_d v(src) src_d} $text]
+    close $channel
+    write_log [file join $work nocommon.log]
+    bench::use_macro diff
+    set code [catch {bench::analyse_leakage [file join $work nocommon.dat] \
+        [list [file join $work nocommon.log]] 250e6 $start [bench::window 250e6] 1.2} message]
+    bench::use_macro single
+    list $code [string match "*no column port_c*" $message]
+} -result {1 1}
+
+test unknown-macro {an unknown macro name fails} -body {
+    bench::use_macro nokit
+} -returnCodes error -match glob -result {*no macro named 'nokit'*}
+
 cleanupTests
 file delete -force $work
