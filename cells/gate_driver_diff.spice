@@ -5,33 +5,27 @@
 .subckt gate_driver_diff in force_high force_low out vdd vss
 
 *-------------------------------------------------------------------------------
-* Static force inputs
+* Static force input
 *-------------------------------------------------------------------------------
 
-* Both force inputs pass local inverters, so all eight force gates see their
-* static inputs from the same small driver, whether the pin is tied to vss
-* or to the shared bypass line. The pins differ only in what they are tied
-* to, and a split of the gaps four against four cannot follow the wiring.
-xhold_n_p   hold_n  force_high vdd  vdd     sg13_lv_pmos  w=1u      l=0.13u   ng=1
-xhold_n_n   hold_n  force_high vss  vss     sg13_lv_nmos  w=1u      l=0.13u   ng=1
-xhold_p     hold    hold_n  vdd     vdd     sg13_lv_pmos  w=1u      l=0.13u   ng=1
-xhold_n     hold    hold_n  vss     vss     sg13_lv_nmos  w=1u      l=0.13u   ng=1
+* force_low is inverted here, so all eight drivers are the same circuit and
+* only their static pins differ
 xpass_p     pass    force_low vdd   vdd     sg13_lv_pmos  w=1u      l=0.13u   ng=1
 xpass_n     pass    force_low vss   vss     sg13_lv_nmos  w=1u      l=0.13u   ng=1
 
 *-------------------------------------------------------------------------------
-* Force gate, front = NOT(hold OR (in AND pass))
+* Force gate, front = NOT(force_high OR (in AND pass))
 *-------------------------------------------------------------------------------
 
 * The in pair is that of the single-ended bypass gate, so the pulse shaper
 * sees the same load. The pass nMOS in series is twice as wide, so the
 * leading edge loses little to it.
-xfh_p       front_mid hold    vdd     vdd     sg13_lv_pmos  w=4u      l=0.13u   ng=1
+xfh_p       front_mid force_high vdd  vdd     sg13_lv_pmos  w=4u      l=0.13u   ng=1
 xin_p       front   in      front_mid vdd     sg13_lv_pmos  w=4u      l=0.13u   ng=1
 xpass_pp    front   pass    front_mid vdd     sg13_lv_pmos  w=4u      l=0.13u   ng=1
 xin_n       front   in      in_mid  vss     sg13_lv_nmos  w=2u      l=0.13u   ng=1
 xpass_pn    in_mid  pass    vss     vss     sg13_lv_nmos  w=4u      l=0.13u   ng=1
-xfh_n       front   hold    vss     vss     sg13_lv_nmos  w=1u      l=0.13u   ng=1
+xfh_n       front   force_high vss  vss     sg13_lv_nmos  w=1u      l=0.13u   ng=1
 
 *-------------------------------------------------------------------------------
 * Tapered inverters
