@@ -46,3 +46,5 @@ include sweeps/leakage_tolerance.mk
 include sweeps/yield.mk
 include sweeps/gap_budget.mk
 include sweeps/settle_check.mk
+include sweeps/topology.mk
+include sweeps/s21.mk

@@ -181,3 +181,16 @@ proc plot::chart {png axes series} {
         error "plot: no picture written to $png"
     }
 }
+
+# Adds one line of text in a white strip under a chart
+proc plot::caption {png text} {
+    variable font
+    if {![file exists $png]} {
+        error "plot: no picture $png to caption"
+    }
+    if {[catch {exec convert $png -background white -gravity south -splice 0x22 -font $font \
+                    -pointsize 12 -fill black -annotate +0+5 [string map {% %%} $text] \
+                    -strip PNG8:$png} message]} {
+        error "plot: ImageMagick failed to caption $png: $message"
+    }
+}
