@@ -2,10 +2,12 @@
 # results.tcl  Result tables of a sign-off run for the datasheet
 #-------------------------------------------------------------------------------
 
-# Usage: tclsh scripts/results.tcl RUN_FOLDER COMMIT OUTPUT
+# Usage: tclsh scripts/results.tcl ?--diff? RUN_FOLDER COMMIT OUTPUT
 #
 # RUN_FOLDER is what `signoff run signoff/dantrap.toml` left in
-# build/signoff/dantrap, and COMMIT names the commit it ran on.
+# build/signoff/dantrap, and COMMIT names the commit it ran on. With --diff
+# it is the differential configuration's folder, and the tables are those
+# of scripts/results_diff.tcl.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts rows.tcl]
@@ -434,11 +436,18 @@ listed in the table below.
 if {[info script] ne $::argv0} {
     return
 }
+set command results::main
+if {[lindex $argv 0] eq "--diff"} {
+    source [file join $root scripts results_diff.tcl]
+    set command results::diff_main
+    set argv [lrange $argv 1 end]
+    incr argc -1
+}
 if {$argc != 3} {
-    puts stderr "usage: tclsh scripts/results.tcl RUN_FOLDER COMMIT OUTPUT"
+    puts stderr "usage: tclsh scripts/results.tcl ?--diff? RUN_FOLDER COMMIT OUTPUT"
     exit 2
 }
-if {[catch {results::main {*}$argv} message]} {
+if {[catch {$command {*}$argv} message]} {
     puts stderr $message
     exit 1
 }

@@ -2,12 +2,8 @@
 # results_diff.tcl  Result tables of the differential sign-off run
 #-------------------------------------------------------------------------------
 
-# Usage: tclsh scripts/results_diff.tcl RUN_FOLDER COMMIT OUTPUT
-#
-# RUN_FOLDER is what `signoff run signoff/dantrap_diff.toml` left in
-# build/signoff/dantrap_diff.
-
-source [file join [file dirname [info script]] results.tcl]
+# Sourced by results.tcl for its --diff mode. RUN_FOLDER is then what
+# `signoff run signoff/dantrap_diff.toml` left in build/signoff/dantrap_diff.
 
 namespace eval results {
     variable samples {1 2 3 4 5}
@@ -175,16 +171,4 @@ through the application's balun, whose common-mode rejection is taken as
     set stream [open $output w]
     puts -nonewline $stream $text
     close $stream
-}
-
-if {[info script] ne $::argv0} {
-    return
-}
-if {$argc != 3} {
-    puts stderr "usage: tclsh scripts/results_diff.tcl RUN_FOLDER COMMIT OUTPUT"
-    exit 2
-}
-if {[catch {results::diff_main {*}$argv} message]} {
-    puts stderr $message
-    exit 1
 }
