@@ -291,7 +291,20 @@ proc bench::analyse_startup {data fs vdd gates {pattern {}}} {
     }
 
     # Every switch at its bypass level until ready, every one released within
-    # a period
+    # a period. A gate held open in bypass first closes in its own slot,
+    # which comes up to a period after the held-closed gates open, so its
+    # period counts from the first of those.
+    set opened $ready
+    foreach gate $gates level $pattern {
+        if {$level} {
+            foreach t [measure::crossings $times [column $data $gate] $threshold fall] {
+                if {$t >= $ready} {
+                    set opened [expr {$opened == $ready ? $t : min($opened, $t)}]
+                    break
+                }
+            }
+        }
+    }
     set bypass_errors 0
     foreach gate $gates level $pattern {
         set values [column $data $gate]
@@ -299,11 +312,12 @@ proc bench::analyse_startup {data fs vdd gates {pattern {}}} {
             incr bypass_errors
         }
         set leave [expr {$level ? "fall" : "rise"}]
+        set by [expr {$level ? $start : $opened + $period}]
         set released 0
         foreach t [measure::crossings $times $values $threshold $leave] {
             if {$t < $ready} {
                 incr bypass_errors
-            } elseif {$t <= $start} {
+            } elseif {$t <= $by} {
                 set released 1
             }
         }

@@ -19,18 +19,18 @@ file mkdir $work
 
 # One run at fs = 250 MHz, 1.2 V, sampled every 10 ps up to stop. rst_n rises
 # at release and ready at ready (none when empty). Until 0.1 ns after ready
-# every gate holds its level in pattern (all high unless given), then one gate
+# (or lag after it) every gate holds its level in pattern (all high unless given), then one gate
 # at a time in the order given, each for a master period. Options: inverted
 # runs the phases before ready and holds the pattern after it, glitch
 # {gate from to} inverts one gate, stuck holds one gate high throughout and
 # dead holds one low.
 proc run {release ready stop order args} {
     global gates
-    set options [dict merge {inverted 0 glitch {} stuck {} dead {} pattern {1 1 1 1 1 1 1 1}} $args]
+    set options [dict merge {inverted 0 glitch {} stuck {} dead {} pattern {1 1 1 1 1 1 1 1} lag 0.1e-9} $args]
     set pattern [dict get $options pattern]
     set vdd 1.2
     set slot 0.5e-9
-    set open [expr {$ready eq {} ? 1.0 : $ready + 0.1e-9}]
+    set open [expr {$ready eq {} ? 1.0 : $ready + [dict get $options lag]}]
     set data [dict create time {} v(rst_n) {} v(ready) {}]
     foreach gate $gates {
         dict set data $gate {}
@@ -320,4 +320,28 @@ test garbled-pattern {a pattern of the wrong length or level fails and is not vo
 } -result {{not void: bench: a bypass pattern of 7 levels for 8 gates} {not void: bench: bypass level '2' is neither 0 nor 1}}
 
 file delete -force $work
+#-------------------------------------------------------------------------------
+# Gates held open in bypass, released late
+#-------------------------------------------------------------------------------
+
+# The phases start 0.8 ns after ready in slot 7, so gate 6 first closes at
+# 71.0 ns, more than a period after ready but within one of the held-closed
+# gates opening at 67.7 ns
+test late-low-gate {a held-open gate that closes in its own slot a period after the others open passes} -body {
+    set data [run 4e-9 66.9e-9 90e-9 {0 1 2 3 4 5 6 7} pattern $differential lag 0.8e-9]
+    dict get [bench::analyse_startup $data 250e6 1.2 $gates $differential] bypass_errors
+} -result 0
+
+test late-low-gate-missed {a held-open gate that first closes after that period is an error} -body {
+    set data [run 4e-9 66.9e-9 90e-9 {0 1 2 3 4 5 6 7} pattern $differential lag 0.8e-9 \
+        dead 6 glitch {6 71.9e-9 72.2e-9}]
+    dict get [bench::analyse_startup $data 250e6 1.2 $gates $differential] bypass_errors
+} -result 1
+
+test late-low-gate-within {the same gate closing just inside that period passes} -body {
+    set data [run 4e-9 66.9e-9 90e-9 {0 1 2 3 4 5 6 7} pattern $differential lag 0.8e-9 \
+        dead 6 glitch {6 71.5e-9 71.8e-9}]
+    dict get [bench::analyse_startup $data 250e6 1.2 $gates $differential] bypass_errors
+} -result 0
+
 cleanupTests
