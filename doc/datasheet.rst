@@ -323,3 +323,65 @@ not run (design review, section 4). The run took 39.0 minutes of wall time
 and 248.4 minutes of CPU on 8 cores. The block testbenches, the start-up
 testbench and the model were run at the crossings of supply, temperature
 and passives on the same cells, and every row was met there.
+
+11. Differential version
+========================
+
+The differential version, dantrap_diff, removes the even-harmonic
+responses of the single-ended filter, whose next notch at 2 fs costs
+about 15 dB there. Eight capacitors of 16.3 pF each have an input set and
+an output set of switches, 32 sg13_lv nMOS switches of 88 um in all.
+Capacitor k is switched to in_p and out_p in phase k and to in_n and
+out_n in phase k+4, which is the structure of the reference paper
+("Tunable N-Path Notch Filters for Blocker Suppression: Modeling and
+Verification", sections II and V), so each phase drives four switches.
+The clock buffer, divider, trim DAC and pulse shapers are those of the
+single-ended macro, and the gate drivers and last stages are sized for
+four switches. An rppd divider holds all four ports, and through the
+closed switches both plates of every capacitor, near 200 mV, so the
+application AC-couples all four. The trim is the procedure of section
+4.2, run on the differential circuit.
+
+The pins of the differential version are listed in the table below. The
+control pins are those of the single-ended macro.
+
+=========  =========  ==========================================================
+Pin        Direction  Function
+=========  =========  ==========================================================
+in_p       analog     From the balun's positive line, 50 ohm. Biased at 200 mV,
+                      AC-coupled (1 nF in every testbench).
+in_n       analog     From the balun's negative line, as in_p.
+out_p      analog     To the LNA's positive input, 50 ohm. Biased at 200 mV,
+                      AC-coupled.
+out_n      analog     To the LNA's negative input, as out_p.
+clk8       input      Master clock at 8 fs.
+rst_n      input      Asynchronous reset, active low.
+enable     input      High runs the notch. Low forces the bypass pattern below
+                      and holds the counter in reset.
+trim[3:0]  input      Static trim code, written once at production test.
+ready      output     High once the notch runs.
+vdd, vss   supply     1.08 to 1.32 V.
+=========  =========  ==========================================================
+
+In bypass, after reset and during ctrl's 16-cycle wait, phases 0 to 3 are
+held high and phases 4 to 7 low, so capacitors 0 to 3 carry in_p to out_p
+and capacitors 4 to 7 carry in_n to out_n. Closing all 32 switches, as the
+single-ended bypass does, would join in_p to in_n and out_p to out_n
+through a few ohms. Every gate driver is the same cell with a force-high
+and a force-low pin, so the running phases see identical drivers.
+
+The clock lines at the input port are held in two parts. The differential
+lines are held to the receiver limits of section 5, into the 100 ohm
+differential port. The common-mode lines reach the antenna through the
+application's balun, whose common-mode rejection is taken as 20 dB, so
+they are held to those limits plus 20 dB, into the 25 ohm of both lines
+together. A balun of less rejection needs the common-mode lines of
+section 11.4 read against its own figure.
+
+The differential S21 from 0.5 fs to 3 fs is shown below beside that of the
+single-ended filter, at tt, fs = 100 MHz and the default code, from
+transistor runs of both whole circuits (make s21-png).
+
+.. image:: s21.png
+
+.. include:: results_diff.rst

@@ -680,8 +680,8 @@ phase k and to in_n in phase k+4, and the output plates of capacitors 0 to 3
 are tied to out_p and those of 4 to 7 to out_n, with no output switches. In
 both study cores each gate-driver output drives two single-ended last
 stages, and neither carries the wiring estimates of the product core. The
-input and output sets are the product core, with 32 switches of 64 um and
-14 pF capacitors.
+input and output sets are the product core, with 32 switches of 88 um and
+16.3 pF capacitors (section 39).
 
 The runs and the plan give the differential S21 below, in dB referred to a
 thru. The image is the larger of those of the 1.5 fs tone at 0.5 fs and
@@ -691,11 +691,11 @@ set, beside its 17.4 dB of loss, shows that its images were read so too.
 =====================  ======  =====  ======  =====  =====  =========
 Structure              Source  fs     1.5 fs  2 fs   3 fs   Image
 =====================  ======  =====  ======  =====  =====  =========
-Two single-ended sets  Runs    -27.2  -2.4    -15.7  -9.6   -55.4
+Two single-ended sets  Runs    -27.2  -2.4    -15.7  -9.6   -55.5
 Two single-ended sets  Plan    -26.9  -2.1    -15.4  -9.2   below -79
-One set                Runs    -42.5  -17.8   -49.8  -52.7  -8.1
+One set                Runs    -42.5  -17.8   -49.8  -52.8  -8.1
 One set                Plan    -77.6  -17.4   -77.4  -70.4  -7.8
-Input and output sets  Runs    -28.7  -3.3    -2.8   -11.0  -54.2
+Input and output sets  Runs    -28.0  -2.6    -2.2   -10.4  -55.4
 Input and output sets  Plan    -27.0  -1.9    -1.25  -9.3   below -78
 =====================  ======  =====  ======  =====  =====  =========
 
@@ -714,17 +714,148 @@ The two single-ended sets agree with the plan within 0.4 dB on every S21
 figure. The runs disagree with it in three places. The one set's zeros at
 fs, 2 fs and 3 fs are 18 to 35 dB shallower than with ideal switches,
 although its passband and images agree within 0.4 dB. The product loses
-1.4 dB more at 1.5 fs and 1.5 dB more at 2 fs, and notches 1.7 dB deeper at
-fs and at 3 fs. Its switches are 64 um, about 14 ohm at tt, against the
-5 ohm of the check, and the differential loop holds four of them. At tt its
-loss at 1.5 fs (3.25 dB) keeps 0.25 dB to the 3.5 dB row and its loss at
-2 fs (2.76 dB) keeps 0.74 dB.
+0.7 dB more at 1.5 fs and 1.0 dB more at 2 fs, and notches 1.0 dB deeper at
+fs and 1.1 dB deeper at 3 fs. Its switches are 88 um, about 10 ohm at tt,
+against the 5 ohm of the check, and the differential loop holds four of
+them. At tt and code 8 its loss at 1.5 fs (2.6 dB) keeps 0.9 dB to the
+3.5 dB row and its loss at 2 fs (2.2 dB) keeps 1.3 dB.
 
 The images of the two single-ended sets and of the product lie near -55 dB,
-not below -78 dB. The runs' handover gaps split four against four (9.3 to
-11.2 ps out of phases 0 to 3 against 7.2 to 8.0 ps out of phases 4 to 7 in
-the two single-ended sets, 8.2 to 9.3 ps against 5.7 to 7.0 ps in the
-product). That pattern repeats once a period and so moves a tone by fs, and
+not below -78 dB. The runs' handover gaps split four against four (8.1 to
+9.9 ps out of phases 0 to 3 against 5.7 to 6.7 ps out of phases 4 to 7 in
+the two single-ended sets, 8.9 to 11.2 ps against 7.1 to 8.2 ps in the
+product), which section 40 traces to the shared phase path. That pattern repeats once a period and so moves a tone by fs, and
 the check's ideal switches had none. Section 30 also found the 0.5 fs image
 of a 60 ns run 2.4 dB from a longer window at ss_cold, and no longer run was
 made here, so the images may move by a few dB with a longer settle.
+
+39. Switch and driver sizes of the differential version
+-------------------------------------------------------
+
+The first cut of core_diff took 64 um switches, a last stage of 216 and
+72 um and a stage before it of 56 and 28 um, with 14 pF capacitors. Its
+notch deck at code 8 read 29.2 dB of rejection at tt and 250 MHz, but S11
+at 1.5 fs of -9.57 dB and 5.82 mW of supply power, and at ss_cold 3.84 dB
+of loss, -8.36 dB of S11 and 3.96 dB of loss at 2 fs. The differential
+loop of 200 ohm holds four switches in series where the single-ended loop
+of 100 ohm holds one, so the switch's share of loss and S11 doubles, while
+the gate load of a phase is four switches (finding D2).
+
+The switch, the last stage and the stage before were then run together at
+code 0, where the trim keeps every part, at tt (power, loss, S11) and at
+ss_cold (loss, S11), with fs = 250 MHz. Each trial was a hand run of the
+notch deck on a copy of the cells. The figures are listed in the table
+below.
+
+=====  ======  ==========  ==========  =====  ===========  ============  ==============
+Trial  Switch  Last stage  Stage       C      Power, tt    Loss / S11,   Loss / S11,
+       (um)    p / n (um)  before (um) (pF)   (mW)         tt (dB)       ss_cold (dB)
+=====  ======  ==========  ==========  =====  ===========  ============  ==============
+s1     64      216 / 72    56 / 28     14.0   5.84         2.54 / -9.92  3.32 / -9.05
+s2     88      216 / 72    56 / 28     14.0   6.15         2.06 / -10.13 2.68 / -9.72
+s3     88      288 / 96    72 / 36     14.0   6.82         2.04 / -10.15 2.63 / -9.78
+s4     88      180 / 60    48 / 24     14.0   5.81         2.09 / -10.11 2.72 / -9.68
+s5     80      192 / 64    56 / 28     14.0   5.88         2.20 / -10.11 2.87 / -9.54
+s6     88      180 / 60    48 / 24     16.3   5.81         2.02 / -10.66 2.67 / -10.04
+=====  ======  ==========  ==========  =====  ===========  ============  ==============
+
+The wider switch buys 0.5 to 0.6 dB of loss and 0.6 dB of S11 at ss_cold,
+while a stronger last stage (s3 against s2) buys almost nothing and costs
+0.7 mW, so the power goes into the switch and the last stage is kept at a
+fanout of about 1.5. Trial s4 meets the power row with 0.19 mW to spare
+but leaves S11 0.32 dB short at ss_cold and 0.16 dB short at ff_hot
+(-9.84 dB). S11 at 1.5 fs then follows the reactance of the fs tank, so
+the capacitors were enlarged from 12 to 14 units of cap_cmim (16.3 pF at
+cap_typ, trial s6). The larger capacitor narrows the notch: with 14 pF the
+rejection at fs + 6 MHz read 13.22 dB at ss_cold and 250 MHz, and with
+16.3 pF the sign-off run reads 12.08 dB at ss_cold and 100 MHz. Trial s6
+is the cell as signed off, and S11 at ss_cold (-10.04 dB) and the
+rejection at fs + 6 MHz at ss_cold (12.08 dB) both sit within 0.1 dB of
+their limits.
+
+The driver bench of the same cells reads a gate edge of 54.6 ps at
+ss_cold, over the 50 ps that the single-ended row holds (finding R3). The
+edge was run in the driver bench at ss_cold, with the driver power of one
+phase at tt, for the variants in the table below. Every trial keeps the
+88 um switch and 16.3 pF.
+
+=======  ==========  ============  =====================  ==================
+Trial    Last stage  Stage before  Edge, ss_cold (ps)     Driver power of a
+         p / n (um)  p / n (um)                           phase, tt (uW)
+=======  ==========  ============  =====================  ==================
+s6       180 / 60    48 / 24       54.6                   485.8
+v1       198 / 66    48 / 24       53.6                   505.9
+v2       180 / 60    64 / 32       50.4                   506.1
+v3       198 / 66    56 / 28       51.1                   516.4
+v4       216 / 72    48 / 24       53.4                   526.2
+v5       162 / 54    64 / 32       52.5                   485.9
+v6 [1]_  180 / 60    64 / 32       50.1                   512.2
+v7       162 / 54    72 / 36       51.6                   496.4
+v8       150 / 50    64 / 32       54.1                   472.2
+=======  ==========  ============  =====================  ==================
+
+.. [1] with the first inverter at 20 and 10 um in place of 16 and 8 um
+
+The edge is set by the last stage's input edge more than by its size, and
+every trial that reaches about 50 ps adds 20 uW or more a phase, which
+takes the supply power at tt to 5.98 mW (v2, whole circuit) or over 6 mW.
+v5 keeps the power and gains 2 ps of edge, but its whole circuit read S11
+at ss_cold of -10.00 dB and 5.86 mW at tt, worse on both than s6. The
+gate edge row therefore stands pending at 54.6 ps: within the power row no
+trial reaches 50 ps, and the duty the row guards is held by the edge_duty
+rows, whose N·D reads 1.10 at ss_cold.
+
+40. Gaps split four against four in both macros
+-----------------------------------------------
+
+The topology runs of section 38 showed the handover gaps of the
+differential version at code 8 split four against four, about 12.4 ps
+out of phases 0 to 3 against 9.8 ps out of phases 4 to 7 at tt. In the
+differential top the force-high pin of drivers 0 to 3 is tied to the
+bypass line and that of drivers 4 to 7 to vss, and the reverse for the
+force-low pin, so the wiring was suspected. A local inverter on each
+force pin, so that every force gate sees its static inputs from the same
+small driver, was tried in a hand run of the notch deck at tt and code 8.
+The gaps moved by at most 0.2 ps (10.6, 12.9, 12.6, 12.3, 9.9, 10.0, 9.7
+and 9.0 ps before, 10.4, 12.7, 12.4, 12.1, 9.8, 9.9, 9.7 and 8.9 ps after).
+The single-ended notch deck at tt and code 8 shows the same pattern
+(24.40, 24.44, 24.25, 23.87, 21.58, 21.54, 21.47 and 22.43 ps), so the
+split comes from the shared phase path, where four handovers start on
+the counter's Q outputs and four on Q-bar (finding R15). It is about
+2.9 ps in both macros, within the 4 ps that R15 allows. The inverters
+were not kept.
+
+41. Code 0 deeper in overlap with the differential driver
+---------------------------------------------------------
+
+The differential driver carries four switch gates and a longer gate line,
+and its force gate has the pass nMOS in series with the input nMOS. Its
+fall delay exceeds its rise delay by 55 ps at tt, 89 ps at ss_cold and
+29 ps at ff_hot (driver bench), against 43 ps for the single-ended
+driver at tt, so every pulse is wider at the switch gate. At code 0 the
+gaps at the 50 % points read about -17 ps at tt and -30 ps at ss_cold,
+against -1.9 and -7.5 ps in the single-ended macro. The switches still do
+not conduct together, because at ss_cold they conduct only over the top
+third of the gate swing, and the trim keeps code 0 with 26 to 28 dB of
+rejection. The shared DAC was not moved, because it serves both macros
+and the single-ended code 0 gap is tuned to its handover charges (section
+33). A DAC centred for each macro belongs to the trim's next revision.
+
+42. The trim on the model in mismatch samples
+---------------------------------------------
+
+The plan's largest lever on the cost of two macros is a trim whose search
+and guard run on the real-number model with each mismatch sample's own
+block parameters, with transistors only at the kept code (Dantrap
+architecture, section 7.5). The kit draws the mismatch of each device
+from agauss() in its model card, in the order in which ngspice expands
+the netlist, so a device's draw depends on every device before it
+(section 35 met this as a redraw of every later block). A block deck of
+the phase path alone therefore holds other draws than the sample's whole
+circuit, and its windows are not that sample's. A block deck that
+expands the whole notch cell in the same order would keep the draws, but
+it is then a whole-circuit run, and the windows of every code stepped at
+the trim, hot and cold conditions cost a run each. The differential
+version would also need a differential model and its own agreement rows,
+two whole-circuit pairs a corner. The lever was not taken, and both
+trims run on the transistors at every corner and in every sample.

@@ -453,3 +453,77 @@ the linearity bench's two fs apart would shorten wall time only, and the
 guard's runs at the corners' own conditions were already shared. The
 rest is the number of runs that the trim rule asks for at every corner
 and sample.
+
+6. Review of the differential version
+=====================================
+
+The plan's sections on the differential version, the cost with two macros
+and a trim that earns its place were read by one reviewer who had the
+specification, the whole plan, the earlier findings, the reference paper
+and the project's figures of the run of 7e4d498. Each finding is listed
+in the table below with the row or run that covers it. D3 and D4 belong to
+the trim's next revision and stay open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 20 6
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - high
+     - With every phase forced high in bypass, all 32 switches close and
+       join in_p to in_n and out_p to out_n through a few ohms.
+     - In bypass phases 0 to 3 are forced high and 4 to 7 low, so
+       capacitors 0 to 3 carry in_p to out_p and 4 to 7 in_n to out_n.
+       All eight drivers are one cell with a force-high and a force-low
+       pin, which differ only in what they are tied to.
+     - rows startup_bypass and bypass_loss of the differential
+       configuration at every corner; the planted fault
+       output_set_phase, which bypass_loss must catch
+     - covered
+   * - D2
+     - high
+     - The single-ended switch and driver stages on four switches a phase
+       draw about 6.6 mW at tt and 250 MHz, and the 200 ohm loop holds
+       four switches.
+     - Switch, last stage and the stage before sized together on loss and
+       S11 at 1.5 fs within the power row (Design failures, section 39).
+     - rows power, loss_fs100, loss_fs250, loss_2fs_fs100,
+       loss_2fs_fs250, s11_fs250, gate_edge, edge_duty_fs100,
+       edge_duty_fs250 and gap_spread of the differential configuration
+     - covered
+   * - D3
+     - high
+     - A trim on the real-number model cannot read the 8 fs line, which
+       has no charge injection in the model.
+     - The differential version's trim runs on the transistors at every
+       corner and in every sample, as the single-ended one does, so no
+       code comes from the model. The pick by the 8 fs line is not built.
+     - trim and mixing benches of the differential configuration
+     - open
+   * - D4
+     - high
+     - The gap drifts over supply and temperature, and the trim at 27 C
+       and 1.2 V cannot remove it.
+     - Not built. The drift budget belongs to the trim's next revision.
+     - pending row leakage_range
+     - open
+   * - D5
+     - medium
+     - The 8, 16 and 24 fs lines cancel in the differential reading, while
+       the common mode reaches the antenna through a balun of finite
+       rejection, and a trim on the differential line alone could keep a
+       wide code.
+     - Differential lines held to the single-ended limits, common-mode
+       lines to those limits plus 20 dB, the balun rejection that the
+       datasheet states. The trim's pick requires loss and S11 within
+       their limits at every candidate code.
+     - leakage and leakage_common rows of the trim bench (every corner)
+       and of the mixing bench (every sample) of the differential
+       configuration
+     - covered

@@ -18,7 +18,7 @@ namespace eval topology {
     variable structures {
         single_pair {{Two single-ended sets}   16 {7 pF}}
         one_set     {{One set}                 16 {7 pF}}
-        in_out_sets {{Input and output sets}   32 {14 pF}}
+        in_out_sets {{Input and output sets}   32 {16.3 pF}}
     }
 
     # The one set mixes its passband into images, so its loss at 1.5 fs lies
@@ -239,7 +239,7 @@ proc topology::record {path source vdd celsius results failures cpu} {
          output plates of capacitors 0 to 3 sit on out_p and those of 4 to 7 on\
          out_n. Both take the switch (100 um) and the last stage of the single-ended\
          core for every switch. The input and output sets are the product core, with\
-         64 um switches and 14 pF capacitors." \
+         88 um switches and 16.3 pF capacitors." \
         "Each structure ran two pairs of runs with the tone at 0 and 180 degrees,\
          after a settle of [format %g [expr {$settle * 1e9}]] ns and over a window of two periods of fs. The\
          first pair carries the tone at fs beside passband tones at 1.5 fs and 2 fs.\
