@@ -36,6 +36,10 @@ A start-up sequencer (ctrl) in kit standard cells holds every switch
 closed after reset, so the filter passes the signal while the counter
 starts, and opens the notch 16 fs periods later.
 
+A differential version, dantrap_diff, has an input and an output set of
+switches on eight 16.3 pF capacitors and no notch at 2 fs. It shares the
+clock path, trim DAC and pulse shapers, and section 11 describes it.
+
 2. Pins
 =======
 

@@ -161,10 +161,25 @@ proc results::line {cells widths} {
 # Tables
 #-------------------------------------------------------------------------------
 
-proc results::specification_table {} {
+# Rows at every corner, each {row parameter unit}, with two decimals unless
+# digits names the row
+proc results::corner_table {rows_list {digits {}}} {
     variable corners
     set rows {}
-    foreach {row parameter unit} {
+    foreach {row parameter unit} $rows_list {
+        set places [expr {[dict exists $digits $row] ? [dict get $digits $row] : 2}]
+        set cells [list $parameter [limit $row]]
+        foreach corner $corners {
+            lappend cells [value $row $corner $places]
+        }
+        lappend cells $unit
+        lappend rows $cells
+    }
+    table [list Parameter Limit {*}$corners Unit] $rows
+}
+
+proc results::specification_table {} {
+    corner_table {
         rejection_fs100         {Rejection at fs, 100 MHz}               dB
         rejection_fs250         {Rejection at fs, 250 MHz}               dB
         offset_rejection_fs100  {Rejection at fs + 6 MHz, 100 MHz}       dB
@@ -177,15 +192,7 @@ proc results::specification_table {} {
         power                   {Supply power, 250 MHz}                  mW
         iip3_fs100              {Passband IIP3 at 1.5 fs, 100 MHz (stretch)} dBm
         iip3_fs250              {Passband IIP3 at 1.5 fs, 250 MHz (stretch)} dBm
-    } {
-        set cells [list $parameter [limit $row]]
-        foreach corner $corners {
-            lappend cells [value $row $corner]
-        }
-        lappend cells $unit
-        lappend rows $cells
     }
-    table [list Parameter Limit {*}$corners Unit] $rows
 }
 
 proc results::trim_table {} {

@@ -13,21 +13,6 @@ namespace eval results {
 # Tables
 #-------------------------------------------------------------------------------
 
-# Rows of one bench at every corner, each {row parameter unit}
-proc results::corner_table {rows_list} {
-    variable corners
-    set rows {}
-    foreach {row parameter unit} $rows_list {
-        set cells [list $parameter [limit $row]]
-        foreach corner $corners {
-            lappend cells [value $row $corner]
-        }
-        lappend cells $unit
-        lappend rows $cells
-    }
-    table [list Parameter Limit {*}$corners Unit] $rows
-}
-
 proc results::diff_trim_table {} {
     corner_table {
         rejection_fs100         {Rejection at fs, 100 MHz}                dB
@@ -57,7 +42,7 @@ proc results::diff_block_table {} {
         startup_bypass          {Gates off the bypass pattern}            {}
         startup_order           {Phases out of order after ready}         {}
         bypass_loss             {Loss in bypass at 1.5 fs, 250 MHz}       dB
-    }
+    } {startup_bypass 0 startup_order 0 gap_spread 1 gate_edge 1}
 }
 
 proc results::diff_code_table {} {
@@ -114,7 +99,7 @@ proc results::diff_main {folder_name commit output} {
     read_limits [file join $::root signoff dantrap_diff.toml]
 
     set text [string map [list @COMMIT@ $commit] {..
-   results_diff.rst  Written by scripts/results_diff.tcl from one sign-off run; not edited by hand
+   results_diff.rst  Written by scripts/results.tcl --diff from one sign-off run; not edited by hand
 
 Every figure in this section comes from one run of .ci/run on a fresh clone
 of commit @COMMIT@, at the corners of section 5. The differential circuit
@@ -133,7 +118,7 @@ each row is judged at the corner's own supply and temperature.
 }]
     append text [diff_trim_table] \n\n
     append text {11.2 Default code, blocks and start-up
--------------------------------------
+--------------------------------------
 
 The whole circuit at the default code and fs = 250 MHz, the block bench of
 one phase's driver and switches, and the start-up testbench with ctrl as
@@ -142,7 +127,7 @@ kit standard-cell transistors are listed in the table below.
 }
     append text [diff_block_table] \n\n
     append text {11.3 Codes and mismatch
-----------------------
+-----------------------
 
 The code kept by the trim at every corner, and for each of five fixed-seed
 mismatch samples at tt its rejection, gap spread and largest
@@ -151,12 +136,14 @@ harmonic-mixing product at the kept code, are listed in the table below.
 }
     append text [diff_code_table] \n\n
     append text {11.4 Clock leakage
------------------
+------------------
 
 The lines at the input port are read from a run with no tone at the kept
 code. The worst differential line of each band and fs, into the 100 ohm
 differential port and held to -57 dBm for k up to 9 and -47 dBm above, is
-listed in the table below with its k.
+listed in the table below with its k. At the three corners the schematic
+is the same on both lines, so the differential lines fall to the
+simulator's floor, and only the mismatch samples give them a level.
 
 }
     append text [diff_leakage_table leakage] \n\n

@@ -1,15 +1,26 @@
 # Dantrap
 
-Dantrap is a production-trimmed, single-ended eight-path switched-RC notch
-filter hard macro on IHP SG13G2 for sub-GHz receivers. It sits in series
-between the 50 ohm antenna port and the LNA and notches a co-located
-transmitter's leakage at fs, tuned from 100 to 250 MHz by the clock alone.
+Dantrap is a production-trimmed eight-path switched-RC notch filter hard
+macro on IHP SG13G2 for sub-GHz receivers. It sits in series between the
+antenna port and the LNA and notches a co-located transmitter's leakage at
+fs, tuned from 100 to 250 MHz by the clock alone. It comes in two
+versions that share the clock path and the trim:
+
+| Version      | Top          | Ports                                | Switches and capacitors |
+|--------------|--------------|--------------------------------------|-------------------------|
+| single-ended | dantrap      | rf_in, rf_out, 50 ohm                | 8 switches of 100 um, 8 x 7 pF |
+| differential | dantrap_diff | in_p, in_n, out_p, out_n, 100 ohm    | 32 switches of 88 um, 8 x 16.3 pF |
 
 A master clock at 8 fs drives a self-correcting TSPC Johnson counter, whose
 outputs are decoded by current-starved non-overlap stages into eight phases.
 A 4-bit binary-weighted trim current DAC sets the non-overlap gap, and one
-trim code serves the whole tuning range. Tapered gate drivers switch eight
-7 pF path capacitors on the antenna node.
+trim code serves the whole tuning range. Tapered gate drivers switch the
+path capacitors. In the single-ended version each phase closes one switch
+between the antenna node and a capacitor whose other plate is the output.
+In the differential version each capacitor has an input and an output set
+of switches: capacitor k takes in_p and out_p in phase k and in_n and out_n
+in phase k+4, so each phase drives four switches, and the single-ended
+filter's notch at 2 fs is gone.
 
     clk8 -> clock_buffer -> divider -> pulse_shaper x8 -> gate_driver x8 -> core
                                |          ^                   ^              |
@@ -17,11 +28,21 @@ trim code serves the whole tuning range. Tapered gate drivers switch eight
                                |                              |        bias
                     rst_n, enable -> ctrl -------------------+-> ready
 
-A start-up sequencer, ctrl, in kit standard cells holds every switch
-closed for 16 fs periods after reset, then opens the notch and raises
-ready. A real-number SystemVerilog model of the eight paths takes its
-parameters from block simulations at each corner and runs the same
-production trim as the transistors. The datasheet is doc/datasheet.rst.
+    differential:  ... pulse_shaper x8 -> gate_driver_diff x8 -> core_diff
+                                              ^                   in_p --||-- out_p
+                           bypass: 0-3 high, 4-7 low              in_n --||-- out_n
+                                                                  bias_diff (all four)
+
+A start-up sequencer, ctrl, in kit standard cells holds the switches in
+bypass for 16 fs periods after reset, then opens the notch and raises
+ready. The single-ended bypass closes every switch. The differential one
+holds phases 0 to 3 closed and 4 to 7 open, so capacitors 0 to 3 carry
+in_p to out_p and 4 to 7 carry in_n to out_n, because closing all 32
+switches would short both ports. A real-number SystemVerilog model of the
+eight single-ended paths takes its parameters from block simulations at
+each corner and runs the same production trim as the transistors. The
+datasheet is doc/datasheet.rst, and its section 11 covers the
+differential version.
 
 ## 1. Results
 
@@ -144,8 +165,12 @@ machine.
 
 `make sim BENCH=trim CORNER=ss_cold` runs one bench at one corner (a
 command bench then runs JOBS simulations at once, 3 by default, where
-sign-off runs one for each bench point), and
-`make signoff CONFIG=signoff/core.toml` signs off the drawn core alone.
+sign-off runs one for each bench point),
+`make signoff CONFIG=signoff/dantrap_diff.toml` signs off the differential
+version, and `make signoff CONFIG=signoff/core.toml` the drawn core alone.
+`make sim CONFIG=signoff/dantrap_diff.toml BENCH=startup` runs one bench of
+the differential version. .ci/run signs off every configuration, with the
+two macros side by side.
 The other targets are listed in the table below.
 
 | Target              | What it does |
@@ -163,6 +188,8 @@ The other targets are listed in the table below.
 | `make settle-check` | Runs the phase-path runs of the model benches at the signed-off settle and at 40 ns at tt, ss_cold and ff_hot, and writes the comparison to doc/settle_check.rst (about 38 CPU minutes) |
 | `make yield`        | Runs the whole circuit in 50 fixed-seed mismatch samples at tt, code 0 and fs = 250 MHz, and writes doc/yield.rst and doc/gap_spread.png from build/yield/records.txt (about 3.5 CPU hours, or 30 minutes on 8 cores) |
 | `make transfer-png` | Runs the model from 0.5 fs to 1.5 fs with the parameters of a model bench run at tt (MODEL_RUN, by default that of the last `make signoff`) and draws doc/transfer.png |
+| `make topology`     | Runs the three candidate switch structures of the differential version at tt and 100 MHz and writes doc/topology.rst (about 16 CPU minutes) |
+| `make s21-png`      | Runs both whole circuits at tt, 100 MHz and code 8 with tones from 0.5 fs to 3 fs and draws doc/s21.png (about 43 CPU minutes) |
 
 ImageMagick draws the charts, because no plotting package is installed on
 these machines; .ci/setup installs it where it is missing.
