@@ -315,16 +315,23 @@ its via (fails the core's LVS) and ctrl releasing the bypass after 8
 cycles (fails the logic testbench). All four were caught in the CI run of
 commit 7e4d498.
 
-In the CI run of commit 7e4d498 every locked row was met and all four
-planted faults were caught. Open items, each in the pending list with its
+In the CI runs of commits 7e4d498 and 13e1912 every locked row was met
+and all four planted faults were caught, with the same figures in both. Open items, each in the pending list with its
 figure, are the gap spread in mismatch sample 5 (23.6 ps against 22 ps)
 and the clock leakage at 250 MHz in mismatch samples 1, 3, 4 and 5
 (-50.7 dBm at 8 fs and -46.0 dBm at 24 fs in sample 3, against -57 and
 -47 dBm). The leakage rows at the three corners are met (-58.9 dBm at
 ss_cold is the worst line below 1 GHz). Hand runs found the 8 fs line over
 its limit at points of the supply and temperature range that sign-off does
-not run (design review, section 4). The run took 39.0 minutes of wall time
-and 248.4 minutes of CPU on 8 cores. The block testbenches, the start-up
+not run (design review, section 4). The run of 7e4d498 took 39.0 minutes of wall time
+and 248.4 minutes of CPU on 8 cores. The run of 13e1912, which signed off
+the differential version beside it, took 61.0 minutes and 444.7 CPU
+minutes, over the budget of 45 minutes and 250 CPU minutes, which stands
+pending. The differential version's configuration runs its own trim,
+mixing, notch, driver and start-up testbenches at the same corners and
+samples, and its planted fault, the out_n switch of capacitor 0 driven
+from phase 0 in place of phase 4, was caught by the loss in bypass. Its
+one open row is the switch-gate edge at ss_cold, 54.6 ps against 50 ps. The block testbenches, the start-up
 testbench and the model were run at the crossings of supply, temperature
 and passives on the same cells, and every row was met there.
 

@@ -859,3 +859,27 @@ the trim, hot and cold conditions cost a run each. The differential
 version would also need a differential model and its own agreement rows,
 two whole-circuit pairs a corner. The lever was not taken, and both
 trims run on the transistors at every corner and in every sample.
+
+43. Sign-off cost with two macros
+---------------------------------
+
+The CI run of 13e1912 on a fresh clone signed off both macros side by
+side on 8 cores and took 61.0 minutes of wall time and 444.7 CPU minutes
+(user and system), against the budget of 45 minutes and 250 CPU minutes.
+The single-ended configuration took 236.7 CPU minutes, as in the run of
+7e4d498 (245.8), and the differential one 205.1. With sixteen simulations
+sharing eight cores, each bench point ran at about 0.55 of a core, so the
+tt notch pair, whose point took 293 s of wall time, is estimated at about
+164 CPU seconds (single-ended) and 186 CPU seconds (differential, 342 s).
+
+Running the configurations side by side is the first recorded attempt on
+the wall time: one after the other, the two trim points at tt alone
+(about 26 and 31 CPU minutes, each a chain of eleven whole-circuit pairs)
+and the rest of each configuration would have taken about 75 minutes.
+The CPU time is the number of whole-circuit runs: each trim point and each
+mismatch sample runs the trim's search, the guard's hot and cold runs at
+both fs, and the kept code's judging runs, and the trim and mixing benches
+of both macros hold 79 % of the CPU. The trim on the model in mismatch
+samples, the plan's lever for this, does not keep a sample's mismatch
+(section 42). The budget stands pending as ci_time, and a machine with two
+cores would need about 225 minutes for this run, past CI's limit.

@@ -370,89 +370,91 @@ mismatch is 0.73 % of its current.
 5. Simulation cost
 ==================
 
-One run of .ci/run on a fresh clone of commit 7e4d498, on 8 cores with
-nothing else running, took 39.0 minutes of wall time and 248.4 minutes of
-CPU (user and system), within the 45 minutes and 250 CPU minutes of the
-budget. The sign-off of signoff/dantrap.toml took 37.5 minutes of wall
-time and 245.8 CPU minutes of user time, signoff/core.toml 0.5 CPU
-minutes, and the tests and builds the rest. Against the run of 85c8c26
-(41.9 minutes and 254.6 CPU minutes) the saving comes from the phase-path
-runs of the model benches, which settle for 20 ns in place of 40 ns and
-are held by make settle-check (Design failures, section 36). The run of
-a762f83 before it took 246.6 CPU minutes, but its bypass-gate fault patch
-did not apply to the resized gate driver and simulated nothing, so it is
-not taken as the cost.
+One run of .ci/run on a fresh clone of commit 13e1912, on 8 cores with
+nothing else running, took 61.0 minutes of wall time and 444.7 minutes of
+CPU (user and system), against the 45 minutes and 250 CPU minutes of the
+budget, which stands pending as ci_time. The two macros' configurations
+were signed off side by side: signoff/dantrap.toml took 59.6 minutes of
+wall time and 236.7 CPU minutes of user time, signoff/dantrap_diff.toml
+58.3 minutes and 205.1 CPU minutes, signoff/core.toml 0.5 CPU minutes,
+and the tests and builds the rest. The tt notch pair took about
+164 CPU seconds (single-ended) and 186 CPU seconds (differential) in that
+run, estimated from the wall time of its point as below.
 
-Every bench point runs one simulation at a time, so no more simulations
-run than cores. The CPU minutes of each bench are listed in the table
-below, summed over its points, with its longest point. They are read from
-the first and last file of each point in the run, which with every core
-busy equals its CPU time within a few percent.
+Every bench point runs one simulation at a time, and with both
+configurations running sixteen simulations shared the eight cores, so a
+point's wall time is about 1.8 times its CPU time. The CPU minutes of each
+bench in the table below are the wall times of its points, read from the
+first and last file of each point and scaled by the configuration's user
+CPU over the sum of its point wall times (0.56 single-ended, 0.54
+differential). They are estimates, and the planted faults, which run after
+the benches, are left out of the scaling.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 26 12 12
+   :widths: 14 14 26 12 12
 
-   * - Bench
+   * - Macro
+     - Bench
      - Points
      - CPU, min
-     - Longest point, min
-   * - mixing
+     - Longest point, wall min
+   * - single-ended
+     - mixing
      - samples 1 to 5
-     - 89.1
-     - 18.2
-   * - trim
+     - 89.8
+     - 33.2
+   * - single-ended
+     - trim
      - tt, ss_cold, ff_hot
-     - 75.2
-     - 26.4 (tt)
-   * - notch
+     - 76.5
+     - 47.8 (tt)
+   * - single-ended
+     - notch
      - the three corners and samples 1 to 5
-     - 18.6
-     - 2.5
-   * - model
+     - 21.8
+     - 5.5
+   * - single-ended
+     - model, model_trim
      - the three corners
-     - 16.1
-     - 5.6
-   * - model_trim
-     - the three corners
-     - 9.2
-     - 3.2
-   * - shaper
-     - the three corners
-     - 10.0
-     - 3.5
-   * - linearity
-     - tt
-     - 9.1
-     - 9.1
-   * - startup
-     - the three corners
-     - 7.5
-     - 2.6
-   * - divider, driver, flow, logic
+     - 21.1
+     - 9.7
+   * - single-ended
+     - linearity, shaper, startup
+     - tt, or the three corners
+     - 23.8
+     - 17.5
+   * - single-ended
+     - divider, driver, flow, logic
      - the three corners, or once
-     - 3.9
-     - 1.1
-   * - planted faults
-     - notch and model at tt, logic
-     - about 7
-     - 5.9 (wall)
+     - 3.8
+     - 1.9
+   * - differential
+     - mixing
+     - samples 1 to 5
+     - 106.1
+     - 39.7
+   * - differential
+     - trim
+     - tt, ss_cold, ff_hot
+     - 79.4
+     - 50.6 (tt)
+   * - differential
+     - notch, startup, driver
+     - the three corners
+     - 18.0
+     - 6.2
+   * - both
+     - planted faults
+     - notch, model, logic and start-up
+     - about 7 (wall)
+     - 4.9 and 2.5 (wall)
 
-A trim point at tt runs eleven whole-circuit pairs in sequence (the search
-and the guard's hot and cold runs at both fs, the blocker and offset-tone
-pairs and the two tone-free runs), and each mismatch sample seven. The two
-benches hold 66 % of the CPU time and the trim point at tt sets the wall
-time of the spec stage.
-
-The levers of the plan were weighed as follows. Method trap with reltol
-2e-3 saved 8.6 % but moved the images by up to 3.8 dB (Design failures,
-section 28). The 60 ns settle of the whole-circuit runs is needed at
-ss_cold, and initial conditions
-or an extrapolated settle did not hold the images (section 30). Running
-the linearity bench's two fs apart would shorten wall time only, and the
-guard's runs at the corners' own conditions were already shared. The
-rest is the number of runs that the trim rule asks for at every corner
-and sample.
+A trim point at tt runs eleven whole-circuit pairs in sequence and each
+mismatch sample seven, in both macros, so the trim and mixing benches hold
+79 % of the CPU time and the two trim points at tt set the wall time. The
+levers weighed before are in Design failures, sections 28 and 30, and
+those for two macros in sections 42 and 43.
 
 6. Review of the differential version
 =====================================

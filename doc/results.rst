@@ -2,7 +2,7 @@
    results.rst  Written by scripts/results.tcl from one sign-off run; not edited by hand
 
 Every figure in this section comes from one run of .ci/run on a fresh clone
-of commit 7e4d498. The whole circuit is simulated with the core extracted
+of commit 13e1912. The whole circuit is simulated with the core extracted
 from its layout and every other block from its schematic, at the corners
 below, and the model figures come from the real-number model with the
 parameters measured at the same corner.

@@ -47,22 +47,28 @@ differential version.
 ## 1. Results
 
 Every figure below comes from one run of `.ci/run` on a fresh clone of
-commit 7e4d498, which ended with exit 0 after 39.0 minutes of wall time
-and 248.4 minutes of CPU on 8 cores, within the 45 minutes and 250 CPU
-minutes of the budget. `signoff run signoff/core.toml` ended SIGNOFF PASS,
-and `signoff run signoff/dantrap.toml` SIGNOFF OPEN: every locked row was
-met, all four planted faults were caught, and what failed stands in
-signoff/pending. These are the gap spread in mismatch sample 5 and the
-clock leakage at 250 MHz in mismatch samples 1, 3, 4 and 5. Beside them
-the pending list holds the leakage that a design review found at points of
-the supply and temperature range that sign-off does not run, and the
-differential version. doc/results.rst holds every table of that run, the
-leakage lines and the noise estimates among them. The core (switches,
-path capacitors and last driver stages) is simulated from Magic's
-extraction of its layout, with the fingers of each device joined, in every
-bench that holds it, and every other block from its schematic; the column
-Source says which. Where a row holds at several corners or samples, the
-worst figure is given with the corner that made it.
+commit 13e1912, which ended with exit 0 after 61.0 minutes of wall time
+and 444.7 minutes of CPU on 8 cores, with the two macros signed off side
+by side. That misses the budget of 45 minutes and 250 CPU minutes, and the
+budget stands in signoff/pending as ci_time (the tt notch pair took about
+164 CPU seconds in that run, design review, section 5).
+`signoff run signoff/core.toml` ended SIGNOFF PASS, and
+`signoff run signoff/dantrap.toml` and `signoff run signoff/dantrap_diff.toml`
+SIGNOFF OPEN: every locked row was met, all five planted faults were
+caught, and what failed stands in signoff/pending. For the single-ended
+macro these are the gap spread in mismatch sample 5 and the clock leakage
+at 250 MHz in mismatch samples 1, 3, 4 and 5, with the same figures as
+the run of 7e4d498. For the differential version it is the switch-gate
+edge at ss_cold. Beside them the pending list holds the leakage that a
+design review found at points of the supply and temperature range that
+sign-off does not run. doc/results.rst and doc/results_diff.rst hold
+every table of that run. The single-ended core (switches, path capacitors
+and last driver stages) is simulated from Magic's extraction of its
+layout, with the fingers of each device joined, in every bench that holds
+it, and every other block from its schematic; the column Source says
+which. The differential version is simulated from its schematics, with
+estimated wire loads in its core. Where a row holds at several corners or
+samples, the worst figure is given with the corner that made it.
 
 The locked rows of the specification are listed in the table below.
 
@@ -139,9 +145,54 @@ in the table below.
 | leakage_low_fs250_mismatch | <= -57 dBm | -50.7 dBm    | tt sample 3 | extracted core | missed |
 | leakage_high_fs250_mismatch | <= -47 dBm | -46.0 dBm   | tt sample 3 | extracted core | missed |
 
+The rows of the differential version's own configuration, from the same
+run, are listed in the table below. The specification gives this version
+no rows, so they hold it to the single-ended limits in differential
+quantities, with loss at 2 fs as the row of its purpose.
+
+| Row                          | Limit       | Worst figure | Corner       | Source    | Status |
+|------------------------------|-------------|--------------|--------------|-----------|--------|
+| function_typical             | >= 18 dB    | 28.5 dB      | tt           | schematic | met    |
+| function_corners             | >= 18 dB    | 27.8 dB      | ff_hot       | schematic | met    |
+| function_mismatch (kept code)| >= 18 dB    | 26.1 dB      | tt sample 4  | schematic | met    |
+| rejection_fs100              | >= 18 dB    | 26.8 dB      | ff_hot       | schematic | met    |
+| rejection_fs250              | >= 18 dB    | 25.9 dB      | ff_hot       | schematic | met    |
+| offset_rejection_fs100       | >= 12 dB    | 12.1 dB      | ss_cold      | schematic | met    |
+| offset_rejection_fs250       | >= 12 dB    | 12.1 dB      | ss_cold      | schematic | met    |
+| loss_fs100                   | <= 3.5 dB   | 2.99 dB      | ss_cold      | schematic | met    |
+| loss_fs250                   | <= 3.5 dB   | 2.67 dB      | ss_cold      | schematic | met    |
+| loss_2fs_fs100               | <= 3.5 dB   | 2.68 dB      | ss_cold      | schematic | met    |
+| loss_2fs_fs250               | <= 3.5 dB   | 2.77 dB      | ss_cold      | schematic | met    |
+| s11_fs250                    | <= -10 dB   | -10.04 dB    | ss_cold      | schematic | met    |
+| blocker_fs100                | >= 15 dB    | 27.2 dB      | tt           | schematic | met    |
+| blocker_fs250                | >= 15 dB    | 26.4 dB      | tt           | schematic | met    |
+| power                        | <= 6 mW     | 5.81 mW      | tt           | schematic | met    |
+| harmonic_mixing (stretch)    | <= -40 dBc  | -46.8 dBc    | tt sample 1  | schematic | met    |
+| gap_spread                   | <= 10 ps    | 5.9 ps       | ss_cold      | schematic | met    |
+| gap_spread_mismatch          | <= 22 ps    | 21.3 ps      | tt sample 1  | schematic | met    |
+| gate_edge                    | <= 50 ps    | 54.6 ps      | ss_cold      | schematic | missed |
+| edge_duty_fs250, fs100       | >= 0.88, 0.95 | 1.02, 1.01 | ff_hot       | schematic | met    |
+| port_capacitance             | <= 1.0 pF   | 0.55 pF      | ss_cold      | schematic | met    |
+| startup_ready                | 60 to 64 ns | 62.2 to 62.9 ns | all       | schematic, ctrl as standard cells | met |
+| startup_bypass, startup_order| 0           | 0            | all          | schematic, ctrl as standard cells | met |
+| bypass_loss                  | <= 1 dB     | 0.89 dB      | ss_cold      | schematic, ctrl as standard cells | met |
+| leakage_low (differential)   | <= -57 dBm  | -64.8 dBm    | tt sample 1, 250 MHz | schematic | met |
+| leakage_high (differential)  | <= -47 dBm  | -67.6 dBm    | tt sample 1, 250 MHz | schematic | met |
+| leakage_common_low           | <= -37 dBm  | -38.7 dBm    | ff_hot, 250 MHz | schematic | met |
+| leakage_common_high          | <= -27 dBm  | -33.7 dBm    | ff_hot, 250 MHz | schematic | met |
+
+The trim keeps code 0 at every corner and in every sample of the
+differential version too. Its planted fault, the out_n switch of
+capacitor 0 driven from phase 0 in place of phase 4, was caught by
+bypass_loss. The S21 of both macros from 0.5 fs to 3 fs is drawn below
+from transistor runs at tt, fs = 100 MHz and code 8 (make s21-png on
+commit e1c80b7, whose cells are those of the CI run).
+
+![S21 of both macros](doc/s21.png)
+
 The drawn core measures 306 by 292 um (0.089 mm2), passes DRC with no
-error and matches its schematic in LVS. The four planted faults were
-caught: the gate_driver fault, which holds every switch open, by
+error and matches its schematic in LVS. The four planted faults of the
+single-ended macro were caught: the gate_driver fault, which holds every switch open, by
 function_typical; one switch gate wired to its neighbour's driver by
 model_agreement_typical; a capacitor unit whose top plate misses its via by the
 core's LVS; and ctrl releasing the bypass after 8 cycles by logic_bench.
@@ -190,6 +241,10 @@ The other targets are listed in the table below.
 | `make transfer-png` | Runs the model from 0.5 fs to 1.5 fs with the parameters of a model bench run at tt (MODEL_RUN, by default that of the last `make signoff`) and draws doc/transfer.png |
 | `make topology`     | Runs the three candidate switch structures of the differential version at tt and 100 MHz and writes doc/topology.rst (about 16 CPU minutes) |
 | `make s21-png`      | Runs both whole circuits at tt, 100 MHz and code 8 with tones from 0.5 fs to 3 fs and draws doc/s21.png (about 43 CPU minutes) |
+
+The CPU minutes of make topology and make s21-png were measured on the
+8-core machine of the CI run of 13e1912, with other runs sharing it, and
+the tt notch pair took about 164 CPU seconds in that CI run.
 
 ImageMagick draws the charts, because no plotting package is installed on
 these machines; .ci/setup installs it where it is missing.
