@@ -468,10 +468,9 @@ proc bench::analyse_leakage {file logs fs start window vdd} {
 }
 
 namespace eval bench {
-    # Load that each port signal delivers its lines into, and the rejection
-    # assumed of the application's balun for the common mode
-    variable line_loads    {port 50.0 common 50.0}
-    variable diff_loads    {port 100.0 common 25.0}
+    # Load that each port signal of each macro delivers its lines into, and
+    # the rejection assumed of the application's balun for the common mode
+    variable line_loads [dict create single {port 50.0} diff {port 100.0 common 25.0}]
     variable balun_rejection_db 20.0
 }
 
@@ -480,9 +479,8 @@ proc bench::leakage_lines {run role fs start window} {
     variable leakage_top
     variable macro
     variable line_loads
-    variable diff_loads
     variable balun_rejection_db
-    set loads [expr {$macro eq "diff" ? $diff_loads : $line_loads}]
+    set loads [dict get $line_loads $macro]
     set raise [expr {$role eq "common" ? $balun_rejection_db : 0.0}]
     # delivered_dbm takes 50 ohm, so other loads are a fixed offset
     set offset [expr {10.0 * log10(50.0 / [dict get $loads $role])}]
