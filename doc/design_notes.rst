@@ -881,5 +881,29 @@ mismatch sample runs the trim's search, the guard's hot and cold runs at
 both fs, and the kept code's judging runs, and the trim and mixing benches
 of both macros hold 79 % of the CPU. The trim on the model in mismatch
 samples, the plan's lever for this, does not keep a sample's mismatch
-(section 42). The budget stands pending as ci_time, and a machine with two
-cores would need about 225 minutes for this run, past CI's limit.
+(section 42). A shorter settle of the differential runs was the second recorded
+attempt. The notch deck of the signed-off cells at code 0 and 250 MHz was
+run by hand with 40, 60 and 120 ns of settle, side by side, one thread
+each. The figures are listed in the table below.
+
+=======  ======  ========  ==============  =========  ========  ==============
+Corner   Settle  CPU (s)   Rejection (dB)  Loss (dB)  S11 (dB)  Loss, 2 fs (dB)
+=======  ======  ========  ==============  =========  ========  ==============
+ss_cold  40 ns   99.4      25.57           2.670      -10.045   2.775
+ss_cold  60 ns   132.6     27.38           2.671      -10.045   2.775
+ss_cold  120 ns  245.6     27.66           2.670      -10.045   2.775
+tt       40 ns   111.9     25.55           2.024      -10.661   2.061
+tt       60 ns   151.5     26.38           2.025      -10.661   2.061
+tt       120 ns  281.7     26.46           2.025      -10.661   2.061
+=======  ======  ========  ==============  =========  ========  ==============
+
+40 ns would save a quarter of the CPU but reads rejection 1.8 dB low at
+ss_cold, so it was not taken. Loss, S11 and loss at 2 fs have settled
+within 0.001 dB by 40 ns. The larger capacitors of the differential
+version settle more slowly than the single-ended ones, and even the
+signed-off 60 ns reads rejection at ss_cold 0.28 dB below the 120 ns run
+(0.08 dB at tt), which the 0.1 dB rule of section 9 does not allow. The
+error lies on the side of less rejection, so the rejection rows are
+conservative by that much, but no settle was changed in this run. The
+budget stands pending as ci_time, and a machine with two cores would need
+about 225 minutes for this run, past CI's limit.
