@@ -395,4 +395,10 @@ transistor runs of both whole circuits (make s21-png).
 
 .. image:: s21.png
 
+The differential runs settle for 60 ns before their window, as the
+single-ended ones do. Their larger capacitors settle more slowly, so the
+rejection at fs below reads up to 0.28 dB under a 120 ns run at ss_cold
+(0.08 dB at tt), while loss and S11 have settled (Design failures,
+section 43).
+
 .. include:: results_diff.rst
