@@ -907,3 +907,18 @@ error lies on the side of less rejection, so the rejection rows are
 conservative by that much, but no settle was changed in this run. The
 budget stands pending as ci_time, and a machine with two cores would need
 about 225 minutes for this run, past CI's limit.
+
+44. A held-open gate counted as stuck after ready
+-------------------------------------------------
+
+The first sign-off run of the differential configuration read one bypass
+error at ss_cold (and at ff_hot in the run before the fix) although every
+gate followed its pattern. The start-up reading required every gate to
+leave its bypass level within one period of ready. A gate held open in
+bypass first closes in its own slot, which comes up to a period after the
+held-closed gates open, and these open about 0.8 ns after ready at
+ss_cold, so gate 5 first rose at 71.38 ns against a bound of 70.92 ns.
+Such a gate is now counted from the first held-closed gate that opens
+(67.69 ns there), and the held-closed gates keep the bound of one period
+after ready, so the single-ended reading is unchanged. Tests place a
+held-open gate just inside and just outside the new bound.
