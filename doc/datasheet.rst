@@ -323,11 +323,11 @@ and the clock leakage at 250 MHz in mismatch samples 1, 3, 4 and 5
 -47 dBm). The leakage rows at the three corners are met (-58.9 dBm at
 ss_cold is the worst line below 1 GHz). Hand runs found the 8 fs line over
 its limit at points of the supply and temperature range that sign-off does
-not run (design review, section 4). The run of 7e4d498 took 39.0 minutes of wall time
-and 248.4 minutes of CPU on 8 cores. The run of 13e1912, which signed off
-the differential version beside it, took 61.0 minutes and 444.7 CPU
-minutes, over the budget of 45 minutes and 250 CPU minutes, which stands
-pending. The differential version's configuration runs its own trim,
+not run (design review, section 4). The run of 13e1912, which signed off the differential
+version beside the single-ended macro, took 61.0 minutes of wall time and
+444.7 CPU minutes on 8 cores, over the budget of 45 minutes and 250 CPU
+minutes, which stands pending. The tt notch pair took about 164 CPU
+seconds (single-ended) and 186 (differential) in that run. The differential version's configuration runs its own trim,
 mixing, notch, driver and start-up testbenches at the same corners and
 samples, and its planted fault, the out_n switch of capacitor 0 driven
 from phase 0 in place of phase 4, was caught by the loss in bypass. Its
