@@ -747,17 +747,17 @@ ss_cold (loss, S11), with fs = 250 MHz. Each trial was a hand run of the
 notch deck on a copy of the cells. The figures are listed in the table
 below.
 
-=====  ======  ==========  ==========  =====  ===========  ============  ==============
-Trial  Switch  Last stage  Stage       C      Power, tt    Loss / S11,   Loss / S11,
-       (um)    p / n (um)  before (um) (pF)   (mW)         tt (dB)       ss_cold (dB)
-=====  ======  ==========  ==========  =====  ===========  ============  ==============
-s1     64      216 / 72    56 / 28     14.0   5.84         2.54 / -9.92  3.32 / -9.05
-s2     88      216 / 72    56 / 28     14.0   6.15         2.06 / -10.13 2.68 / -9.72
-s3     88      288 / 96    72 / 36     14.0   6.82         2.04 / -10.15 2.63 / -9.78
-s4     88      180 / 60    48 / 24     14.0   5.81         2.09 / -10.11 2.72 / -9.68
-s5     80      192 / 64    56 / 28     14.0   5.88         2.20 / -10.11 2.87 / -9.54
-s6     88      180 / 60    48 / 24     16.3   5.81         2.02 / -10.66 2.67 / -10.04
-=====  ======  ==========  ==========  =====  ===========  ============  ==============
+=====  ======  ==========  ===========  ====  =========  =============  =============
+Trial  Switch  Last stage  Stage        C     Power, tt  Loss / S11,    Loss / S11,
+       (um)    p / n (um)  before (um)  (pF)  (mW)       tt (dB)        ss_cold (dB)
+=====  ======  ==========  ===========  ====  =========  =============  =============
+s1     64      216 / 72    56 / 28      14.0  5.84       2.54 / -9.92   3.32 / -9.05
+s2     88      216 / 72    56 / 28      14.0  6.15       2.06 / -10.13  2.68 / -9.72
+s3     88      288 / 96    72 / 36      14.0  6.82       2.04 / -10.15  2.63 / -9.78
+s4     88      180 / 60    48 / 24      14.0  5.81       2.09 / -10.11  2.72 / -9.68
+s5     80      192 / 64    56 / 28      14.0  5.88       2.20 / -10.11  2.87 / -9.54
+s6     88      180 / 60    48 / 24      16.3  5.81       2.02 / -10.66  2.67 / -10.04
+=====  ======  ==========  ===========  ====  =========  =============  =============
 
 The wider switch buys 0.5 to 0.6 dB of loss and 0.6 dB of S11 at ss_cold,
 while a stronger last stage (s3 against s2) buys almost nothing and costs
@@ -922,3 +922,55 @@ Such a gate is now counted from the first held-closed gate that opens
 (67.69 ns there), and the held-closed gates keep the bound of one period
 after ready, so the single-ended reading is unchanged. Tests place a
 held-open gate just inside and just outside the new bound.
+
+45. Third attempt on the sign-off cost
+--------------------------------------
+
+The third recorded attempt looked for a cheaper run of the same deck. The
+single-ended notch deck as signoff sim writes it (drawn core extracted,
+default code, tt, 250 MHz) was run by hand, one thread each, with the
+machine otherwise idle. The statistics of ngspice (rusage) put 65 of the
+72 CPU seconds of one transient in device evaluation: about 400 instances
+of the kit's compact models, 9 600 time points and 36 000 Newton
+iterations, against 5 s of factoring and solving. The cost therefore
+follows time points and iterations, not the matrix.
+
+The largest time step was run at 5, 10, 20 and 40 ps side by side, and
+took 204.3, 147.0, 163.0 and 162.2 CPU seconds for the pair. Above 10 ps
+the rejected time points rise from 550 to about 2 500 a transient, so
+10 ps stays. The tolerances were then run side by side, six decks at once,
+with the figures listed in the table below.
+
+==============================  =======  ==============  =========  ========  ==============  =================
+Options                         CPU (s)  Rejection (dB)  Loss (dB)  S11 (dB)  Images (dBc)    Largest gap shift
+==============================  =======  ==============  =========  ========  ==============  =================
+gear, reltol 1e-3 (signed off)  116.9    25.741          1.602      -12.439   -54.58, -56.24  0
+gear, reltol 1e-3, trtol 10     112.8    25.723          1.598      -12.445   -54.65, -55.52  0.4 ps
+gear, reltol 2e-3               108.1    25.723          1.598      -12.443   -54.26, -55.53  0.5 ps
+trap, reltol 1e-3               108.1    25.725          1.595      -12.462   -57.30, -57.65  0.3 ps
+gear, reltol 2e-3, trtol 10     105.7    25.721          1.599      -12.439   -54.40, -55.71  0.5 ps
+trap, reltol 2e-3, trtol 10     102.1    25.718          1.594      -12.464   -57.02, -57.81  0.5 ps
+==============================  =======  ==============  =========  ========  ==============  =================
+
+The signed-off deck took 147.0 s in the first batch and 116.9 s in the
+second, so only decks of one batch compare. Each option saves 4 to 8 %
+and all three together 12.7 %, while the 2.5 fs image moves by 0.5 to
+1.6 dB and, with trap, the 0.5 fs image by 2.7 dB, outside the 0.1 dB
+that a shorter run must keep (section 28). No option was taken.
+
+Runs of 160 ns at code 8 were read with the window sliding by 10 ns
+(section 30). With 60 ns of settle the rejection at fs reads 0.02 dB (tt,
+250 MHz), 0.08 dB (ss_cold, 250 MHz), 0.09 dB (ss_cold, 100 MHz) and
+0.01 dB (ff_hot, 250 MHz) below the settled value, and with 50 ns 0.07,
+0.28, 0.33 and 0.03 dB below. The settle of the single-ended runs stays
+at 60 ns.
+
+No setting of the run comes near the 44 % that the budget needs. The cost
+is the number of whole-circuit runs: 132 transients a macro in the trim
+and mixing benches, of which the guard's hot and cold runs in the five
+mismatch samples are 40. The levers left are structural, a guard in the
+samples that reads drift without four whole-circuit pairs and a settle
+that starts near the steady state, and neither is built. The budget
+stands pending as ci_time with three recorded attempts. A machine with
+two cores would need about 225 minutes for this run, past CI's limit of
+120 minutes.

@@ -454,7 +454,11 @@ A trim point at tt runs eleven whole-circuit pairs in sequence and each
 mismatch sample seven, in both macros, so the trim and mixing benches hold
 79 % of the CPU time and the two trim points at tt set the wall time. The
 levers weighed before are in Design failures, sections 28 and 30, and
-those for two macros in sections 42 and 43.
+those for two macros in sections 42, 43 and 45. The third attempt found
+that the step size and tolerances of a run save at most 12.7 % of a tt
+pair run side by side, and none was taken, so ci_time stands pending with
+three recorded attempts. A machine with two cores would need about
+225 minutes for this run, past CI's limit of 120 minutes.
 
 6. Review of the differential version
 =====================================
