@@ -168,11 +168,7 @@ proc bench::notch_figures {run0 run180 fs start window} {
 }
 
 proc bench::analyse_pair {file0 file180 logs fs start window vdd} {
-    foreach log $logs {
-        measure::check_log $log
-    }
-    set run0 [measure::read_wrdata $file0]
-    set run180 [measure::read_wrdata $file180]
+    lassign [read_runs $logs $file0 $file180] run0 run180
     set edges [check_phases $run0 $fs $start $vdd]
     check_phases $run180 $fs $start $vdd
     set gaps [handover_gaps $run0 $fs $start $vdd]
@@ -221,11 +217,7 @@ proc bench::analyse_pair {file0 file180 logs fs start window vdd} {
 # cycles of that tone only, which is enough because everything that does not
 # change sign with it (clock spurs, the passband tone) cancels in the residue.
 proc bench::analyse_offset {file0 file180 logs frequency fs start window vdd} {
-    foreach log $logs {
-        measure::check_log $log
-    }
-    set run0 [measure::read_wrdata $file0]
-    set run180 [measure::read_wrdata $file180]
+    lassign [read_runs $logs $file0 $file180] run0 run180
     check_phases $run0 $fs $start $vdd
     set out [measure::residue [phasor $run0 [signal out] $frequency $start $window] \
                               [phasor $run180 [signal out] $frequency $start $window]]
@@ -404,7 +396,11 @@ proc bench::set_params {text values} {
     return $text
 }
 
-proc bench::read_file {path} {
+# With a message, a file that cannot be read raises that message instead
+proc bench::read_file {path {missing {}}} {
+    if {$missing ne {} && ![file readable $path]} {
+        error $missing
+    }
     set channel [open $path r]
     set text [read $channel]
     close $channel
@@ -419,10 +415,7 @@ proc bench::read_file {path} {
 # the upper product 2 f2 - f1, because the lower one, 2 f1 - f2, equals
 # 3 fs - f2 and so also holds that tone's third-harmonic mixing image.
 proc bench::analyse_linearity {file logs fs spacing input_dbm start window vdd} {
-    foreach log $logs {
-        measure::check_log $log
-    }
-    set run [measure::read_wrdata $file]
+    lassign [read_runs $logs $file] run
     check_phases $run $fs $start $vdd
     set f1 [expr {1.5 * $fs}]
     set f2 [expr {$f1 + $spacing}]
@@ -448,10 +441,7 @@ namespace eval bench {
 # returns its common-mode lines under common, held to limits raised by the
 # balun's assumed rejection.
 proc bench::analyse_leakage {file logs fs start window vdd} {
-    foreach log $logs {
-        measure::check_log $log
-    }
-    set run [measure::read_wrdata $file]
+    lassign [read_runs $logs $file] run
     check_tone_free $run
     check_phases $run $fs $start $vdd
 
@@ -536,4 +526,270 @@ proc bench::leakage_line {line} {
 
 proc bench::leakage_heading {} {
     format "%3s %9s %8s %7s %7s" k MHz dBm limit margin
+}
+
+#-------------------------------------------------------------------------------
+# Pool of ngspice runs
+#-------------------------------------------------------------------------------
+
+namespace eval bench {
+    variable pool_options {-jobs 1 -base {} -spiceinit {} -timed 0 -tool bench -crashed {}}
+    variable pool
+}
+
+# Runs ngspice on the run.sp of every run, at most -jobs at a time, and
+# returns a dict from run name to folder. With -base a run is {name text} and
+# gets a fresh folder under base, else a run is a folder that holds its
+# run.sp already. -spiceinit is copied into every folder, and -timed writes
+# the CPU seconds of each run to cpu.txt. A failed run stops the caller with
+# an error that names every failed run, unless -crashed names a variable of
+# the caller, which is then set to the failed names.
+proc bench::run_pool {runs args} {
+    variable pool_options
+    variable pool
+    if {[llength $args] % 2} {
+        error "bench: pool options come in pairs, not '$args'"
+    }
+    dict for {key value} $args {
+        if {![dict exists $pool_options $key]} {
+            error "bench: no pool option $key"
+        }
+    }
+    set options [dict merge $pool_options $args]
+    set tool [dict get $options -tool]
+    set jobs [dict get $options -jobs]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "$tool: a pool of '$jobs' jobs, not a whole number of at least 1"
+    }
+    if {[auto_execok ngspice] eq ""} {
+        error "$tool: ngspice is not installed"
+    }
+    set command "exec ngspice -b run.sp -o run.log"
+    if {[dict get $options -timed]} {
+        if {![file executable /usr/bin/time]} {
+            error "$tool: /usr/bin/time is not installed"
+        }
+        set command "exec /usr/bin/time -f %U -o cpu.txt ngspice -b run.sp -o run.log"
+    }
+
+    # Folders
+    set base [dict get $options -base]
+    set spiceinit [dict get $options -spiceinit]
+    set folders [dict create]
+    foreach run $runs {
+        if {$base eq {}} {
+            set name $run
+            set folder $run
+            if {![file isfile [file join $folder run.sp]]} {
+                error "$tool: no run.sp in $folder"
+            }
+        } else {
+            if {[llength $run] != 2} {
+                error "$tool: a run is a name and a deck, not '[string range $run 0 60]'"
+            }
+            lassign $run name text
+            set folder [file join $base $name]
+            file delete -force $folder
+            file mkdir $folder
+            write_file [file join $folder run.sp] "$text\n"
+        }
+        if {[dict exists $folders $name]} {
+            error "$tool: run $name is listed twice"
+        }
+        if {$spiceinit ne {}} {
+            file copy -force $spiceinit [file join $folder .spiceinit]
+        }
+        dict set folders $name $folder
+    }
+
+    # Runs
+    array unset pool
+    array set pool [list pending [dict keys $folders] running 0 jobs $jobs command $command \
+                        folders $folders failures {}]
+    pool_launch
+    while {$pool(running) > 0} {
+        vwait [namespace current]::pool(running)
+    }
+
+    # Failures, in the order of the runs
+    set failures $pool(failures)
+    array unset pool
+    set failed [lmap name [dict keys $folders] {
+        if {[dict exists $failures $name]} {set name} else continue
+    }]
+    set variable [dict get $options -crashed]
+    if {$variable ne {}} {
+        upvar 1 $variable crashed
+        set crashed $failed
+    } elseif {[llength $failed] > 0} {
+        set messages [lmap name $failed {format "%s: ngspice failed: %s" $name [dict get $failures $name]}]
+        error "$tool: [join $messages {; }]"
+    }
+    return $folders
+}
+
+proc bench::pool_launch {} {
+    variable pool
+    while {$pool(running) < $pool(jobs) && [llength $pool(pending)] > 0} {
+        set pool(pending) [lassign $pool(pending) name]
+        set folder [dict get $pool(folders) $name]
+        set pipe [open [list | sh -c "cd '$folder' && $pool(command)" 2>@1] r]
+        fconfigure $pipe -blocking 0
+        fileevent $pipe readable [list [namespace current]::pool_finished $pipe $name]
+        incr pool(running)
+    }
+}
+
+proc bench::pool_finished {pipe name} {
+    variable pool
+    read $pipe
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    if {[catch {close $pipe} message]} {
+        dict set pool(failures) $name [string range $message 0 200]
+    }
+    incr pool(running) -1
+    pool_launch
+}
+
+#-------------------------------------------------------------------------------
+# Shared deck and document helpers
+#-------------------------------------------------------------------------------
+
+# Lines of signoff's run.sp before its cells. Each {pattern what} pair of
+# required must match a line, and mismatch is refused unless allowed.
+proc bench::run_header {path required tool {mismatch refused}} {
+    set lines [split [read_file $path "$tool: cannot read $path"] "\n"]
+    set end [lsearch -regexp $lines {^\.include\s+cells\.spice\s*$}]
+    if {$end < 1} {
+        error "$tool: $path has no .include cells.spice line"
+    }
+    set header [lrange $lines 0 [expr {$end - 1}]]
+    foreach {pattern what} $required {
+        if {[lsearch -regexp $header $pattern] < 0} {
+            error "$tool: the header of $path has no $what line"
+        }
+    }
+    if {$mismatch eq "refused" && [lsearch -regexp -nocase $header mismatch] >= 0} {
+        error "$tool: the header of $path draws mismatch"
+    }
+    return $header
+}
+
+proc bench::header_value {header pattern tool} {
+    foreach line $header {
+        if {[regexp -- $pattern $line -> value]} {
+            return [spice_number $value]
+        }
+    }
+    error "$tool: no header line matches $pattern"
+}
+
+# A deck's title line, then the header, then its body with the parameters
+# set and the root filled in
+proc bench::write_deck {folder deck header root {values {}}} {
+    file delete -force $folder
+    file mkdir $folder
+    set lines [split [read_file $deck] "\n"]
+    set body [set_params [join [lrange $lines 1 end] "\n"] $values]
+    set text [join [list [lindex $lines 0] {*}$header [string map [list {$ROOT} $root] $body]] "\n"]
+    write_file [file join $folder run.sp] "$text\n"
+}
+
+# A simple reStructuredText table
+proc bench::table {header rows} {
+    set widths [lmap cell $header {string length $cell}]
+    foreach row $rows {
+        if {[llength $row] != [llength $header]} {
+            error "bench: a table row has [llength $row] cells for [llength $header] columns"
+        }
+        set widths [lmap width $widths cell $row {expr {max($width, [string length $cell])}}]
+    }
+    set rule [join [lmap width $widths {string repeat = $width}] "  "]
+    set lines [list $rule]
+    foreach row [list $header {*}$rows] {
+        lappend lines [string trimright [join [lmap width $widths cell $row {format %-*s $width $cell}] "  "]]
+        if {[llength $lines] == 2} {
+            lappend lines $rule
+        }
+    }
+    lappend lines $rule
+    join $lines "\n"
+}
+
+# Words filled into lines of at most width columns, the later ones indented
+proc bench::fill {text width {indent {}}} {
+    set lines {}
+    set line {}
+    foreach word [regexp -all -inline {\S+} $text] {
+        if {$line ne {} && [string length "$line $word"] > $width} {
+            lappend lines $line
+            set line $indent$word
+        } elseif {$line eq {}} {
+            set line $word
+        } else {
+            append line " $word"
+        }
+    }
+    lappend lines $line
+    join $lines "\n"
+}
+
+# CPU seconds of every child process that has ended, from the kernel's
+# account of this process. The clock rate is asked once, because getconf is
+# itself a child and would count.
+proc bench::children_cpu {tool} {
+    variable ticks
+    if {![info exists ticks]} {
+        set ticks [exec getconf CLK_TCK]
+    }
+    set text [read_file /proc/self/stat]
+    set fields [regexp -all -inline {\S+} [string range $text [expr {[string last ")" $text] + 1}] end]]
+    lassign [lrange $fields 13 14] cutime cstime
+    if {![string is entier -strict $cutime] || ![string is entier -strict $cstime]} {
+        error "$tool: /proc/self/stat holds no child CPU times"
+    }
+    expr {($cutime + $cstime) / double($ticks)}
+}
+
+# Short hash of the checkout, with -dirty when it holds uncommitted changes
+proc bench::commit {tool} {
+    if {[catch {exec git -C $::root describe --always --dirty --abbrev=7} commit]} {
+        error "$tool: no commit: $commit"
+    }
+    return $commit
+}
+
+proc bench::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# SIGNOFF_DIR of a bench's post step, which also needs SIGNOFF_VDD
+proc bench::signoff_dir {tool} {
+    if {![info exists ::env(SIGNOFF_DIR)] || ![info exists ::env(SIGNOFF_VDD)]} {
+        puts stderr "$tool: SIGNOFF_DIR and SIGNOFF_VDD must be set"
+        exit 1
+    }
+    return $::env(SIGNOFF_DIR)
+}
+
+# The number of a "name = value" line of a log
+proc bench::log_figure {path name tool} {
+    set text [read_file $path]
+    if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+        error "$tool: $path holds no number for $name"
+    }
+    return $value
+}
+
+# Waveforms of the files, read once every log is clean
+proc bench::read_runs {logs args} {
+    foreach log $logs {
+        measure::check_log $log
+    }
+    lmap file $args {measure::read_wrdata $file}
 }

@@ -13,6 +13,8 @@
 # is kept. The phase lines and top plates get their schematic names (gK and
 # tK) from the ports that drive them, so that benches can probe them.
 
+source [file join [file dirname [info script]] bench.tcl]
+
 namespace eval core_netlist {
     variable mos_models {sg13_lv_nmos sg13_lv_pmos}
     variable mos_sizes  {w l ad as pd ps ng}
@@ -26,13 +28,7 @@ namespace eval core_netlist {
 #-------------------------------------------------------------------------------
 
 proc core_netlist::read_file {path} {
-    if {![file readable $path]} {
-        error "core_netlist: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    bench::read_file $path "core_netlist: cannot read $path"
 }
 
 # Lines with their continuations joined, comments dropped
@@ -442,7 +438,5 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr $text
         exit 1
     }
-    set channel [open $output w]
-    puts $channel $text
-    close $channel
+    bench::write_file $output "$text\n"
 }

@@ -8,6 +8,8 @@
 # the order of the kit's .subckt line and its supplies on vdd and vss, which
 # follow the module's own ports.
 
+source [file join [file dirname [info script]] bench.tcl]
+
 namespace eval gates {
     variable supplies {VDD vdd VSS vss}
 
@@ -24,12 +26,7 @@ namespace eval gates {
 
 # Port lists of every .subckt of a SPICE file, by name
 proc gates::read_kit {path} {
-    if {![file readable $path]} {
-        error "gates: no kit netlist $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [bench::read_file $path "gates: no kit netlist $path"]
 
     # join continuation lines first
     regsub -all {\n\+} $text { } text
@@ -97,12 +94,7 @@ proc gates::declared {range names} {
 # output), nets (every declared bit), instances (list of {name cell pins},
 # pins a dict from pin to net) and aliases (list of {left right}).
 proc gates::parse_verilog {path} {
-    if {![file readable $path]} {
-        error "gates: no gate-level netlist $path"
-    }
-    set channel [open $path r]
-    set text [strip_comments [read $channel]]
-    close $channel
+    set text [strip_comments [bench::read_file $path "gates: no gate-level netlist $path"]]
 
     set module {}
     set ended 0
@@ -416,8 +408,6 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
 
     # written whole or not at all, so make never keeps a partial netlist
     set partial $output.partial
-    set channel [open $partial w]
-    puts -nonewline $channel $text
-    close $channel
+    bench::write_file $partial $text
     file rename -force $partial $output
 }

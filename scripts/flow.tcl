@@ -10,10 +10,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts reports.tcl]
 
-proc fail {message} {
-    puts stderr "flow: $message"
-    exit 1
-}
+interp alias {} fail {} reports::fail flow
 
 proc env_or {name fallback} {
     if {[info exists ::env($name)] && $::env($name) ne ""} {

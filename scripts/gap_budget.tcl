@@ -2,7 +2,7 @@
 # gap_budget.tcl  Mismatch budget of the handover gaps
 #-------------------------------------------------------------------------------
 
-source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] bench.tcl]
 
 namespace eval gap {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -156,12 +156,7 @@ proc gap::rename_cell {text old new} {
 # factor per square root of area (V um and um), and the absolute width and
 # length draws (m)
 proc gap::kit_sigmas {path} {
-    if {![file readable $path]} {
-        error "gap: no mismatch library at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [bench::read_file $path "gap: no mismatch library at $path"]
     set sigmas [dict create]
     foreach type {nmos pmos} {
         foreach key {delvto factuo dw dl} {
@@ -379,12 +374,7 @@ proc gap::gap_edges {times gates threshold start stop} {
 
 # Voltages of the nodes nbias_0 .. nbias_(count-1) from an ngspice print
 proc gap::read_bias {path count} {
-    if {![file readable $path]} {
-        error "gap: no operating-point log $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [bench::read_file $path "gap: no operating-point log $path"]
     set values {}
     for {set k 0} {$k < $count} {incr k} {
         set found [regexp -all -inline -nocase -- "(?n)^\\s*(?:v\\()?nbias_$k\\)?\\s*=\\s*(\\S+)\\s*$" $text]
@@ -427,19 +417,7 @@ namespace eval gap {
 }
 
 proc gap::read_text {path} {
-    if {![file readable $path]} {
-        error "gap: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc gap::write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    bench::read_file $path "gap: cannot read $path"
 }
 
 proc gap::mos_names {text} {
@@ -539,7 +517,7 @@ proc gap::shift_output {text} {
 
 # A deck: its title, the corner's header from signoff, then its body with
 # the settle and the number of periods set
-proc gap::write_run {folder deck header spiceinit files {settings {}}} {
+proc gap::write_run {folder deck header files {settings {}}} {
     file delete -force $folder
     file mkdir $folder
     set lines [split [read_text $deck] "\n"]
@@ -549,59 +527,15 @@ proc gap::write_run {folder deck header spiceinit files {settings {}}} {
             error "gap: $deck has no .param $name line"
         }
     }
-    write_text [file join $folder run.sp] [join [list [lindex $lines 0] {*}$header $body] "\n"]
+    bench::write_file [file join $folder run.sp] [join [list [lindex $lines 0] {*}$header $body] "\n"]
     dict for {name text} $files {
-        write_text [file join $folder $name] $text
+        bench::write_file [file join $folder $name] $text
     }
-    file copy -force $spiceinit [file join $folder .spiceinit]
 }
 
 #-------------------------------------------------------------------------------
 # Runs
 #-------------------------------------------------------------------------------
-
-# Each folder's run.sp at most jobs at a time. Returns the folders whose
-# ngspice exited non-zero.
-proc gap::simulate {folders} {
-    variable jobs
-    variable pending $folders
-    variable running 0
-    variable crashed {}
-    launch
-    while {$running > 0} {
-        vwait gap::running
-    }
-    return $crashed
-}
-
-proc gap::launch {} {
-    variable pending
-    variable running
-    variable jobs
-    while {$running < $jobs && [llength $pending] > 0} {
-        set pending [lassign $pending folder]
-        set command "cd '$folder' && exec /usr/bin/time -f %U -o cpu.txt ngspice -b run.sp -o run.log"
-        set pipe [open [list | sh -c $command 2>@1] r]
-        fconfigure $pipe -blocking 0
-        fileevent $pipe readable [list gap::finished $pipe $folder]
-        incr running
-    }
-}
-
-proc gap::finished {pipe folder} {
-    variable running
-    variable crashed
-    read $pipe
-    if {![eof $pipe]} {
-        return
-    }
-    fconfigure $pipe -blocking 1
-    if {[catch {close $pipe}]} {
-        lappend crashed $folder
-    }
-    incr running -1
-    launch
-}
 
 proc gap::cpu_seconds {folder} {
     set text [string trim [read_text [file join $folder cpu.txt]]]
@@ -621,21 +555,8 @@ proc gap::run_gaps {folder settle periods vdd} {
 # Lines of signoff's run.sp of a bench before its cells, with the models,
 # .temp and the supply
 proc gap::corner_header {path} {
-    set lines [split [read_text $path] "\n"]
-    set end [lsearch -regexp $lines {^\.include\s+cells\.spice\s*$}]
-    if {$end < 1} {
-        error "gap: $path has no .include cells.spice line"
-    }
-    set header [lrange $lines 0 [expr {$end - 1}]]
-    foreach {pattern what} {{^\.lib\s.*\smos_tt\s*$} ".lib mos_tt" {^\.temp\s} ".temp" {^\.param\s+vdd\s*=} ".param vdd"} {
-        if {[lsearch -regexp $header $pattern] < 0} {
-            error "gap: the header of $path has no $what line"
-        }
-    }
-    if {[lsearch -regexp -nocase $header {mismatch}] >= 0} {
-        error "gap: the header of $path draws mismatch"
-    }
-    return $header
+    bench::run_header $path {{^\.lib\s.*\smos_tt\s*$} ".lib mos_tt" {^\.temp\s} ".temp"
+        {^\.param\s+vdd\s*=} ".param vdd"} gap
 }
 
 proc gap::header_vdd {header} {
@@ -770,13 +691,13 @@ proc gap::write_runs {out inputs plan} {
     set folders {}
     dict for {name run} [dict get $plan runs] {
         set folder [file join $out runs $name]
-        write_run $folder $deck [dict get $inputs header] [dict get $inputs spiceinit] \
+        write_run $folder $deck [dict get $inputs header] \
             [dict create cells_copy.spice [cells_copy [dict get $inputs cells] [dict get $run perturbations]]] \
             [dict create settle [dict get $run settle] periods [dict get $run periods]]
         lappend folders $folder
     }
     set folder [file join $out runs dac]
-    write_run $folder [file join $root benches gap_budget_dac.sp] [dict get $inputs header] [dict get $inputs spiceinit] \
+    write_run $folder [file join $root benches gap_budget_dac.sp] [dict get $inputs header] \
         [dict create dac_copies.spice [dict get $plan dac_copies]]
     lappend folders $folder
     return $folders
@@ -786,6 +707,7 @@ proc gap::write_runs {out inputs plan} {
 proc gap::analyse {out inputs plan} {
     variable settle
     variable periods
+    variable paths
     variable reference
     variable free_paths
     variable free_stages
@@ -835,7 +757,7 @@ proc gap::analyse {out inputs plan} {
     # Shares and slews
     set nodes [dict merge [measure::read_wrdata [file join $out runs nominal nodes.dat]] \
         [measure::read_wrdata [file join $out runs nominal gates.dat]]]
-    set gates [lmap k [lseq_paths] {dict get $nodes v(xcore.g$k)}]
+    set gates [lmap k [indices $paths] {dict get $nodes v(xcore.g$k)}]
     set last [expr {$settle + ($periods - 1) / $fs}]
     set edges [gap_edges [dict get $nodes time] $gates [expr {0.5 * $vdd}] $last [expr {$last + 1.0 / $fs}]]
     set rows {}
@@ -893,26 +815,20 @@ proc gap::main {} {
     set plan [plan $inputs]
     set folders [write_runs $out $inputs $plan]
     puts "gap-budget: [llength $folders] ngspice runs, $jobs at a time"
-    set crashed [simulate $folders]
-    if {[llength $crashed] > 0} {
-        error "gap: ngspice exited non-zero in [join $crashed {, }]"
-    }
+    bench::run_pool $folders -jobs $jobs -spiceinit [dict get $inputs spiceinit] -timed 1 -tool gap
     set study [analyse $out $inputs $plan]
 
     set checks [check_runs [dict get $study rows]]
     set folders {}
     dict for {name check} $checks {
         set folder [file join $out runs $name]
-        write_run $folder [file join $root benches gap_budget.sp] [dict get $inputs header] [dict get $inputs spiceinit] \
+        write_run $folder [file join $root benches gap_budget.sp] [dict get $inputs header] \
             [dict create cells_copy.spice [cells_copy [dict get $inputs cells] [dict get $check perturbations]]] \
             [dict create settle $settle periods $periods]
         lappend folders $folder
     }
     puts "gap-budget: [llength $folders] check runs"
-    set crashed [simulate $folders]
-    if {[llength $crashed] > 0} {
-        error "gap: ngspice exited non-zero in [join $crashed {, }]"
-    }
+    bench::run_pool $folders -jobs $jobs -spiceinit [dict get $inputs spiceinit] -timed 1 -tool gap
     dict set study checks [check_results $out $inputs $checks [dict get $study nominal]]
     finish $out $study $commit $inputs $started
 }
@@ -939,16 +855,16 @@ proc gap::finish {out study commit inputs started} {
     }
     set study [dict merge $study [dict create commit $commit vdd [dict get $inputs vdd] kit [dict get $inputs kit] \
         cpu $cpu runs $count wall [expr {[clock seconds] - $started}]]]
-    write_text [file join $out study.txt] $study
-    write_text [file join $root doc gap_budget.rst] [document $study]
+    bench::write_file [file join $out study.txt] $study
+    bench::write_file [file join $root doc gap_budget.rst] [document $study]
     puts [read_text [file join $root doc gap_budget.rst]]
 }
 
-proc gap::lseq_paths {} {
-    variable paths
+# Whole numbers from 0 to count - 1
+proc gap::indices {count} {
     set list {}
-    for {set k 0} {$k < $paths} {incr k} {
-        lappend list $k
+    for {set n 0} {$n < $count} {incr n} {
+        lappend list $n
     }
     return $list
 }
@@ -1055,22 +971,6 @@ proc gap::reflow {lines {width 76}} {
     return $result
 }
 
-# An RST simple table from a header row and rows, columns as wide as needed
-proc gap::table {header rows} {
-    set widths [lmap cell $header {string length $cell}]
-    foreach row $rows {
-        set widths [lmap width $widths cell $row {expr {max($width, [string length $cell])}}]
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set format [join [lmap width $widths {format "%%-%ds" $width}] "  "]
-    set lines [list $rule [string trimright [format $format {*}$header]] $rule]
-    foreach row $rows {
-        lappend lines [string trimright [format $format {*}$row]]
-    }
-    lappend lines $rule
-    join $lines "\n"
-}
-
 proc gap::part {terms copies term} {
     variable paths
     expr {sqrt(double($copies) / $paths) * [rss [dict get $terms $term]]}
@@ -1162,7 +1062,7 @@ proc gap::document {study} {
             [format %.2f [expr {1e2 * [dict get $kit $type factuo]}]] \
             [format %.0f [expr {1e9 * [dict get $kit $type dl]}]] [format %.0f [expr {1e9 * [dict get $kit $type dw]}]]]
     }
-    lappend lines [table {Device "Threshold, mV um" "Current factor, % um" "L, nm" "W, nm"} $kit_rows] ""
+    lappend lines [bench::table {Device "Threshold, mV um" "Current factor, % um" "L, nm" "W, nm"} $kit_rows] ""
     lappend lines "Threshold and current factor scale with one over the square root of the" \
         "drawn area. Length and width are absolute draws, one for each instance" \
         "whatever its fingers." ""
@@ -1172,12 +1072,12 @@ proc gap::document {study} {
         "The nominal gaps were read in the period that starts [ns [expr {$settle + ($periods - 1) / $fs}]] ns after the start" \
         "and compared with a run that settles for [ns $reference] ns, as listed in the table below." ""
     set gap_rows {}
-    foreach k [lseq_paths] {
+    foreach k [indices $paths] {
         set a [lindex [dict get $study settled] $k]
         set b [lindex [dict get $study long] $k]
         lappend gap_rows [list "$k to [expr {($k + 1) % $paths}]" [ps $a] [ps $b] [ps [expr {$a - $b}] 3]]
     }
-    lappend lines [table [list Handover "Gap, ps" "After [ns $reference] ns, ps" "Difference, ps"] $gap_rows] ""
+    lappend lines [bench::table [list Handover "Gap, ps" "After [ns $reference] ns, ps" "Difference, ps"] $gap_rows] ""
     set worst [tcl::mathfunc::max {*}[dict get $study settle_error]]
     lappend lines "The largest difference is [ps $worst 3] ps, so the gaps are settled within" \
         "[expr {$worst < 0.1e-12 ? "0.1 ps" : "[ps $worst 2] ps only"}]. Gaps 0 to 3 follow a rising counter edge and" \
@@ -1220,7 +1120,7 @@ proc gap::document {study} {
             [ps [part $terms $copies vt]] [ps [part $terms $copies factor]] \
             [ps [part $terms $copies l]] [ps [part $terms $copies w]] [ps [dict get $row share]]]
     }
-    lappend lines [table {Rank Device "W, um" "L, um" ng Node "Slew, V/ns" Edge "Vt, ps" "Factor, ps" "L, ps" "W, ps" "Share, ps"} $ranked_rows] ""
+    lappend lines [bench::table {Rank Device "W, um" "L, um" ng Node "Slew, V/ns" Edge "Vt, ps" "Factor, ps" "L, ps" "W, ps" "Share, ps"} $ranked_rows] ""
 
     # Totals
     lappend lines "4. Total" "--------" "" \
@@ -1236,7 +1136,7 @@ proc gap::document {study} {
         [list "One gap, mean of the eight" [ps $total]] \
         [list "Budget" [ps $budget 1]] \
         [list "Trim DAC, common to all gaps" [ps [expr {sqrt($common_squares)}]]]]
-    lappend lines [table {Part "Sigma, ps"} $total_rows] ""
+    lappend lines [bench::table {Part "Sigma, ps"} $total_rows] ""
     lappend lines "The mean gap sigma of [ps $total] ps is $verdict the budget of [ps $budget 0] ps. The trim DAC" \
         "moves all eight gaps together, so its part adds no spread between them," \
         "but it moves the mean gap, which the clock lines at 8 fs and its" \
@@ -1267,7 +1167,7 @@ proc gap::document {study} {
         }
         foreach where [dict get $check places] {
             set owned [owned_gaps [dict get $type group] $where]
-            foreach n [lseq_periods $periods] {
+            foreach n [indices $periods] {
                 set values [lmap k $owned {lindex $moved $n $k}]
                 lappend check_rows [list "[dict get $cell_instance [dict get $type cell]].[instance $type $where], Vt" \
                     [ns [expr {$settle + $n / $fs}]] [join $owned ", "] \
@@ -1280,7 +1180,7 @@ proc gap::document {study} {
         "the largest DAC device was run directly. The gap changes are listed in" \
         "the table below, and for the DAC device the mean change of the eight" \
         "gaps beside the one that the study takes through nbias." ""
-    lappend lines [table {Run "Window from, ns" Gaps "Change, ps" "Through nbias, ps"} $check_rows] ""
+    lappend lines [bench::table {Run "Window from, ns" Gaps "Change, ps" "Through nbias, ps"} $check_rows] ""
 
     # Left out
     lappend lines "6. Not covered" "--------------" "" \
@@ -1304,14 +1204,6 @@ proc gap::document {study} {
         "signoff run for the corner's header included, with at most three" \
         "ngspice runs at a time, and [expr {round([dict get $study wall] / 6.0) / 10.0}] minutes of wall time." ""
     join [reflow $lines] "\n"
-}
-
-proc gap::lseq_periods {count} {
-    set list {}
-    for {set n 0} {$n < $count} {incr n} {
-        lappend list $n
-    }
-    return $list
 }
 
 #-------------------------------------------------------------------------------

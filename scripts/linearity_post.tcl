@@ -4,11 +4,7 @@
 
 source [file join [file dirname [info script]] bench.tcl]
 
-if {![info exists env(SIGNOFF_DIR)] || ![info exists env(SIGNOFF_VDD)]} {
-    puts stderr "linearity_post: SIGNOFF_DIR and SIGNOFF_VDD must be set"
-    exit 1
-}
-set dir $env(SIGNOFF_DIR)
+set dir [bench::signoff_dir linearity_post]
 
 if {[catch {
     set deck [bench::read_file [file join $dir run.sp]]

@@ -11,10 +11,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts reports.tcl]
 
-proc fail {message} {
-    puts stderr "logic: $message"
-    exit 1
-}
+interp alias {} fail {} reports::fail logic
 
 #-------------------------------------------------------------------------------
 # Settings

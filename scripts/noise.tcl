@@ -3,6 +3,7 @@
 #-------------------------------------------------------------------------------
 
 package provide dantrap::noise 1.0
+source [file join [file dirname [info script]] bench.tcl]
 
 namespace eval noise {
     variable boltzmann 1.380649e-23
@@ -229,12 +230,7 @@ proc noise::thermal_ratio {part transfer conductance celsius} {
 
 # Figures printed as "name = value" in a log, each exactly once and finite
 proc noise::read_figures {path names} {
-    if {![file readable $path]} {
-        error "noise: no log $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [bench::read_file $path "noise: no log $path"]
     set figures [dict create]
     foreach name $names {
         set lines [regexp -all -inline -line "^\\s*$name\\s*=.*$" $text]
@@ -278,12 +274,7 @@ proc noise::part {columns pattern} {
 # of its generators alike, which is allowed for generators only. Returns a dict
 # of frequency, onoise_spectrum and every device total.
 proc noise::read_parts {path} {
-    if {![file readable $path]} {
-        error "noise: no noise table $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
+    set lines [split [string trim [bench::read_file $path "noise: no noise table $path"]] "\n"]
     set names [regexp -all -inline \
         {(?:onoise_|inoise_|frequency)\S*(?:\s+(?!onoise_|inoise_|frequency)\S+)*} \
         [string trim [lindex $lines 0]]]

@@ -3,7 +3,7 @@
 #-------------------------------------------------------------------------------
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root scripts measure.tcl]
+source [file join $root scripts bench.tcl]
 source [file join $root scripts noise.tcl]
 
 set config       signoff/dantrap.toml
@@ -65,108 +65,16 @@ proc signoff_runs {} {
     return $folder
 }
 
-# Lines of the corner's run.sp before its cells, with at least the models,
-# .temp and the supply
-proc corner_header {folder corner} {
-    set path [file join $folder spec driver $corner run.sp]
-    if {![file readable $path]} {
-        error "no run.sp for $corner at $path"
-    }
-    set lines [split [read_text $path] "\n"]
-    set end [lsearch -regexp $lines {^\.include\s+cells\.spice\s*$}]
-    if {$end < 1} {
-        error "$path has no .include cells.spice line"
-    }
-    set header [lrange $lines 0 [expr {$end - 1}]]
-    foreach {pattern what} {{^\.lib\s} ".lib" {^\.temp\s} ".temp" {^\.param\s+vdd\s*=} ".param vdd"} {
-        if {[lsearch -regexp $header $pattern] < 0} {
-            error "the header of $path has no $what line"
-        }
-    }
-    return $header
-}
-
-proc header_value {header pattern} {
-    foreach line $header {
-        if {[regexp -- $pattern $line -> value]} {
-            return $value
-        }
-    }
-    error "no line matches $pattern"
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 #-------------------------------------------------------------------------------
 # Runs
 #-------------------------------------------------------------------------------
-
-# A deck's title line, then the header, then its body with the root filled in
-proc write_deck {folder deck header spiceinit} {
-    global root
-    file delete -force $folder
-    file mkdir $folder
-    set lines [split [read_text [file join $root benches $deck.sp]] "\n"]
-    set body [string map [list {$ROOT} $root] [join [lrange $lines 1 end] "\n"]]
-    set channel [open [file join $folder run.sp] w]
-    puts $channel [join [list [lindex $lines 0] {*}$header $body] "\n"]
-    close $channel
-    file copy -force $spiceinit [file join $folder .spiceinit]
-}
-
-# Runs side by side, each a folder, at most jobs_at_once at a time
-proc simulate {folders} {
-    global jobs_at_once
-    variable pending $folders
-    variable running 0
-    variable crashed {}
-
-    proc launch {} {
-        variable pending
-        variable running
-        global jobs_at_once
-        while {$running < $jobs_at_once && [llength $pending] > 0} {
-            set pending [lassign $pending folder]
-            set pipe [open [list | sh -c "cd '$folder' && exec /usr/bin/time -f %U -o cpu.txt ngspice -b run.sp -o run.log" 2>@1] r]
-            fconfigure $pipe -blocking 0
-            fileevent $pipe readable [list finished $pipe $folder]
-            incr running
-        }
-    }
-
-    proc finished {pipe folder} {
-        variable running
-        variable crashed
-        read $pipe
-        if {![eof $pipe]} {
-            return
-        }
-        fconfigure $pipe -blocking 1
-        if {[catch {close $pipe}]} {
-            lappend crashed $folder
-        }
-        incr running -1
-        launch
-    }
-
-    launch
-    while {$running > 0} {
-        vwait running
-    }
-    return $crashed
-}
 
 proc cpu_seconds {folder} {
     set path [file join $folder cpu.txt]
     if {![file readable $path]} {
         return "?"
     }
-    string trim [read_text $path]
+    string trim [bench::read_file $path]
 }
 
 #-------------------------------------------------------------------------------
@@ -287,7 +195,9 @@ set spiceinit [file join $signoff_folder spice .spiceinit]
 # Decks of every corner, run in one pool
 set runs [dict create]
 foreach corner $corners {
-    if {[catch {corner_header $signoff_folder $corner} header]} {
+    set path [file join $signoff_folder spec driver $corner run.sp]
+    set required {{^\.lib\s} ".lib" {^\.temp\s} ".temp" {^\.param\s+vdd\s*=} ".param vdd"}
+    if {[catch {bench::run_header $path $required noise allowed} header]} {
         failed $corner header $header
         continue
     }
@@ -297,11 +207,11 @@ foreach corner $corners {
     }
     foreach deck $decks {
         set folder [file join $out $corner $deck]
-        write_deck $folder $deck $header $spiceinit
+        bench::write_deck $folder [file join $root benches $deck.sp] $header $root
         dict set runs $corner $deck $folder
     }
-    dict set runs $corner celsius [header_value $header {^\.temp\s+(\S+)}]
-    dict set runs $corner vdd [header_value $header {^\.param\s+vdd\s*=\s*(\S+)}]
+    dict set runs $corner celsius [bench::header_value $header {^\.temp\s+(\S+)} noise]
+    dict set runs $corner vdd [bench::header_value $header {^\.param\s+vdd\s*=\s*(\S+)} noise]
 }
 set folders {}
 dict for {corner entry} $runs {
@@ -309,7 +219,7 @@ dict for {corner entry} $runs {
         lappend folders [dict get $entry $deck]
     }
 }
-set crashed [simulate $folders]
+bench::run_pool $folders -jobs $jobs_at_once -spiceinit $spiceinit -timed 1 -tool noise -crashed crashed
 
 dict for {corner entry} $runs {
     foreach deck $decks {
@@ -349,8 +259,6 @@ if {[llength $failures] == 0} {
 } else {
     lappend lines "failed:" {*}[lmap failure $failures {format "  %s" $failure}]
 }
-set channel [open [file join $out results.txt] w]
-puts $channel [join $lines "\n"]
-close $channel
+bench::write_file [file join $out results.txt] "[join $lines \n]\n"
 puts [join $lines "\n"]
 exit [expr {[llength $failures] > 0}]

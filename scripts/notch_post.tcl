@@ -11,11 +11,7 @@ if {[catch {bench::use_macro $macro} message]} {
     exit 1
 }
 
-if {![info exists env(SIGNOFF_DIR)] || ![info exists env(SIGNOFF_VDD)]} {
-    puts stderr "notch_post: SIGNOFF_DIR and SIGNOFF_VDD must be set"
-    exit 1
-}
-set dir $env(SIGNOFF_DIR)
+set dir [bench::signoff_dir notch_post]
 
 if {[catch {
     set deck [bench::read_file [file join $dir run.sp]]

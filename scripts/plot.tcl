@@ -1,30 +1,19 @@
 #-------------------------------------------------------------------------------
-# plot.tcl  Line charts as PNG through ImageMagick
+# plot.tcl  Line charts as PNG through gnuplot
 #-------------------------------------------------------------------------------
 
 namespace eval plot {
     variable width    640
     variable height   400
-    variable margin   {70 20 30 55}
     variable colours  {#1f4e9c #c0392b #27853a #8e44ad #d68910 #555555}
-    variable font     DejaVu-Sans
-}
+    variable font     {DejaVu Sans,10}
+    variable legends  [dict create \
+        top_left     {left top}     top_right    {right top} \
+        middle_left  {left center}  middle_right {right center} \
+        bottom_left  {left bottom}  bottom_right {right bottom}]
 
-# Ticks between two limits at a fixed step
-proc plot::ticks {low high step} {
-    set values {}
-    set first [expr {ceil($low / $step - 1e-9) * $step}]
-    for {set value $first} {$value <= $high + 1e-9 * abs($step)} {set value [expr {$value + $step}]} {
-        lappend values $value
-    }
-    return $values
-}
-
-proc plot::label {value} {
-    if {abs($value - round($value)) < 1e-9} {
-        return [format %d [expr {int(round($value))}]]
-    }
-    string trimright [format %.2f $value] 0
+    # Axes and series of every chart drawn, by PNG, for a caption added later
+    variable charts   [dict create]
 }
 
 # A series' own colour, else the next of the palette
@@ -36,9 +25,9 @@ proc plot::colour_of {line index} {
     lindex $colours [expr {$index % [llength $colours]}]
 }
 
-# MVG quoting: the text goes inside single quotes
+# Double-quoted gnuplot string
 proc plot::quote {text} {
-    return "'[string map {' \\'} $text]'"
+    return "\"[string map {\\ \\\\ \" \\\"} $text]\""
 }
 
 # Draws one chart. axes is a dict with title, xlabel, ylabel, x {low high
@@ -47,12 +36,29 @@ proc plot::quote {text} {
 # series is a dict with label, points (a flat x y list), style (line,
 # marker or both) and, if wanted, colour.
 proc plot::chart {png axes series} {
+    variable charts
+    draw $png $axes $series {}
+    dict set charts [file normalize $png] [list $axes $series]
+}
+
+# Adds one line of text under a chart drawn before, which is drawn again
+proc plot::caption {png text} {
+    variable charts
+    set key [file normalize $png]
+    if {![file exists $png] || ![dict exists $charts $key]} {
+        error "plot: no chart $png drawn to caption"
+    }
+    lassign [dict get $charts $key] axes series
+    draw $png $axes $series $text
+}
+
+proc plot::draw {png axes series caption} {
     variable width
     variable height
-    variable margin
-    variable colours
     variable font
+    variable legends
 
+    # Checks
     foreach key {title xlabel ylabel x y} {
         if {![dict exists $axes $key]} {
             error "plot: the axes lack $key"
@@ -61,136 +67,91 @@ proc plot::chart {png axes series} {
     if {[llength $series] == 0} {
         error "plot: no series for $png"
     }
-    lassign $margin left right top bottom
     lassign [dict get $axes x] xlow xhigh xstep
     lassign [dict get $axes y] ylow yhigh ystep
     if {$xhigh <= $xlow || $yhigh <= $ylow} {
         error "plot: empty range for $png"
     }
-    set plot_width  [expr {$width - $left - $right}]
-    set plot_height [expr {$height - $top - $bottom}]
-    set to_x [list apply {{left span low high value} {
-        expr {$left + $span * ($value - $low) / ($high - $low)}
-    }} $left $plot_width $xlow $xhigh]
-    set to_y [list apply {{top span low high value} {
-        expr {$top + $span * ($high - $value) / ($high - $low)}
-    }} $top $plot_height $ylow $yhigh]
-
-    # Frame and grid
-    set draw {}
-    lappend draw "viewbox 0 0 $width $height" "fill white" "rectangle 0,0 $width,$height"
-    lappend draw "font $font" "font-size 12" "stroke-width 1"
-    foreach value [ticks $xlow $xhigh $xstep] {
-        set x [{*}$to_x $value]
-        lappend draw "stroke #dddddd" "line $x,$top $x,[expr {$top + $plot_height}]"
-        lappend draw "stroke none" "fill black" "text-anchor middle" \
-            "text $x,[expr {$top + $plot_height + 16}] [quote [label $value]]"
+    set legend top_left
+    if {[dict exists $axes legend]} {
+        set legend [dict get $axes legend]
     }
-    foreach value [ticks $ylow $yhigh $ystep] {
-        set y [{*}$to_y $value]
-        lappend draw "stroke #dddddd" "line $left,$y [expr {$left + $plot_width}],$y"
-        lappend draw "stroke none" "fill black" "text-anchor end" \
-            "text [expr {$left - 6}],[expr {$y + 4}] [quote [label $value]]"
+    if {![dict exists $legends $legend]} {
+        error "plot: no legend corner '$legend'"
     }
-    lappend draw "fill none" "stroke black" \
-        "rectangle $left,$top [expr {$left + $plot_width}],[expr {$top + $plot_height}]"
 
-    # Titles
-    lappend draw "stroke none" "fill black" "text-anchor middle" "font-size 13" \
-        "text [expr {$left + $plot_width / 2}],[expr {$top - 10}] [quote [dict get $axes title]]" \
-        "text [expr {$left + $plot_width / 2}],[expr {$height - 12}] [quote [dict get $axes xlabel]]"
-    lappend draw "push graphic-context" "translate 18,[expr {$top + $plot_height / 2}]" "rotate -90" \
-        "text 0,0 [quote [dict get $axes ylabel]]" "pop graphic-context"
-
-    # Series, held inside the frame
+    # Data, a block a series, held inside the frame
+    set blocks {}
+    set plots {}
     set index 0
     foreach line $series {
-        set colour [colour_of $line $index]
         set points [dict get $line points]
         if {[llength $points] < 2 || [llength $points] % 2} {
             error "plot: series '[dict get $line label]' has no x y pairs"
         }
-        set coordinates {}
+        set rows {}
         foreach {x y} $points {
             if {![string is double -strict $x] || ![string is double -strict $y]} {
                 error "plot: '$x $y' in series '[dict get $line label]' is no number pair"
             }
-            set x [expr {min(max($x, $xlow), $xhigh)}]
-            set y [expr {min(max($y, $ylow), $yhigh)}]
-            lappend coordinates "[format %.1f [{*}$to_x $x]],[format %.1f [{*}$to_y $y]]"
+            lappend rows [format "%.9g %.9g" [expr {min(max($x, $xlow), $xhigh)}] \
+                              [expr {min(max($y, $ylow), $yhigh)}]]
         }
+        lappend blocks [join $rows \n]
         set style [dict get $line style]
-        if {$style ni {line marker both}} {
-            error "plot: no style '$style'"
+        switch -- $style {
+            line    { set with "lines lw 2" }
+            marker  { set with "points pt 7 ps 0.9" }
+            both    { set with "linespoints lw 2 pt 7 ps 0.9" }
+            default { error "plot: no style '$style'" }
         }
-        if {$style in {line both}} {
-            lappend draw "fill none" "stroke $colour" "stroke-width 2" "polyline [join $coordinates { }]"
-        }
-        if {$style in {marker both}} {
-            lappend draw "fill $colour" "stroke $colour" "stroke-width 1"
-            foreach point $coordinates {
-                lassign [split $point ,] x y
-                lappend draw "circle $x,$y [expr {$x + 4}],$y"
-            }
-        }
+        lappend plots [format "data index %d with %s lc rgb %s title %s" $index $with \
+            [quote [colour_of $line $index]] [quote [dict get $line label]]]
         incr index
     }
 
-    # Legend, top left unless the axes name another corner
-    set corner top_left
-    if {[dict exists $axes legend]} {
-        set corner [dict get $axes legend]
+    # Script
+    set base [file rootname $png]
+    set data $base.dat
+    set bottom [expr {$caption eq {} ? 3.5 : 5.5}]
+    set total [expr {$caption eq {} ? $height : $height + 22}]
+    set lines [list \
+        "set terminal pngcairo size $width,$total font [quote $font] noenhanced" \
+        "set output [quote $png]" \
+        "data = [quote $data]" \
+        "set lmargin 9" "set rmargin 3" "set tmargin 2.5" "set bmargin $bottom" \
+        "set title [quote [dict get $axes title]]" \
+        "set xlabel [quote [dict get $axes xlabel]]" \
+        "set ylabel [quote [dict get $axes ylabel]]" \
+        "set xrange \[$xlow:$xhigh\]" "set yrange \[$ylow:$yhigh\]" \
+        "set xtics $xlow, $xstep, $xhigh" "set ytics $ylow, $ystep, $yhigh" \
+        "set format x \"%g\"" "set format y \"%g\"" \
+        "set tics nomirror" \
+        "set grid xtics ytics lt 1 lc rgb \"#d8d8d8\" lw 1" \
+        "set key inside [dict get $legends $legend] Left reverse opaque samplen 2.5 spacing 1.1"]
+    if {$caption ne {}} {
+        lappend lines "set label 1 [quote $caption] at screen 0.5, character 1 center"
     }
-    if {$corner ni {top_left top_right middle_left middle_right bottom_left bottom_right}} {
-        error "plot: no legend corner '$corner'"
-    }
-    set x [expr {$left + 12}]
-    if {[string match *right $corner]} {
-        set x [expr {$left + $plot_width - 190}]
-    }
-    set y [expr {$top + 16}]
-    if {[string match bottom* $corner]} {
-        set y [expr {$top + $plot_height - 16 * [llength $series] + 6}]
-    } elseif {[string match middle* $corner]} {
-        set y [expr {$top + ($plot_height - 16 * [llength $series]) / 2 + 12}]
-    }
-    set index 0
-    foreach line $series {
-        set colour [colour_of $line $index]
-        if {[dict get $line style] ne "marker"} {
-            lappend draw "fill none" "stroke $colour" "stroke-width 2" "line $x,[expr {$y - 4}] [expr {$x + 22}],[expr {$y - 4}]"
-        } else {
-            lappend draw "fill $colour" "stroke $colour" "stroke-width 1" \
-                "circle [expr {$x + 11}],[expr {$y - 4}] [expr {$x + 15}],[expr {$y - 4}]"
-        }
-        lappend draw "stroke none" "fill black" "text-anchor start" "font-size 12" \
-            "text [expr {$x + 30}],$y [quote [dict get $line label]]"
-        set y [expr {$y + 16}]
-        incr index
-    }
+    lappend lines "plot [join $plots ", \\\n     "]"
 
-    set mvg [file rootname $png].mvg
-    set channel [open $mvg w]
-    puts $channel [join $draw \n]
+    # Drawing
+    if {[auto_execok gnuplot] eq ""} {
+        error "plot: gnuplot is not installed"
+    }
+    set script $base.gp
+    set channel [open $data w]
+    puts $channel [join $blocks "\n\n\n"]
     close $channel
-    if {[catch {exec convert -size ${width}x$height mvg:$mvg -strip PNG8:$png} message]} {
-        error "plot: ImageMagick failed on $mvg: $message"
+    set channel [open $script w]
+    puts $channel [join $lines \n]
+    close $channel
+    file delete $png
+    if {[catch {exec gnuplot $script 2>@1} message] || $message ne ""} {
+        file delete $png
+        error "plot: gnuplot failed on $script: $message"
     }
-    file delete $mvg
     if {![file exists $png] || [file size $png] == 0} {
         error "plot: no picture written to $png"
     }
-}
-
-# Adds one line of text in a white strip under a chart
-proc plot::caption {png text} {
-    variable font
-    if {![file exists $png]} {
-        error "plot: no picture $png to caption"
-    }
-    if {[catch {exec convert $png -background white -gravity south -splice 0x22 -font $font \
-                    -pointsize 12 -fill black -annotate +0+5 [string map {% %%} $text] \
-                    -strip PNG8:$png} message]} {
-        error "plot: ImageMagick failed to caption $png: $message"
-    }
+    file delete $data $script
 }

@@ -3,17 +3,12 @@
 #-------------------------------------------------------------------------------
 
 package provide dantrap::reports 1.0
+source [file join [file dirname [info script]] bench.tcl]
 
 namespace eval reports {}
 
 proc reports::read_text {path} {
-    if {![file exists $path]} {
-        error "reports: $path is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
+    bench::read_file $path "reports: $path is missing"
 }
 
 # Lines "name = integer" of a finished Icarus run. The count must be there,
@@ -76,4 +71,10 @@ proc reports::worst {values} {
         error "reports: no value to take the worst of"
     }
     tcl::mathfunc::min {*}$values
+}
+
+# Ends a run script with its message
+proc reports::fail {tool message} {
+    puts stderr "$tool: $message"
+    exit 1
 }

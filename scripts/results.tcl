@@ -11,6 +11,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts rows.tcl]
+source [file join $root scripts bench.tcl]
 
 namespace eval results {
     variable corners {tt ss_cold ff_hot}
@@ -26,9 +27,7 @@ namespace eval results {
 # Row values by row and by where they were taken (a corner or "tt sample N")
 proc results::read_values {path} {
     variable values
-    set stream [open $path r]
-    set lines [split [string trim [read $stream]] \n]
-    close $stream
+    set lines [split [string trim [bench::read_file $path]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "results: $path has no header of row values"
     }
@@ -91,13 +90,11 @@ proc results::figures {bench where} {
             continue
         }
         set read 1
-        set stream [open $path r]
-        foreach line [split [read $stream] \n] {
+        foreach line [split [bench::read_file $path] \n] {
             if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> key number] && [string is double -strict $number]} {
                 dict set found $key $number
             }
         }
-        close $stream
     }
     if {!$read} {
         error "results: no log of bench $bench at $where in $directory"
@@ -121,43 +118,6 @@ proc results::number {value digits} {
 }
 
 #-------------------------------------------------------------------------------
-# Writing
-#-------------------------------------------------------------------------------
-
-# A simple reStructuredText table from a header and rows of cells
-proc results::table {header rows} {
-    set widths {}
-    foreach cell $header {
-        lappend widths [string length $cell]
-    }
-    foreach row $rows {
-        if {[llength $row] != [llength $header]} {
-            error "results: a table row has [llength $row] cells for [llength $header] columns"
-        }
-        set index 0
-        foreach cell $row {
-            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
-            incr index
-        }
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] {  }]
-    set lines [list $rule [line $header $widths] $rule]
-    foreach row $rows {
-        lappend lines [line $row $widths]
-    }
-    lappend lines $rule
-    join $lines \n
-}
-
-proc results::line {cells widths} {
-    set parts {}
-    foreach cell $cells width $widths {
-        lappend parts [format %-${width}s $cell]
-    }
-    string trimright [join $parts {  }]
-}
-
-#-------------------------------------------------------------------------------
 # Tables
 #-------------------------------------------------------------------------------
 
@@ -175,7 +135,7 @@ proc results::corner_table {rows_list {digits {}}} {
         lappend cells $unit
         lappend rows $cells
     }
-    table [list Parameter Limit {*}$corners Unit] $rows
+    bench::table [list Parameter Limit {*}$corners Unit] $rows
 }
 
 proc results::specification_table {} {
@@ -195,20 +155,25 @@ proc results::specification_table {} {
     }
 }
 
-proc results::trim_table {} {
+# A row at each corner. Each cell is a figure or value call that takes the
+# corner as its second argument.
+proc results::corner_rows {cells} {
     variable corners
-    set rows {}
-    foreach corner $corners {
-        lappend rows [list $corner \
-            [figure model $corner transistor_depth_fs100_db] \
-            [figure model $corner transistor_depth_fs250_db] \
-            [figure trim $corner rejection_fs100_db] \
-            [figure trim $corner rejection_fs250_db] \
-            [figure trim $corner code 0] \
-            [figure model_trim $corner trim_code 0]]
+    lmap corner $corners {
+        list $corner {*}[lmap cell $cells {{*}[linsert $cell 2 $corner]}]
     }
-    table {Corner {Before, 100 MHz} {Before, 250 MHz} {After, 100 MHz} {After, 250 MHz}
-        {Code kept} {Code kept on the model}} $rows
+}
+
+proc results::trim_table {} {
+    bench::table {Corner {Before, 100 MHz} {Before, 250 MHz} {After, 100 MHz} {After, 250 MHz}
+        {Code kept} {Code kept on the model}} [corner_rows {
+        {figure model      transistor_depth_fs100_db}
+        {figure model      transistor_depth_fs250_db}
+        {figure trim       rejection_fs100_db}
+        {figure trim       rejection_fs250_db}
+        {figure trim       code 0}
+        {figure model_trim trim_code 0}
+    }]
 }
 
 proc results::function_table {} {
@@ -223,7 +188,7 @@ proc results::function_table {} {
         lappend rows [list $where [value function_mismatch $where] \
             [figure notch $where loss_db] [value gap_spread_mismatch $where 1]]
     }
-    table {Corner {Rejection at fs, dB} {Loss at 1.5 fs, dB} {Gap spread, ps}} $rows
+    bench::table {Corner {Rejection at fs, dB} {Loss at 1.5 fs, dB} {Gap spread, ps}} $rows
 }
 
 proc results::mixing_table {} {
@@ -232,7 +197,7 @@ proc results::mixing_table {} {
         set where "tt sample $sample"
         lappend rows [list $where [figure mixing $where code 0] [value harmonic_mixing $where 1]]
     }
-    table {Sample {Code kept} {Largest product (stretch), dBc}} $rows
+    bench::table {Sample {Code kept} {Largest product (stretch), dBc}} $rows
 }
 
 # Worst clock line of each band and fs, with its line number k, after trim
@@ -255,7 +220,7 @@ proc results::leakage_table {} {
         }
         lappend rows $cells
     }
-    table {Corner {100 MHz, k <= 9, dBm} {100 MHz, k >= 10, dBm} {250 MHz, k <= 9, dBm}
+    bench::table {Corner {100 MHz, k <= 9, dBm} {100 MHz, k >= 10, dBm} {250 MHz, k <= 9, dBm}
         {250 MHz, k >= 10, dBm}} $rows
 }
 
@@ -283,32 +248,26 @@ proc results::noise_table {} {
                 [figure trim $corner loss_${tag}_db]]
         }
     }
-    table {Corner {fs, MHz} {Rsw, ohm} N·D {NF estimate, dB} {Loss after trim, dB}} $rows
+    bench::table {Corner {fs, MHz} {Rsw, ohm} N·D {NF estimate, dB} {Loss after trim, dB}} $rows
 }
 
 proc results::model_table {} {
-    variable corners
-    set rows {}
-    foreach corner $corners {
-        lappend rows [list $corner \
-            [figure model $corner model_depth_fs100_db] \
-            [figure model $corner transistor_depth_fs100_db] \
-            [figure model $corner model_depth_fs250_db] \
-            [figure model $corner transistor_depth_fs250_db] \
-            [value model_agreement $corner]]
-    }
-    table {Corner {Model, 100 MHz} {Transistors, 100 MHz} {Model, 250 MHz} {Transistors, 250 MHz}
-        {Difference, dB}} $rows
+    bench::table {Corner {Model, 100 MHz} {Transistors, 100 MHz} {Model, 250 MHz} {Transistors, 250 MHz}
+        {Difference, dB}} [corner_rows {
+        {figure model model_depth_fs100_db}
+        {figure model transistor_depth_fs100_db}
+        {figure model model_depth_fs250_db}
+        {figure model transistor_depth_fs250_db}
+        {value  model_agreement}
+    }]
 }
 
 proc results::startup_table {} {
-    variable corners
-    set rows {}
-    foreach corner $corners {
-        lappend rows [list $corner [value startup_ready $corner 1] [value startup_bypass $corner 0] \
-            [value startup_order $corner 0]]
-    }
-    table {Corner {Release to ready, ns} {Bypass errors} {Order errors}} $rows
+    bench::table {Corner {Release to ready, ns} {Bypass errors} {Order errors}} [corner_rows {
+        {value startup_ready 1}
+        {value startup_bypass 0}
+        {value startup_order 0}
+    }]
 }
 
 proc results::logic_table {} {
@@ -322,7 +281,7 @@ proc results::logic_table {} {
     } {
         lappend rows [list $parameter [limit $row] [value $row tt $digits]]
     }
-    table {Parameter Limit Value} $rows
+    bench::table {Parameter Limit Value} $rows
 }
 
 #-------------------------------------------------------------------------------
@@ -435,9 +394,7 @@ listed in the table below.
 }
     append text [logic_table] \n
 
-    set stream [open $output w]
-    puts -nonewline $stream $text
-    close $stream
+    bench::write_file $output $text
 }
 
 if {[info script] ne $::argv0} {

@@ -58,7 +58,7 @@ proc results::diff_code_table {} {
             [value function_mismatch $where] [value gap_spread_mismatch $where 1] \
             [value harmonic_mixing $where 1]]
     }
-    table {Part {Code kept} {Rejection at fs, 250 MHz, dB} {Gap spread, ps}
+    bench::table {Part {Code kept} {Rejection at fs, 250 MHz, dB} {Gap spread, ps}
         {Largest product (stretch), dBc}} $rows
 }
 
@@ -84,7 +84,7 @@ proc results::diff_leakage_table {prefix} {
         }
         lappend rows $cells
     }
-    table {Part {100 MHz, k <= 9, dBm} {100 MHz, k >= 10, dBm} {250 MHz, k <= 9, dBm}
+    bench::table {Part {100 MHz, k <= 9, dBm} {100 MHz, k >= 10, dBm} {250 MHz, k <= 9, dBm}
         {250 MHz, k >= 10, dBm}} $rows
 }
 
@@ -155,7 +155,5 @@ through the application's balun, whose common-mode rejection is taken as
 }
     append text [diff_leakage_table leakage_common] \n
 
-    set stream [open $output w]
-    puts -nonewline $stream $text
-    close $stream
+    bench::write_file $output $text
 }

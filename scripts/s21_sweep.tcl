@@ -241,18 +241,6 @@ proc s21::run_name {index {quiet 0}} {
     format run%d%s $index [expr {$quiet ? "_quiet" : ""}]
 }
 
-# CPU seconds of every child process that has ended
-proc s21::children_cpu {} {
-    set ticks [exec getconf CLK_TCK]
-    set text [bench::read_file /proc/self/stat]
-    set fields [regexp -all -inline {\S+} [string range $text [expr {[string last ")" $text] + 1}] end]]
-    lassign [lrange $fields 13 14] cutime cstime
-    if {![string is entier -strict $cutime] || ![string is entier -strict $cstime]} {
-        error "s21: /proc/self/stat holds no child CPU times"
-    }
-    expr {($cutime + $cstime) / double($ticks)}
-}
-
 # Every run of one macro at the corner's own supply and temperature. Points
 # go to points.txt in SIGNOFF_DIR and figures to standard output.
 proc s21::bench {macro} {
@@ -286,9 +274,9 @@ proc s21::bench {macro} {
     lappend decks [list [run_name $quiet_index 1] \
         [trim::deck own [run_values $macro $quiet_tones [expr {$tone_dbm - $quiet_db}]] $deck]]
 
-    set before [children_cpu]
+    set before [bench::children_cpu s21]
     set folders [trim::simulate $decks]
-    set cpu [expr {[children_cpu] - $before}]
+    set cpu [expr {[bench::children_cpu s21] - $before}]
 
     # Figures
     set points [dict create]
@@ -334,23 +322,13 @@ proc s21::bench {macro} {
 # Sweep of both macros
 #-------------------------------------------------------------------------------
 
-proc s21::commit {} {
-    if {[catch {exec git -C $::root describe --always --dirty --abbrev=7} commit]} {
-        error "s21: no commit: $commit"
-    }
-    return $commit
-}
-
 # Points of one bench run as a dict from f/fs to S21 in dB, with the CPU
 # seconds and linearity change of its header
 proc s21::read_bench {path macro} {
-    if {![file readable $path]} {
-        error "s21: no points file $path"
-    }
     set values [dict create]
     set header [dict create]
     set number 0
-    foreach line [split [string trim [bench::read_file $path]] \n] {
+    foreach line [split [string trim [bench::read_file $path "s21: no points file $path"]] \n] {
         incr number
         if {[regexp {^# cpu_s (\S+)$} $line -> cpu]} {
             dict set header cpu_s $cpu
@@ -405,7 +383,7 @@ proc s21::run {} {
     variable tone_dbm
     cd $::root
     file mkdir $folder
-    set commit [commit]
+    set commit [bench::commit s21]
     set date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
 
     set results [dict create]
@@ -454,12 +432,9 @@ proc s21::run {} {
 
 # build/s21/points.txt as a dict: header keys, and values of each macro
 proc s21::read_points {path} {
-    if {![file readable $path]} {
-        error "s21: no points file $path"
-    }
     set answer [dict create values [dict create single {} diff {}]]
     set number 0
-    foreach line [split [string trim [bench::read_file $path]] \n] {
+    foreach line [split [string trim [bench::read_file $path "s21: no points file $path"]] \n] {
         incr number
         if {[regexp {^#\s+(\S+)\s+(.+)$} $line -> key value]} {
             dict set answer $key $value

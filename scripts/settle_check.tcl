@@ -24,7 +24,6 @@ namespace eval settle {
     variable guarded    {}
     variable cpu        0.0
     variable entered    0.0
-    variable ticks      {}
 }
 
 #-------------------------------------------------------------------------------
@@ -190,7 +189,7 @@ proc settle::model_figures {own} {
 
     # Trim and its guard
     set guarded {}
-    lassign [trim::search model::trim_step settle::drift] kept steps
+    lassign [trim::search model::trim_step settle::drift trim::line_at_trim model::propose] kept steps
     lappend figures [figure kept_code code $kept]
     foreach step $steps {
         set code [dict get $step code]
@@ -254,32 +253,15 @@ proc settle::model_figures {own} {
 # CPU time of the simulations
 #-------------------------------------------------------------------------------
 
-# CPU seconds of every child process that has ended, from the kernel's
-# account of this process
-proc settle::children_cpu {} {
-    variable ticks
-    if {$ticks eq {}} {
-        set ticks [exec getconf CLK_TCK]
-    }
-    set text [bench::read_file /proc/self/stat]
-    set fields [regexp -all -inline {\S+} [string range $text [expr {[string last ")" $text] + 1}] end]]
-    set cutime [lindex $fields 13]
-    set cstime [lindex $fields 14]
-    if {![string is entier -strict $cutime] || ![string is entier -strict $cstime]} {
-        error "settle: /proc/self/stat holds no child CPU times"
-    }
-    expr {($cutime + $cstime) / double($ticks)}
-}
-
 proc settle::simulate_enter {args} {
     variable entered
-    set entered [children_cpu]
+    set entered [bench::children_cpu settle]
 }
 
 proc settle::simulate_leave {args} {
     variable entered
     variable cpu
-    set cpu [expr {$cpu + [children_cpu] - $entered}]
+    set cpu [expr {$cpu + [bench::children_cpu settle] - $entered}]
 }
 
 #-------------------------------------------------------------------------------
@@ -332,11 +314,11 @@ proc settle::run {} {
     # Core runs, which no settle touches, made once
     set conditions [lsort -unique [list $own trim hot cold]]
     set ::env(SIGNOFF_DIR) [file join $base cores]
-    set before [children_cpu]
+    set before [bench::children_cpu settle]
     set folders [trim::simulate [lmap name $conditions {
         list [model::core_name $name] [trim::deck $name {} $model::core_deck]
     }]]
-    set core_cpu [expr {[children_cpu] - $before}]
+    set core_cpu [expr {[bench::children_cpu settle] - $before}]
     foreach name $conditions {
         set folder [dict get $folders [model::core_name $name]]
         if {[catch {model::read_core $folder} figures options]} {
@@ -397,12 +379,9 @@ proc settle::run {} {
 
 # One corner's file as a dict of corner, settles, cpu, runs and pairs
 proc settle::read_corner {path} {
-    if {![file readable $path]} {
-        error "settle: no corner file $path"
-    }
     set record [dict create pairs {}]
     set ended 0
-    foreach line [split [bench::read_file $path] "\n"] {
+    foreach line [split [bench::read_file $path "settle: no corner file $path"] "\n"] {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] == 0} {
             continue
@@ -471,34 +450,6 @@ proc settle::read_corner {path} {
         error "settle: $path holds no figure"
     }
     return $record
-}
-
-# Plain reStructuredText table
-proc settle::table {heading rows} {
-    set widths [lmap cell $heading {string length $cell}]
-    foreach row $rows {
-        set k 0
-        foreach cell $row {
-            lset widths $k [expr {max([lindex $widths $k], [string length $cell])}]
-            incr k
-        }
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set lines [list $rule]
-    foreach row [list $heading {*}$rows] {
-        set k 0
-        set cells {}
-        foreach cell $row {
-            lappend cells [format %-*s [lindex $widths $k] $cell]
-            incr k
-        }
-        lappend lines [string trimright [join $cells "  "]]
-        if {$row eq $heading && [llength $lines] == 2} {
-            lappend lines $rule
-        }
-    }
-    lappend lines $rule
-    join $lines "\n"
 }
 
 proc settle::format_value {unit value} {
@@ -644,7 +595,7 @@ proc settle::record {folder path status} {
     lappend text "The settles of the two sets, before the period that is read, are given in\
         the table below."
     lappend text ""
-    lappend text [table {"fs (MHz)" "Reference settle" "Short settle"} $settle_rows]
+    lappend text [bench::table {"fs (MHz)" "Reference settle" "Short settle"} $settle_rows]
     lappend text ""
     lappend text "At each corner the phase-path deck ran for every code and condition that the\
         two model benches use: the default code at the corner's own supply and\
@@ -657,7 +608,7 @@ proc settle::record {folder path status} {
         runs, one thread each, with three runs side by side. They are listed in the\
         table below."
     lappend text ""
-    lappend text [table [list Corner "Runs, reference" "CPU s, reference" "Runs, short" "CPU s, short" \
+    lappend text [bench::table [list Corner "Runs, reference" "CPU s, reference" "Runs, short" "CPU s, short" \
         "Core runs, CPU s" Figures Missed] $corner_rows]
     lappend text ""
     if {[llength $corner_rows] > 0} {
@@ -687,7 +638,7 @@ proc settle::record {folder path status} {
         hot and cold conditions, the kept code and the noise estimate at the kept\
         code are listed in the table below."
     lappend text ""
-    lappend text [table {Corner Figure Reference Short Difference Tolerance Verdict} $db_rows]
+    lappend text [bench::table {Corner Figure Reference Short Difference Tolerance Verdict} $db_rows]
     lappend text ""
     lappend text "4. Model windows"
     lappend text "----------------"
@@ -695,7 +646,7 @@ proc settle::record {folder path status} {
     lappend text "The largest change of a window's start, width and gap in each phase-path run,\
         in picoseconds, and its N·D at both settles are listed in the table below."
     lappend text ""
-    lappend text [table {Corner Run Start Width Gap "N·D, reference" "N·D, short" Verdict} $timing_rows]
+    lappend text [bench::table {Corner Run Start Width Gap "N·D, reference" "N·D, short" Verdict} $timing_rows]
     lappend text ""
     lappend text "5. Result"
     lappend text "---------"
@@ -712,9 +663,7 @@ proc settle::record {folder path status} {
             lappend text "- $failure"
         }
     }
-    set channel [open $path w]
-    puts $channel [wrap [join $text "\n"]]
-    close $channel
+    bench::write_file $path "[wrap [join $text \n]]\n"
     return $problems
 }
 
@@ -727,19 +676,7 @@ proc settle::wrap {text} {
             lappend lines $line
             continue
         }
-        set indent [expr {[string match "- *" $line] ? "  " : ""}]
-        set current {}
-        foreach word [regexp -all -inline {\S+} $line] {
-            if {$current ne {} && [string length "$current $word"] > 78} {
-                lappend lines $current
-                set current "$indent$word"
-            } elseif {$current eq {}} {
-                set current $word
-            } else {
-                append current " $word"
-            }
-        }
-        lappend lines $current
+        lappend lines [bench::fill $line 78 [expr {[string match "- *" $line] ? "  " : ""}]]
     }
     join $lines "\n"
 }

@@ -14,11 +14,7 @@ if {$argc > 1 || ![dict exists $patterns $macro]} {
 }
 bench::use_macro $macro
 
-if {![info exists env(SIGNOFF_DIR)] || ![info exists env(SIGNOFF_VDD)]} {
-    puts stderr "startup_post: SIGNOFF_DIR and SIGNOFF_VDD must be set"
-    exit 1
-}
-set dir $env(SIGNOFF_DIR)
+set dir [bench::signoff_dir startup_post]
 set gates [lmap k {0 1 2 3 4 5 6 7} {format "v(xdut.xnotch.xcore.g%d)" $k}]
 set names {ready_delay_ns bypass_errors order_errors}
 if {$macro eq "diff"} {

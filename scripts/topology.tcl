@@ -88,66 +88,15 @@ proc topology::analyse {name vdd} {
 
 # Lines of signoff's run.sp before its cells: models, options, .temp, vdd
 proc topology::header {path corner} {
-    set lines [split [bench::read_file $path] "\n"]
-    set end [lsearch -regexp $lines {^\.include\s+cells\.spice\s*$}]
-    if {$end < 1} {
-        error "topology: $path has no .include cells.spice line"
-    }
-    set header [lrange $lines 0 [expr {$end - 1}]]
-    foreach {pattern what} [list "^\\.lib\\s.*\\smos_$corner\\s*\$" ".lib mos_$corner" \
-            {^\.options?\s.*\mseed=\d+} "fixed seed" {^\.temp\s+\S+} ".temp" {^\.param\s+vdd\s*=} ".param vdd"] {
-        if {[lsearch -regexp $header $pattern] < 0} {
-            error "topology: the header of $path has no $what line"
-        }
-    }
-    if {[lsearch -regexp -nocase $header mismatch] >= 0} {
-        error "topology: the header of $path draws mismatch"
-    }
-    return $header
+    bench::run_header $path [list "^\\.lib\\s.*\\smos_$corner\\s*\$" ".lib mos_$corner" \
+        {^\.options?\s.*\mseed=\d+} "fixed seed" {^\.temp\s+\S+} ".temp" {^\.param\s+vdd\s*=} ".param vdd"] topology
 }
 
-proc topology::header_value {header pattern} {
-    foreach line $header {
-        if {[regexp -- $pattern $line -> value]} {
-            return [bench::spice_number $value]
-        }
-    }
-    error "topology: no header line matches $pattern"
-}
-
-proc topology::write_run {folder deck header spiceinit values} {
-    variable root
-    file delete -force $folder
-    file mkdir $folder
-    set lines [split [bench::read_file $deck] "\n"]
-    set body [bench::set_params [join [lrange $lines 1 end] "\n"] $values]
-    set channel [open [file join $folder run.sp] w]
-    puts $channel [join [list [lindex $lines 0] {*}$header [string map [list {$ROOT} $root] $body]] "\n"]
-    close $channel
-    file copy -force $spiceinit [file join $folder .spiceinit]
-}
-
-# ngspice in each folder, at most jobs at a time. Every run leaves its exit
-# status and user CPU seconds in its folder.
-proc topology::simulate {folders jobs} {
-    set script {cd "$1" && /usr/bin/time -f %U -o cpu.txt ngspice -b run.sp -o run.log; echo $? > status.txt}
-    set list [join $folders "\n"]
-    catch {exec xargs -d "\n" -P $jobs -I @ sh -c $script sh @ << $list 2>@1}
-}
-
-# Exit status and CPU seconds of a finished run
+# CPU seconds of a finished run
 proc topology::run_cost {folder} {
-    foreach file {status.txt cpu.txt} {
-        set path [file join $folder $file]
-        if {![file readable $path]} {
-            error "topology: the run in $folder left no $file"
-        }
-        dict set found $file [string trim [bench::read_file $path]]
-    }
-    if {[dict get $found status.txt] ne "0"} {
-        error "topology: ngspice exited with '[dict get $found status.txt]' in $folder"
-    }
-    set cpu [lindex [split [dict get $found cpu.txt] "\n"] end]
+    set path [file join $folder cpu.txt]
+    set text [bench::read_file $path "topology: the run in $folder left no cpu.txt"]
+    set cpu [lindex [split [string trim $text] "\n"] end]
     if {![is_number $cpu]} {
         error "topology: no CPU seconds in $folder/cpu.txt"
     }
@@ -166,23 +115,6 @@ proc topology::commit {} {
     expr {$changed eq "" ? "commit $head" : "commit $head with changes not yet committed"}
 }
 
-proc topology::table {heading rows} {
-    set widths [lmap cell $heading {string length $cell}]
-    foreach row $rows {
-        set widths [lmap width $widths cell $row {expr {max($width, [string length $cell])}}]
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set lines [list $rule]
-    foreach row [list $heading {*}$rows] {
-        lappend lines [string trimright [join [lmap width $widths cell $row {format %-*s $width $cell}] "  "]]
-        if {$row eq $heading} {
-            lappend lines $rule
-        }
-    }
-    lappend lines $rule
-    join $lines "\n"
-}
-
 # One table row, with failed in place of the figures of a structure that
 # could not be read
 proc topology::row {name results} {
@@ -197,22 +129,6 @@ proc topology::row {name results} {
         }
     }
     return $row
-}
-
-# Paragraphs as single strings, wrapped at 78 columns
-proc topology::wrap {paragraph} {
-    set lines {}
-    set line {}
-    foreach word [regexp -all -inline {\S+} $paragraph] {
-        if {$line ne {} && [string length "$line $word"] > 78} {
-            lappend lines $line
-            set line $word
-        } else {
-            set line [string trimleft "$line $word"]
-        }
-    }
-    lappend lines $line
-    join $lines "\n"
 }
 
 proc topology::record {path source vdd celsius results failures cpu} {
@@ -251,21 +167,19 @@ proc topology::record {path source vdd celsius results failures cpu} {
          [format %g [dict get $loss_void single_pair]] dB voids a run, because it means that the switches do not close,\
          except for the one set, which mixes its passband into images and is allowed\
          [format %g [dict get $loss_void one_set]] dB. The figures are given in the table below."] {
-        lappend text [wrap $paragraph] ""
+        lappend text [bench::fill $paragraph 78] ""
     }
     set rows [lmap name [dict keys $structures] {row $name $results}]
-    lappend text [table {Structure Switches C "fs, dB" "1.5 fs, dB" "2 fs, dB" "3 fs, dB" "Image, dBc" "Image, dB"} $rows] ""
-    lappend text [wrap [format "The %d runs that finished took %.0f CPU seconds in all, one ngspice thread\
-        each." [dict size $cpu] [tcl::mathop::+ 0 {*}[dict values $cpu]]]]
+    lappend text [bench::table {Structure Switches C "fs, dB" "1.5 fs, dB" "2 fs, dB" "3 fs, dB" "Image, dBc" "Image, dB"} $rows] ""
+    lappend text [bench::fill [format "The %d runs that finished took %.0f CPU seconds in all, one ngspice thread\
+        each." [dict size $cpu] [tcl::mathop::+ 0 {*}[dict values $cpu]]] 78]
     if {[llength $failures] > 0} {
         lappend text "" "The structures below could not be read, so the check failed." ""
         foreach failure $failures {
             lappend text "- $failure"
         }
     }
-    set channel [open $path w]
-    puts $channel [join $text "\n"]
-    close $channel
+    bench::write_file $path "[join $text \n]\n"
 }
 
 #-------------------------------------------------------------------------------
@@ -297,25 +211,28 @@ proc topology::main {jobs} {
         error "topology: signoff sim divider failed, see build/topology/signoff.log"
     }
     set header [header [file join $folder spec divider $corner run.sp] $corner]
-    set vdd [header_value $header {^\.param\s+vdd\s*=\s*(\S+)}]
-    set celsius [header_value $header {^\.temp\s+(\S+)}]
+    set vdd [bench::header_value $header {^\.param\s+vdd\s*=\s*(\S+)} topology]
+    set celsius [bench::header_value $header {^\.temp\s+(\S+)} topology]
 
     set folders {}
     foreach name [dict keys $structures] {
         dict for {pair tone} $sets {
             set run [file join $out $name $pair]
-            write_run $run [file join $root sweeps topology $name.sp] $header \
-                [file join $folder spice .spiceinit] \
+            bench::write_deck $run [file join $root sweeps topology $name.sp] $header $root \
                 [dict create fs $fs code $code settle $settle tone_freq $tone]
             lappend folders $run
         }
     }
     puts "topology: [llength $folders] ngspice runs, $jobs at a time"
-    simulate $folders $jobs
+    bench::run_pool $folders -jobs $jobs -timed 1 -tool topology -crashed crashed \
+        -spiceinit [file join $folder spice .spiceinit]
 
-    set failures {}
+    set failures [lmap run $crashed {format "topology: ngspice failed in %s" $run}]
     set cpu [dict create]
     foreach run $folders {
+        if {$run in $crashed} {
+            continue
+        }
         if {[catch {run_cost $run} seconds]} {
             lappend failures $seconds
         } else {

@@ -10,11 +10,10 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts plot.tcl]
+source [file join $root scripts bench.tcl]
 
 proc read_transfer {path} {
-    set stream [open $path r]
-    set lines [split [string trim [read $stream]] \n]
-    close $stream
+    set lines [split [string trim [bench::read_file $path]] \n]
     set fs {}
     set points {}
     foreach line $lines {
@@ -37,17 +36,6 @@ proc read_transfer {path} {
     list $fs $points
 }
 
-proc transistor_depth {path tag} {
-    set stream [open $path r]
-    set text [read $stream]
-    close $stream
-    if {![regexp -line "^transistor_depth_${tag}_db = (\\S+)\$" $text -> value]
-            || ![string is double -strict $value]} {
-        error "transfer_plot: $path holds no transistor depth at $tag"
-    }
-    return $value
-}
-
 proc main {data run png} {
     set series {}
     set marks {}
@@ -58,8 +46,8 @@ proc main {data run png} {
             lappend normalised [expr {$frequency / $fs}] $s21
         }
         lappend series [dict create label "model, fs = $label" points $normalised style line colour $colour]
-        lappend marks [dict create label "transistors, fs = $label" \
-            points [list 1.0 [expr {-[transistor_depth [file join $run command.log] $tag]}]] \
+        set depth [bench::log_figure [file join $run command.log] transistor_depth_${tag}_db transfer_plot]
+        lappend marks [dict create label "transistors, fs = $label" points [list 1.0 [expr {-$depth}]] \
             style marker colour $colour]
     }
     plot::chart $png {title {Transfer at tt, default code} xlabel {Frequency / fs} ylabel {S21 (dB)}

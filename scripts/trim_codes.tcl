@@ -9,16 +9,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts plot.tcl]
-
-proc figure_of {path name} {
-    set stream [open $path r]
-    set text [read $stream]
-    close $stream
-    if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
-        error "trim_codes: $path holds no number for $name"
-    }
-    return $value
-}
+source [file join $root scripts bench.tcl]
 
 proc main {folder data png} {
     set points [dict create]
@@ -33,7 +24,8 @@ proc main {folder data png} {
         set code [expr {int(round($code))}]
         set tag fs[expr {int(round($fs / 1e6))}]
         set post [file join $run post.log]
-        dict set points $tag $code [list [figure_of $post rejection_db] [figure_of $post loss_db]]
+        dict set points $tag $code [list [bench::log_figure $post rejection_db trim_codes] \
+            [bench::log_figure $post loss_db trim_codes]]
     }
     if {[lsort [dict keys $points]] ne {fs100 fs250}} {
         error "trim_codes: the sweep holds [dict keys $points], not fs100 and fs250"

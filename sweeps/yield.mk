@@ -3,7 +3,6 @@
 #-------------------------------------------------------------------------------
 
 YIELD_SAMPLES ?= 50
-YIELD_CODE    ?= 0
 
 .PHONY: yield yield-report
 
@@ -12,7 +11,7 @@ YIELD_CODE    ?= 0
 # names another.
 yield: JOBS = 8
 yield: layout
-	tclsh scripts/yield.tcl run $(YIELD_SAMPLES) $(JOBS) $(YIELD_CODE)
+	tclsh scripts/yield.tcl run $(YIELD_SAMPLES) $(JOBS)
 
 # The document and chart again from build/yield/records.txt
 yield-report:

@@ -275,5 +275,44 @@ test diff-columns-missing {a differential reading of single-ended columns fails}
     list $code [string match "*no column*" $message]
 } -result {1 1}
 
+#-------------------------------------------------------------------------------
+# Shared helpers
+#-------------------------------------------------------------------------------
+
+test table-widths {columns take the widest cell, and the heading has its own rule} -body {
+    bench::table {A Name} {{1 xyz} {2222 {}}}
+} -result "====  ====\nA     Name\n====  ====\n1     xyz\n2222\n====  ===="
+
+test table-ragged {a row with a missing cell fails} -body {
+    bench::table {A B} {{1 2} {3}}
+} -returnCodes error -result {bench: a table row has 1 cells for 2 columns}
+
+test fill-width {words fill lines of at most the width, later lines indented} -body {
+    split [bench::fill "- aaa bbb ccc ddd" 9 "  "] \n
+} -result {{- aaa bbb} {  ccc ddd}}
+
+test header-lines {the header ends at the cells, and mismatch or a missing line fails} -body {
+    set path [file join $work header.sp]
+    bench::write_file $path "title\n.lib kit mos_tt\n.param vdd = 1.08\n.include cells.spice\nx1 a b c\n"
+    set header [bench::run_header $path {{^\.lib\s} .lib} test]
+    bench::write_file $path "title\n.lib kit mos_tt_mismatch\n.include cells.spice\n"
+    set mismatch [catch {bench::run_header $path {} test} message]
+    list [llength $header] [bench::header_value $header {^\.param\s+vdd\s*=\s*(\S+)} test] \
+        $mismatch [llength [bench::run_header $path {} test allowed]] \
+        [catch {bench::run_header $path {{^\.temp\s} .temp} test allowed}] \
+        [catch {bench::run_header [file join $work none.sp] {} test}]
+} -result {3 1.08 1 2 1 1}
+
+test log-figure {a figure is read once it is a number, else the read fails} -body {
+    set path [file join $work post.log]
+    bench::write_file $path "rejection_db = 24.5\nloss_db = n/a\n"
+    list [bench::log_figure $path rejection_db test] [catch {bench::log_figure $path loss_db test}] \
+        [catch {bench::log_figure $path s11_db test}] [catch {bench::log_figure [file join $work none.log] loss_db test}]
+} -result {24.5 1 1 1}
+
+test read-file-missing {a missing file raises the message given} -body {
+    bench::read_file [file join $work none.txt] "test: none.txt is missing"
+} -returnCodes error -result {test: none.txt is missing}
+
 cleanupTests
 file delete -force $work

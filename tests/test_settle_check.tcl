@@ -206,9 +206,9 @@ test record-4 {a missed figure is a problem} -body {
 #-------------------------------------------------------------------------------
 
 test cpu-1 {the CPU of a child that has ended is counted} -body {
-    set before [settle::children_cpu]
+    set before [bench::children_cpu settle]
     exec [info nameofexecutable] << {set x 0; for {set k 0} {$k < 3000000} {incr k} {incr x}}
-    set after [settle::children_cpu]
+    set after [bench::children_cpu settle]
     expr {$after - $before > 0.05}
 } -result 1
 

@@ -65,8 +65,8 @@ set header_text [join {
 
 test header-1 {lines before the cells, and the supply and temperature in them} -body {
     set header [topology::header [write [file join $work good.sp] $header_text] tt]
-    list [llength $header] [topology::header_value $header {^\.param\s+vdd\s*=\s*(\S+)}] \
-        [topology::header_value $header {^\.temp\s+(\S+)}]
+    list [llength $header] [bench::header_value $header {^\.param\s+vdd\s*=\s*(\S+)} topology] \
+        [bench::header_value $header {^\.temp\s+(\S+)} topology]
 } -result {5 1.2 27.0}
 
 test header-2 {another corner's models fail} -body {
@@ -85,25 +85,23 @@ test header-4 {no cells line fails} -body {
 # Run records
 #-------------------------------------------------------------------------------
 
-test cost-1 {CPU seconds of a run that exited 0} -body {
+test cost-1 {CPU seconds of a finished run} -body {
     set folder [file join $work done]
-    write [file join $folder status.txt] "0\n"
     write [file join $folder cpu.txt] "212.35\n"
     topology::run_cost $folder
 } -result 212.35
 
-test cost-2 {a non-zero exit fails} -body {
-    set folder [file join $work crashed]
-    write [file join $folder status.txt] "1\n"
-    write [file join $folder cpu.txt] "Command exited with non-zero status 1\n3.10\n"
-    topology::run_cost $folder
-} -returnCodes error -match glob -result {*exited with '1'*}
-
-test cost-3 {a run that left no status fails} -body {
+test cost-2 {a run that left no CPU time fails} -body {
     set folder [file join $work killed]
-    write [file join $folder cpu.txt] "3.10\n"
+    file mkdir $folder
     topology::run_cost $folder
-} -returnCodes error -match glob -result {*no status.txt}
+} -returnCodes error -match glob -result {*no cpu.txt}
+
+test cost-3 {a garbled CPU time fails} -body {
+    set folder [file join $work garbled]
+    write [file join $folder cpu.txt] "Command terminated by signal 9\n"
+    topology::run_cost $folder
+} -returnCodes error -match glob -result {*no CPU seconds*}
 
 test row-1 {a structure that could not be read shows failed} -body {
     set results [dict create one_set [topology::figures $pair 9.2]]

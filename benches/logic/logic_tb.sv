@@ -21,26 +21,10 @@ module logic_tb;
     // Circuit
     //--------------------------------------------------------------------------
 
-    logic       clk8;
-    logic       clock_on;
-    logic       rst_n;
-    logic       enable;
-    logic       q3;
-    logic       bypass;
-    logic       ready;
-    logic [7:0] phase;
-    logic [7:0] switch_on;
+    `MACRO_MODEL_INSTANCE
+    time_limit #(.LIMIT_PS(200 * 1000 * 1000), .NAME("logic")) limit ();
 
-    macro_model macro (
-        .clk8      (clk8),
-        .rst_n     (rst_n),
-        .enable    (enable),
-        .q3        (q3),
-        .bypass    (bypass),
-        .ready     (ready),
-        .phase     (phase),
-        .switch_on (switch_on)
-    );
+    logic clock_on;
 
     // Stopping the clock holds clk8 low
     initial begin
@@ -269,13 +253,6 @@ module logic_tb;
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;
-    end
-
-    // Time-out
-    initial begin
-        #(200 * 1000 * 1000);
-        $display("logic: time-out");
-        $fatal(1);
     end
 
 endmodule

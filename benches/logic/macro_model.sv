@@ -1,5 +1,5 @@
 //------------------------------------------------------------------------------
-// macro_model.sv  ctrl with the behavioural clock path and switches
+// macro_model.sv  ctrl with the behavioural clock path, for the testbenches
 //------------------------------------------------------------------------------
 
 module macro_model (
@@ -30,5 +30,32 @@ module macro_model (
         .bypass (bypass),
         .ready  (ready)
     );
+
+endmodule
+
+// Pins and instance of the macro, as every testbench declares them. The
+// testbenches are compiled after this file, so they see the definition.
+`define MACRO_MODEL_INSTANCE \
+    logic       clk8;      \
+    logic       rst_n;     \
+    logic       enable;    \
+    logic       q3;        \
+    logic       bypass;    \
+    logic       ready;     \
+    logic [7:0] phase;     \
+    logic [7:0] switch_on; \
+    macro_model macro (.*);
+
+// Ends a testbench that hangs, with a line its log reader knows
+module time_limit #(
+    parameter longint LIMIT_PS = 1000000,
+    parameter string  NAME     = "bench"
+);
+
+    initial begin
+        #(LIMIT_PS);
+        $display("%s: time-out", NAME);
+        $fatal(1);
+    end
 
 endmodule

@@ -14,27 +14,11 @@ module reset_tb;
     // Circuit
     //--------------------------------------------------------------------------
 
+    time_limit #(.LIMIT_PS(100 * 1000 * 1000), .NAME("reset")) limit ();
+
     // Nothing here is given a start value: the inputs stay unknown until
     // reset is asserted, and every register of ctrl and the model starts X
-    logic       clk8;
-    logic       rst_n;
-    logic       enable;
-    logic       q3;
-    logic       bypass;
-    logic       ready;
-    logic [7:0] phase;
-    logic [7:0] switch_on;
-
-    macro_model macro (
-        .clk8      (clk8),
-        .rst_n     (rst_n),
-        .enable    (enable),
-        .q3        (q3),
-        .bypass    (bypass),
-        .ready     (ready),
-        .phase     (phase),
-        .switch_on (switch_on)
-    );
+    `MACRO_MODEL_INSTANCE
 
     //--------------------------------------------------------------------------
     // Unknown outputs
@@ -114,12 +98,6 @@ module reset_tb;
         $display("samples = %0d", samples);
         $display("unknown_outputs = %0d", unknowns);
         $finish;
-    end
-
-    initial begin
-        #(100 * 1000 * 1000);
-        $display("reset: time-out");
-        $fatal(1);
     end
 
 endmodule
