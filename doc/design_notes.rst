@@ -1149,80 +1149,5 @@ separately named instances would give each its own length draw and cut the
 simulated part by the square root of their number. The fingers of one
 drawn device do not become independent in silicon, so this was not used.
 
-The planted bypass-gate fault was redrawn on the resized cell, because its
-patch carried the old lines of the NOR as context and no longer applied.
-
-47. Centred trim DAC kept off the main line
--------------------------------------------
-
-Architecture section 7.6 asks for a DAC whose middle code puts a typical
-part at the gap of least 8 fs line, with at least 15 ps of reach on each
-side at every corner. Such a DAC was built on the branch centred-dac
-(commit 6e5ec87). The code switches a binary string of fifteen rsil units
-under the source of the reference nMOS, so the ramp's delay, and with it
-the gap, is linear in the code. An nMOS gate of 1 um by 0.86 um replaces
-the MIM ramp capacitor, and the trailing load is 4.3 um. On the shaper
-bench (signoff sim, schematic with the extracted core) code 8 reads
--4.6 ps at tt with the gate driver of section 46, the reach is 15.5 to
-24.6 ps on each side at tt, ss_cold, ff_hot and the crossings ff_lowv,
-ss_bcs and ff_wcs, and the largest step is 2.6 to 3.6 ps (2.9 ps at tt).
-
-Hand runs of the trim bench on that branch show what the centring buys
-and what it costs. At tt the trim keeps code 8, whose 8 fs line reads
--70.7 dBm at 1.2 V, 27 C against -61.3 dBm at code 0 of the DAC on the main
-line, and the worst lines at 250 MHz read -70.2 and -66.1 dBm. At ss_cold
-the trim keeps code 7 (-66.6 dBm at 1.2 V, 27 C), but at the corner's own
-1.08 V and -40 C the worst lines at 250 MHz read -46.7 dBm below 1 GHz and
--43.4 dBm above, against -58.9 and -56.2 dBm at code 0 on the main line
-(section 33), so two rows that are met would be missed. The cause is the
-drift of the gap. The trim centres the part at 1.2 V and 27 C, and on the
-ss process code 8 moves by -11.7 ps at 1.08 V and -40 C. The main line's
-code 0 had been set where each corner's own supply and temperature put it
-near the least line, which hid the drift at the three corners.
-
-The shaper bench at the range points (make drift on the branch) puts every
-process 7 to 14 ps low at 1.08 V and -40 C, code 0 5.5 to 6 ps low at
-1.08 V and 125 C, and code 15 4 to 10 ps low at 1.32 V and -40 C, against
-the 3 ps of the drift budget. At tt and 1.08 V, -40 C the counter's q to
-qb skew moves by -4.2 ps and the driver's rise less fall by -6.5 ps, while
-the shaper moves by +1.0 ps at code 0. The supply part of the drift is
-therefore outside the shaper, and the ramp must slow more than the
-trailing chain at low supply to take it out. A reference of a 2 um nMOS
-with 3.3 kohm of rppd in series held code 0 at tt within 5.1 ps at the
-four range points on the earlier MIM ramp and is the next trial. The DAC
-stays off the main line until the drift is designed out.
-
-48. Trim by the antenna port's 8 fs line
-----------------------------------------
-
-The trim kept the first code with 21 dB of rejection at both fs, which was
-code 0 for every part, and the rejection after trim was below that at the
-default code. The tester now reads the 8 fs line at the antenna port with
-no tone at fs = 250 MHz, where a gap is the largest part of the period,
-from its first code toward the lower line until both neighbours of the
-least line are read. Rejection, loss and S11 are then run at those codes
-in order of their line, and the first that meets them is kept, which is
-the least-line code among those that meet the pick by rejection and loss.
-The guard follows as before. The differential version reads its
-common-mode line. With the DAC of the main line the first code is code 0,
-and a part whose least line is there reads codes 0 and 1, so each trim
-adds one or two tone-free runs. At the corner's own supply and temperature
-the tone-free run of the kept code is shared with the leakage rows where
-the conditions are the same.
-
-The model has no charge injection (design review, finding D3). It reads
-the mean gap of its phase-path runs at 250 MHz from the first code,
-stepping toward -5 ps, and proposes the nearest code. Tone-free transistor
-runs at that code and its two neighbours then decide. A hand run of the
-model_trim bench at tt on the cells before section 46 read mean gaps of
--3.31 ps at code 0 and -1.23 ps at code 1, proposed code 0, and read the
-8 fs line at -61.30 and -55.91 dBm, so code 0 was kept, as on the
-transistors.
-
-The trim bench also runs the kept code with no tone at 1.08 V, 125 C and
-1.32 V, -40 C on each corner's own process, at both fs, and holds the worst
-line of the two points to the emission limits (rows leakage_range_*). A
-hand run at tt on the cells before section 46 read -50.2 dBm below 1 GHz
-and -45.8 dBm above at 250 MHz, both at 1.08 V and 125 C, as finding P2 of
-the design review found. make yield now trims each sample and runs both
-fs at its kept code. It has not been run with this trim.
+The planted bypass-gate fault must be redrawn on the resized cell, because
+its patch carries the old lines of the NOR as context.

@@ -322,7 +322,7 @@ below.
        -57 dBm (-68.4 dBm with the rppd reference).
      - None yet. An rppd current, which rises with temperature, added to
        the nMOS current, which falls, would flatten the reference.
-     - rows leakage_range_* of the trim bench
+     - hand runs of the reviewer; pending row leakage_range
      - open
    * - P2
      - high
@@ -331,7 +331,7 @@ below.
        -50.2 dBm (ss was -44.8 dBm with the rppd reference as well).
      - As P1, with the code 0 gap within about 3 ps of the -5 ps point
        from -40 to 125 C at 1.08 V.
-     - rows leakage_range_* of the trim bench
+     - hand runs of the reviewer; pending row leakage_range
      - open
    * - P3
      - medium
@@ -348,7 +348,7 @@ below.
      - At the ss_bcs crossing the mean gap is -11.0 ps and the 8 fs line
        -56.4 dBm against -57 dBm.
      - As P1 to P3.
-     - rows leakage_range_* of the trim bench
+     - hand run of the reviewer; pending row leakage_range
      - open
    * - P5
      - low
@@ -467,9 +467,8 @@ The plan's sections on the differential version, the cost with two macros
 and a trim that earns its place were read by one reviewer who had the
 specification, the whole plan, the earlier findings, the reference paper
 and the project's figures of the run of 7e4d498. Each finding is listed
-in the table below with the row or run that covers it. The trim that reads
-the 8 fs line (Design failures, section 48) covers D3 and the pick of D5.
-D4 stays open, because the gap is not yet flat over supply and temperature.
+in the table below with the row or run that covers it. D3 and D4 belong to
+the trim's next revision and stay open here.
 
 .. list-table::
    :header-rows: 1
@@ -508,24 +507,17 @@ D4 stays open, because the gap is not yet flat over supply and temperature.
      - high
      - A trim on the real-number model cannot read the 8 fs line, which
        has no charge injection in the model.
-     - The trim picks the code of least 8 fs line from tone-free
-       transistor runs. On the model, the model proposes the code whose
-       mean gap is nearest -5 ps, and tone-free transistor runs at that
-       code and its two neighbours decide, counted in the bench's cost.
-     - bench model_trim of both configurations (its log names the codes
-       read and their lines); tests/test_trim.tcl
-     - covered
+     - The differential version's trim runs on the transistors at every
+       corner and in every sample, as the single-ended one does, so no
+       code comes from the model. The pick by the 8 fs line is not built.
+     - trim and mixing benches of the differential configuration
+     - open
    * - D4
      - high
      - The gap drifts over supply and temperature, and the trim at 27 C
        and 1.2 V cannot remove it.
-     - Leakage rows from tone-free runs at 1.08 V, 125 C and 1.32 V,
-       -40 C at every corner are built. The drift budget is not met: a
-       centred DAC on an rsil string was built and kept off the main line
-       (Design failures, section 47), because its gap still drifts by up
-       to 14 ps.
-     - rows leakage_range_* of both configurations; make drift on the
-       branch centred-dac
+     - Not built. The drift budget belongs to the trim's next revision.
+     - pending row leakage_range
      - open
    * - D5
      - medium
@@ -536,8 +528,7 @@ D4 stays open, because the gap is not yet flat over supply and temperature.
      - Differential lines held to the single-ended limits, common-mode
        lines to those limits plus 20 dB, the balun rejection that the
        datasheet states. The trim's pick requires loss and S11 within
-       their limits at every candidate code, and the differential trim
-       reads its common-mode 8 fs line.
+       their limits at every candidate code.
      - leakage and leakage_common rows of the trim bench (every corner)
        and of the mixing bench (every sample) of the differential
        configuration
