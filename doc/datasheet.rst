@@ -104,32 +104,17 @@ start-up sequence.
 
 The trim sets the non-overlap gap of the eight phases and is written once
 at production test, at 27 C and 1.2 V, with one code for the whole tuning
-range. Code 0 gives the smallest gap and is set near the gap of least
-clock line at 8 fs, and the untrimmed default code is 8.
+range. The tester steps the code up from 0 (smallest gap) and measures
+rejection at fs and loss at 1.5 fs at fs = 100 and 250 MHz in each step.
+It keeps the first code with at least 21 dB of rejection at both fs. That
+code is then checked at 1.32 V, 125 C and at 1.08 V, -40 C. While its
+rejection at fs there is under 19 dB, one code wider is taken if it still
+meets 21 dB of rejection, 3.5 dB of loss and -10 dB of S11 at 1.2 V, 27 C,
+up to three codes past the first. A part with no qualifying code fails
+trim. The untrimmed default code is 8.
 
-The tester first reads the clock line at 8 fs at the antenna port, with no
-tone and fs = 250 MHz, as a spectrum analyser on the port would. It starts
-at code 0 and moves one code at a time toward the lower line until both
-neighbours of the least line have been read. It then measures rejection at
-fs and loss and S11 at 1.5 fs, at fs = 100 and 250 MHz, at those codes in
-order of their line, and keeps the first with at least 21 dB of rejection
-at both fs, at most 3.5 dB of loss and at most -10 dB of S11. That is the
-code of least 8 fs line among the codes that meet the pick by rejection and
-loss. A code that fails is followed by the next line, and when no code read
-for the line qualifies, the other codes follow, nearest first.
-
-The kept code is then checked at 1.32 V, 125 C and at 1.08 V, -40 C. While
-its rejection at fs there is under 19 dB, one code wider is taken if it
-still meets 21 dB of rejection, 3.5 dB of loss and -10 dB of S11 at 1.2 V,
-27 C, up to three codes past the first. A part with no qualifying code
-fails trim. The differential version reads its common-mode 8 fs line, which
-is what reaches the antenna through the balun.
-
-The same procedure runs on the real-number model, so the trim can be
-rehearsed before silicon. The model has no charge injection and cannot
-read the line, so it proposes the code whose mean gap in its phase-path
-runs is nearest -5 ps, the gap of least 8 fs line, and the tester's
-tone-free runs at that code and its two neighbours decide.
+The same procedure runs on the transistor circuit and on the real-number
+model, so the trim can be rehearsed on the model before silicon.
 
 5. Electrical characteristics
 =============================

@@ -974,180 +974,3 @@ that starts near the steady state, and neither is built. The budget
 stands pending as ci_time with three recorded attempts. A machine with
 two cores would need about 225 minutes for this run, past CI's limit of
 120 minutes.
-
-46. Length draws of the gate driver's pMOS
-------------------------------------------
-
-The gap mismatch budget (make gap-budget, cells of commit 10d9e56) gave
-4.67 ps of sigma a gap against the 4 ps of finding R16 of the design
-review. Its largest driver parts were the length draws of minimum-length
-pMOS, which the kit draws once an instance whatever its width or fingers.
-Operating points of single devices at tt show why. A 2 nm draw moves the
-saturation current of a pMOS by 2.5 % at 0.13 um, 1.7 % at 0.15 um, 1.2 %
-at 0.18 um and 0.7 % at 0.25 um, and that of an nMOS by 0.2 to 0.3 % at any
-of these lengths. A longer pMOS needs a wider one for the same drive,
-however, and its larger gate slows the stage before it.
-
-Every figure below comes from hand runs from commit 0679c65 on the
-schematic, except the driver bench, which simulates the extracted core. No
-run draws mismatch. The runs were the following:
-
-* a deck of one path (a NOR stage sized like the pulse shaper's output, the
-  gate driver, the last stage and one switch), which moved each device by a
-  10 mV threshold step, a 2 nm length step and a 1 % width step at tt,
-  ss_cold and ff_hot, and read both gate edges at half the supply,
-* the budget's own sensitivity runs in the whole phase path at tt and code
-  8, for the driver, the last stage and the shaper's output NOR only, with
-  the current factor taken from a 1 % width step,
-* the nominal gaps of the whole phase path at code 8 at tt, ss_cold and
-  ff_hot,
-* the driver bench at the three corners (signoff sim, with the extracted
-  core),
-* make gap-budget on the kept cell.
-
-The trials are listed in the table below. The driver part is the root sum
-of squares of the driver devices' shares in the one-path deck at tt. The
-edge skew is the leading minus the trailing delay from in to the switch
-gate, given as its change from the cell before at tt, ss_cold and ff_hot.
-Trials that were only run at tt show one figure.
-
-==============================  =============  =====================
-Trial                           Driver part,   Edge skew change,
-                                tt (ps)        tt / ss / ff (ps)
-==============================  =============  =====================
-Cell before                     2.92           0 / 0 / 0
-Search from the cell before     2.55           -2.1 / +1.2 / -1.3
-Search from a larger cell       2.26           -0.4 / +14.2 / -9.3
-NAND front, first sizing        2.54           +34.0
-NAND front, skew matched        2.61           +1.6
-Kept cell                       2.51           -4.1 / -3.0 / -1.9
-==============================  =============  =====================
-
-Lengthening every pMOS to 0.18 um at equal current (the bypass pMOS to 0.3
-um), the first trial, made the driver slower by 76 ps on both edges in the
-driver bench at tt, because each heavier gate slowed the stage before it, so
-it was not run further. A coordinate search over the widths and lengths,
-from the cell before, put the NOR pMOS at 0.15 and 0.18 um and the NOR nMOS
-at 0.18 um, and made the second inverter 0.8 times as wide. Started from a
-larger cell, the search reached 2.26 ps with a bypass pMOS of 15.6 by 0.3 um
-and the other pMOS at 0.15 um, but that bypass pMOS made the trailing edge
-track the leading one over the corners, where the cell before lets the skew
-grow at ss_cold and shrink at ff_hot. The driver bench read its gap shift as
--4.1 ps at tt, +7.4 ps at ss_cold and -11.2 ps at ff_hot, too far for the
-code 0 gap of section 33. An inverter and a NAND in front lose the series
-pMOS of the NOR, but the trailing edge then gains 34 ps on the leading one,
-and once resized to the same skew the gain was gone, so the NOR stays.
-
-The one-path deck and the whole phase path disagree by a few picoseconds
-on the skew, so the last candidates were judged on the nominal gaps of the
-whole phase path at code 8. The mean change of the eight gaps from the
-cell before is listed in the table below. A NOR nMOS of 2.1 by 0.18 um in
-place of 2 by 0.13 um moved the gap by -7.7 ps at ss_cold and by -1.3 ps at
-tt, so that device sets the balance between the corners.
-
-==========================================  ======  =======  ======
-NOR pMOS and NOR nMOS (W by L, um)          tt      ss_cold  ff_hot
-==========================================  ======  =======  ======
-4.8 by 0.15, nMOS 2.1 by 0.18               +1.16   +5.47    +0.86
-4 by 0.13, nMOS 2 by 0.13                   +0.17   +5.85    -1.41
-4 by 0.13, nMOS 2.1 by 0.18                 -1.15   -1.81    +0.81
-4.4 by 0.14, nMOS 2.1 by 0.18               -0.80   +0.76    +0.19
-4.8 by 0.15, nMOS 2.3 by 0.2 (kept)         -1.64   -0.02    -0.57
-==========================================  ======  =======  ======
-
-Every row has the bypass pMOS at 6 um by 0.18 um and the second inverter
-at 25.6 um and 12.8 um. The kept sizes are listed in the table below.
-
-========  ==============  ===============  ==============================
-Device    Before (um)     After (um)       Reason
-========  ==============  ===============  ==============================
-xnor_pby  4 by 0.13       6 by 0.18        static gate, so the larger
-                                           gate costs nothing
-xnor_pin  4 by 0.13       4.8 by 0.15      length part down by a third at
-                                           the same drive
-xnor_nin  2 by 0.13       2.3 by 0.2       threshold area, and the gap
-                                           kept over the corners
-xinv2_p   32 by 0.13      25.6 by 0.13     lighter mid, faster first
-                                           inverter
-xinv2_n   16 by 0.13      12.8 by 0.13     ratio kept
-========  ==============  ===============  ==============================
-
-The two inverter pMOS stay at 0.13 um. Each longer trial of them loaded nor
-or mid more than its own draw saved.
-
-The driver bench reads the figures below for the cell before and the kept
-cell (schematic driver, extracted core). Power is that of the driver and
-the last stage of one path at 250 MHz.
-
-==========================  =========  =========  =========  =========  =========  =========
-Figure                      tt before  tt after   ss_cold    ss_cold    ff_hot     ff_hot
-                                                  before     after      before     after
-==========================  =========  =========  =========  =========  =========  =========
-Gate edge, ps               26.97      28.27      35.56      37.20      24.73      25.47
-N·D at 250 MHz              1.045      1.058      1.085      1.097      1.028      1.037
-N·D at 100 MHz              1.024      1.027      1.043      1.046      1.015      1.017
-Switch resistance, ohm      8.91       8.91       12.71      12.71      8.68       8.68
-Capacitance on rf_in, pF    0.598      0.598      0.604      0.604      0.594      0.594
-Power, uW                   176.98     169.28     138.69     133.00     248.46     237.80
-Delay, in rising, ps        145.76     142.77     214.24     199.97     111.73     116.00
-Delay, in falling, ps       178.89     182.54     271.49     262.64     130.66     140.15
-==========================  =========  =========  =========  =========  =========  =========
-
-The bench drives in through 1 kohm, so its delays shift the gap by -6.6,
--5.4 and -5.2 ps at tt, ss_cold and ff_hot, while the whole phase path,
-where the shaper drives in, moves the mean gap by -1.6, 0.0 and -0.6 ps.
-The eight drivers draw 62 uW less at tt.
-
-make gap-budget on the kept cell (run of commit 0679c65 with the cell not
-yet committed, 18.5 CPU minutes) gave the totals below, beside those of
-the cells of 10d9e56. The first two rows are root sums of squares of the
-budget's shares of those devices.
-
-=========================================  ======  =====
-Part                                       Before  After
-=========================================  ======  =====
-Gate driver devices                        2.83    2.34
-Last stage                                 1.53    0.84
-Path devices, both paths                   4.11    3.63
-Counter stage, rising edge                 2.39    2.36
-Counter stage, falling edge                2.03    2.03
-One gap, mean of the eight                 4.67    4.24
-Trim DAC, common to all gaps               2.20    2.22
-=========================================  ======  =====
-
-Part of that fall is not the driver's. The current factor of the 84 um
-pMOS of the last stage is read from a 4 nm width step, which moves its
-current by 0.005 %, and read 1.39 ps before and 0.52 ps now. A 1 % step
-reads 0.02 and 0.03 ps in the two cells. With the last stage at its
-earlier share the mean gap is 4.43 ps. The whole-path rerun with the 1 %
-step agrees. In it the driver fell from 7.22 to 5.19 ps² of variance,
-while the shaper's output NOR, which now sees a larger input, rose from
-1.26 to 1.64 ps² and the last stage from 0.38 to 0.43 ps². On the earlier
-budget that is 4.49 ps. The driver thus brings one gap from 4.67 ps to about
-4.45 ps, and cannot reach 4 ps alone.
-
-Three changes outside the driver would close the rest, by the budget's
-arithmetic and without runs:
-
-* the current factor of wide devices read from a relative width step in
-  the budget, which removes about 1.9 ps² of the last stage's reading and
-  changes no circuit (about 4.2 ps a gap),
-* the minimum-length pMOS of the pulse shaper, whose length parts are
-  1.04 ps (trip inverter), 0.88 ps (first trailing inverter), 0.84 and
-  0.57 ps (output NOR) and 0.59 ps (third trailing inverter), 3.3 ps²
-  together, of which the driver's experience suggests about half can go
-  at 0.15 to 0.18 um with the code 0 gap held (about 1.5 ps²),
-* the counter's q and qb output nMOS (1 um by 0.13 um, threshold parts 1.10
-  and 1.01 ps) at four times the area, with the rest of both output stages
-  scaled so that the q and qb edges stay matched (section 34), which halves
-  their threshold and current-factor parts and takes about 2.2 ps² from the
-  mean of the counter-stage parts.
-
-Together they would bring one gap to about 3.8 ps, and the first and the
-last alone to about 3.95 ps. Splitting a device into
-separately named instances would give each its own length draw and cut the
-simulated part by the square root of their number. The fingers of one
-drawn device do not become independent in silicon, so this was not used.
-
-The planted bypass-gate fault must be redrawn on the resized cell, because
-its patch carries the old lines of the NOR as context.

@@ -600,7 +600,7 @@ proc model::propose {} {
     variable least_line_gap_ps
     set fs $trim::line_fs
     set gaps [dict create]
-    set code $trim::start_code
+    set code $trim::default_code
     while 1 {
         simulate {} [list [list trim $fs $code]]
         dict set gaps $code [expr {1e12 * [dict get $model::mean_gaps [phase_name trim $fs $code]]}]

@@ -21,10 +21,6 @@ namespace eval trim {
     variable loss_max_db    3.5
     variable s11_max_db     -10.0
     variable default_code   8
-
-    # The DAC's code 0 is set near the gap of least 8 fs line at every corner
-    # (Design failures, section 33), so the line read starts there
-    variable start_code     0
     variable line_fs        250e6
     variable line_k         8
     variable offset_hz      6e6
@@ -470,11 +466,10 @@ proc trim::say_step {step} {
         [dict get $step loss_fs100] [dict get $step loss_fs250] [dict get $step s11_fs250] $line]
 }
 
-# The tester starts at the code designed to sit nearest the least line and
-# may step over the whole range
-proc trim::first_code {} {
-    variable start_code
-    list [list $start_code] 0 15
+# The tester starts at the middle code and may step over the whole range
+proc trim::middle_code {} {
+    variable default_code
+    list [list $default_code] 0 15
 }
 
 # The port's 8 fs line in a run with no tone at the trim conditions. It is
@@ -554,7 +549,7 @@ proc trim::drift {code} {
 # transistor runs unless other commands are given. Returns the kept code and
 # the list of steps.
 proc trim::search {{step_command trim::step_at_trim} {drift_command trim::drift}
-                   {line_command trim::line_at_trim} {start_command trim::first_code}} {
+                   {line_command trim::line_at_trim} {start_command trim::middle_code}} {
     variable target_db
     variable loss_max_db
     variable s11_max_db

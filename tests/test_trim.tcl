@@ -8,7 +8,6 @@ source [file join [file dirname [info script]] .. scripts trim.tcl]
 
 set env(SIGNOFF_PROCESS) tt
 set trim::log {}
-set trim::start_code 8
 
 # A made-up part: the 8 fs line is a V with its least at code bottom, and the
 # rejection, loss and S11 of each code come from the tables given
@@ -34,7 +33,7 @@ proc fake_drift {code} {
     expr {[dict exists $drifts $code] ? [dict get $drifts $code] : 22.0}
 }
 
-proc search {{start trim::first_code}} {
+proc search {{start trim::middle_code}} {
     set result [trim::search fake_step fake_drift fake_line $start]
     list [lindex $result 0] [dict get $::part lines] [dict get $::part steps] [dict get $::part drift_runs]
 }
