@@ -974,3 +974,39 @@ that starts near the steady state, and neither is built. The budget
 stands pending as ci_time with three recorded attempts. A machine with
 two cores would need about 225 minutes for this run, past CI's limit of
 120 minutes.
+
+46. A trim by the port's 8 fs line without a flat gap
+-----------------------------------------------------
+
+Architecture section 7.6 asks the trim to read the 8 fs line at the
+antenna port with no tone at 27 C and 1.2 V, and to keep the least-line
+code among those that meet rejection, loss and S11. That trim was built
+with leakage rows at 1.08 V, 125 C and 1.32 V, -40 C, a gate driver with
+shorter length draws (make gap-budget 4.24 ps a gap against 4.67 ps, about
+4.45 ps once a noisy current-factor reading of the last stage is set
+aside) and a centred DAC on an rsil string. All of it is kept on the
+branches port-trim (the trim, the range rows and the driver on this DAC)
+and centred-dac (with the centred DAC), and not on the main line, because
+each moves a met row past its limit.
+
+In a .ci/run of commit 027ac0e on port-trim (both configurations side by
+side, stopped after the trim benches had ended, so it gave no verdict) the
+trim with this DAC kept code 0 at tt, at ss_cold and in every sample, but
+code 3 at ff_hot, whose least line at 1.2 V and 27 C lies
+there. At ff_hot's own 1.32 V and 125 C the worst lines at 250 MHz then
+read -48.4 dBm below 1 GHz and -43.8 dBm above, against -63.6 and
+-59.3 dBm at code 0 (section 33). On centred-dac a hand run of the trim
+bench kept code 7 at ss_cold and read -46.7 and -43.4 dBm at 1.08 V and
+-40 C, against -58.9 and -56.2 dBm. At tt the centred DAC kept code 8 with
+its 8 fs line at -70.7 dBm at 1.2 V and 27 C, against -61.3 dBm at code 0.
+
+The cause is the drift of the gap over supply and temperature. A code
+picked at 27 C and 1.2 V moves at the corner's own conditions, and the
+shaper bench puts every process 7 to 14 ps low at 1.08 V and -40 C against
+the 3 ps of the drift budget. At tt about 10.7 ps of that comes from the
+counter's q to qb skew and the driver's rise less fall, outside the
+shaper. The range rows of port-trim read the worst line at 250 MHz at
+-50.2 dBm (tt), -43.2 dBm (ss_cold) and -49.8 dBm (ff_hot) below 1 GHz,
+all at 1.08 V and 125 C. The main line keeps code 0, which was set where
+each corner's own conditions put it near the least line, until the drift
+is designed out and the trim can take its place.

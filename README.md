@@ -237,7 +237,7 @@ The other targets are listed in the table below.
 | `make leakage-tolerance` | Runs the tone-free leakage runs at tt at a tenth of the reltol beside the signed-off one, and writes the largest line difference to build/leakage_tolerance/results.txt |
 | `make gap-budget`   | Runs the phase path at tt with one device moved at a time and writes each device's share of the handover-gap sigma to doc/gap_budget.rst (about 15 CPU minutes) |
 | `make settle-check` | Runs the phase-path runs of the model benches at the signed-off settle and at 40 ns at tt, ss_cold and ff_hot, and writes the comparison to doc/settle_check.rst (about 38 CPU minutes) |
-| `make yield`        | Trims each of 50 fixed-seed mismatch samples at tt by the production trim, runs the whole circuit at its kept code at fs = 100 and 250 MHz, and writes doc/yield.rst and doc/gap_spread.png from build/yield/records.txt (estimated at about 19 transients and 20 CPU minutes a sample, 2.5 hours on 8 cores; not yet run with the trim) |
+| `make yield`        | Runs the whole circuit in 50 fixed-seed mismatch samples at tt, code 0 and fs = 250 MHz, and writes doc/yield.rst and doc/gap_spread.png from build/yield/records.txt (about 3.5 CPU hours, or 30 minutes on 8 cores) |
 | `make transfer-png` | Runs the model from 0.5 fs to 1.5 fs with the parameters of a model bench run at tt (MODEL_RUN, by default that of the last `make signoff`) and draws doc/transfer.png |
 | `make topology`     | Runs the three candidate switch structures of the differential version at tt and 100 MHz and writes doc/topology.rst (about 16 CPU minutes) |
 | `make s21-png`      | Runs both whole circuits at tt, 100 MHz and code 8 with tones from 0.5 fs to 3 fs and draws doc/s21.png (about 43 CPU minutes) |
