@@ -987,7 +987,8 @@ shorter length draws (make gap-budget 4.24 ps a gap against 4.67 ps, about
 aside) and a centred DAC on an rsil string. All of it is kept on the
 branches port-trim (the trim, the range rows and the driver on this DAC)
 and centred-dac (with the centred DAC), and not on the main line, because
-each moves a met row past its limit.
+the trim and the DAC each move a met row past its limit, and the driver
+has been run in the whole circuit only together with the trim.
 
 In a .ci/run of commit 027ac0e on port-trim (both configurations side by
 side, stopped after the trim benches had ended, so it gave no verdict) the

@@ -432,88 +432,48 @@ proc measure::gap_spread {gaps} {
 # Trim pick rule
 #-------------------------------------------------------------------------------
 
-# A step is a dict with code, rejection_fs100, rejection_fs250, loss_fs100,
-# loss_fs250 and s11_fs250. It holds when the rejection at fs reaches the
-# target at both fs and loss and S11 meet their limits.
-proc measure::step_holds {step target loss_max s11_max} {
-    foreach key {code rejection_fs100 rejection_fs250 loss_fs100 loss_fs250 s11_fs250} {
-        if {![dict exists $step $key] || ![string is double -strict [dict get $step $key]]} {
-            error "measure: trim step lacks a number for $key"
+# Steps are dicts with code, rejection_fs100, rejection_fs250, loss_fs100,
+# loss_fs250 and s11_fs250, in the order the tester stepped them (smallest gap
+# first). The kept code is the first whose rejection at fs is at least the
+# target at both fs, moved wider by up to guard codes while loss and S11 still
+# meet their limits. Returns the kept code, or -1 when no code qualifies.
+proc measure::pick_code {steps target guard loss_max s11_max} {
+    set first -1
+    set position 0
+    foreach step $steps {
+        foreach key {code rejection_fs100 rejection_fs250 loss_fs100 loss_fs250 s11_fs250} {
+            if {![dict exists $step $key] || ![string is double -strict [dict get $step $key]]} {
+                error "measure: trim step $position lacks a number for $key"
+            }
         }
+        if {$first < 0 && [dict get $step rejection_fs100] >= $target
+                && [dict get $step rejection_fs250] >= $target} {
+            set first $position
+        }
+        incr position
     }
+    if {$first < 0} {
+        return -1
+    }
+
+    set kept $first
+    set last [expr {min($first + $guard, [llength $steps] - 1)}]
+    for {set k [expr {$first + 1}]} {$k <= $last} {incr k} {
+        if {![step_holds [lindex $steps $k] $target $loss_max $s11_max]} {
+            break
+        }
+        set kept $k
+    }
+    dict get [lindex $steps $kept] code
+}
+
+# True when a step at the trim conditions reaches the target at both fs and
+# meets the loss and S11 limits
+proc measure::step_holds {step target loss_max s11_max} {
     expr {[dict get $step loss_fs100] <= $loss_max && [dict get $step loss_fs250] <= $loss_max
           && [dict get $step s11_fs250] <= $s11_max
           && [dict get $step rejection_fs100] >= $target
           && [dict get $step rejection_fs250] >= $target}
-}
-
-# Lines is a dict from each code read so far to its 8 fs line in dBm. The
-# next code to read is a neighbour of the least line not yet read, within
-# lowest to highest, or -1 once both neighbours are read or out of range.
-proc measure::next_line_code {lines lowest highest} {
-    set order [line_order $lines]
-    set best [lindex $order 0]
-    foreach code [list [expr {$best - 1}] [expr {$best + 1}]] {
-        if {$code >= $lowest && $code <= $highest && ![dict exists $lines $code]} {
-            return $code
-        }
-    }
-    return -1
-}
-
-# Codes read so far, least line first, and of equal lines the lower code
-proc measure::line_order {lines} {
-    if {[dict size $lines] == 0} {
-        error "measure: no line has been read"
-    }
-    set pairs {}
-    dict for {code dbm} $lines {
-        if {![string is integer -strict $code] || ![string is double -strict $dbm]} {
-            error "measure: line '$dbm' of code '$code' is no number"
-        }
-        lappend pairs [list $code $dbm]
-    }
-    lmap pair [lsort -real -index 1 [lsort -integer -index 0 $pairs]] {lindex $pair 0}
-}
-
-# Gaps is a dict from each code read so far to its mean gap, which grows with
-# the code. Returns {next CODE} for the code to read next, stepping toward the
-# target, or {done CODE} for the code whose gap is nearest the target once it
-# is flanked by read codes or the ends of lowest to highest.
-proc measure::gap_search {gaps target lowest highest} {
-    if {[dict size $gaps] == 0} {
-        error "measure: no gap has been read"
-    }
-    set below {}
-    set above {}
-    dict for {code gap} $gaps {
-        if {![string is integer -strict $code] || ![string is double -strict $gap]} {
-            error "measure: gap '$gap' of code '$code' is no number"
-        }
-        if {$gap <= $target} {
-            lappend below $code
-        } else {
-            lappend above $code
-        }
-    }
-    if {[llength $above] == 0} {
-        set top [tcl::mathfunc::max {*}$below]
-        return [expr {$top >= $highest ? [list done $top] : [list next [expr {$top + 1}]]}]
-    }
-    if {[llength $below] == 0} {
-        set bottom [tcl::mathfunc::min {*}$above]
-        return [expr {$bottom <= $lowest ? [list done $bottom] : [list next [expr {$bottom - 1}]]}]
-    }
-    set low [tcl::mathfunc::max {*}$below]
-    set high [tcl::mathfunc::min {*}$above]
-    if {$high < $low} {
-        error "measure: the gap does not grow with the code between $high and $low"
-    }
-    if {$high - $low > 1} {
-        return [list next [expr {$low + 1}]]
-    }
-    set nearer [expr {$target - [dict get $gaps $low] <= [dict get $gaps $high] - $target ? $low : $high}]
-    list done $nearer
 }
 
 # Guard against drift. The code being kept has been judged at the hot and

@@ -248,9 +248,6 @@ namespace eval model {
     variable phase_settle [dict create \
         100e6   20n \
         250e6   20n]
-
-    # Mean gap of least 8 fs line at the antenna port
-    variable least_line_gap_ps -5.0
 }
 
 proc model::phase_settle_of {fs} {
@@ -433,7 +430,6 @@ proc model::params {core windows fs} {
 namespace eval model {
     variable cores    [dict create]
     variable windows  [dict create]
-    variable mean_gaps [dict create]
     variable compiled {}
     variable printed  {}
 }
@@ -478,7 +474,6 @@ proc model::block_decks {requests} {
 proc model::block_read {requests folders} {
     variable cores
     variable windows
-    variable mean_gaps
     foreach request $requests {
         set conditions [lindex $request 0]
         if {![dict exists $cores $conditions]} {
@@ -500,25 +495,8 @@ proc model::block_read {requests folders} {
                 trim::failed_run $name $figures $options
             }
             dict set windows $name $figures
-            if {[catch {
-                read_mean_gap [dict get $folders $name] $fs [bench::spice_number [phase_settle_of $fs]] \
-                    [trim::vdd $conditions]
-            } gap options]} {
-                trim::failed_run $name $gap $options
-            }
-            dict set mean_gaps $name $gap
         }
     }
-}
-
-# Mean of the eight handover gaps in the period read, in seconds
-proc model::read_mean_gap {folder fs start vdd} {
-    variable paths
-    set data [measure::read_wrdata [file join $folder gates.dat]]
-    set times [bench::column $data time]
-    set gates [lmap k [lseq $paths] {bench::column $data v(xcore.g$k)}]
-    set gaps [measure::handover_gaps $times $gates [expr {0.5 * $vdd}] $start [expr {$start + 1.0 / $fs}]]
-    mean $gaps
 }
 
 # Transistor main runs and block runs in one pool. Returns the transistor
@@ -589,35 +567,8 @@ proc model::trim_step {code} {
         rejection_fs100 [dict get $at100 rejection] rejection_fs250 [dict get $at250 rejection] \
         loss_fs100 [dict get $at100 loss] loss_fs250 [dict get $at250 loss] \
         s11_fs250 [dict get $at250 s11]]
+    trim::say_step $step
     return $step
-}
-
-# The model has no charge injection, so it cannot read the 8 fs line. It
-# proposes the code whose mean gap in the phase-path runs at 250 MHz is
-# nearest the gap of least line, and the transistor runs with no tone at that
-# code and its two neighbours decide.
-proc model::propose {} {
-    variable least_line_gap_ps
-    set fs $trim::line_fs
-    set gaps [dict create]
-    set code $trim::default_code
-    while 1 {
-        simulate {} [list [list trim $fs $code]]
-        dict set gaps $code [expr {1e12 * [dict get $model::mean_gaps [phase_name trim $fs $code]]}]
-        lassign [measure::gap_search $gaps $least_line_gap_ps 0 15] verdict code
-        if {$verdict eq "done"} {
-            break
-        }
-    }
-    set read [lmap {c gap} [lsort -stride 2 -integer -index 0 $gaps] {format "%d at %.2f ps" $c $gap}]
-    trim::say "model: mean gap of code [join $read {, }]; code $code is nearest $least_line_gap_ps ps"
-    set codes {}
-    foreach near [list [expr {$code - 1}] $code [expr {$code + 1}]] {
-        if {$near >= 0 && $near <= 15} {
-            lappend codes $near
-        }
-    }
-    list $codes [lindex $codes 0] [lindex $codes end]
 }
 
 # The model's smallest rejection at fs at the hot and cold conditions
@@ -738,7 +689,7 @@ proc model::agreement {own} {
 
 proc model::model_trim {own} {
     # Production trim on the model
-    lassign [trim::search model::trim_step model::trim_drift trim::line_at_trim model::propose] kept steps
+    lassign [trim::search model::trim_step model::trim_drift] kept steps
     if {$kept < 0} {
         bench::void "the model part fails trim"
     }

@@ -189,7 +189,7 @@ proc settle::model_figures {own} {
 
     # Trim and its guard
     set guarded {}
-    lassign [trim::search model::trim_step settle::drift trim::line_at_trim model::propose] kept steps
+    lassign [trim::search model::trim_step settle::drift] kept steps
     lappend figures [figure kept_code code $kept]
     foreach step $steps {
         set code [dict get $step code]

@@ -2,7 +2,8 @@
 # trim.tcl  Production trim of the notch, as a tester steps it
 #-------------------------------------------------------------------------------
 
-# Usage: tclsh scripts/trim.tcl trim|mixing|yield [--macro single|diff]
+# Usage: tclsh scripts/trim.tcl trim|mixing [--macro single|diff]
+#        tclsh scripts/trim.tcl yield CODE
 #
 # Runs under signoff as a command bench: the corner's models come from
 # SIGNOFF_HEADER and the cells from SIGNOFF_NETLIST. Figures go to standard
@@ -21,8 +22,6 @@ namespace eval trim {
     variable loss_max_db    3.5
     variable s11_max_db     -10.0
     variable default_code   8
-    variable line_fs        250e6
-    variable line_k         8
     variable offset_hz      6e6
     variable blocker_dbm    -10
     variable blocker_corners {tt ss_cold}
@@ -40,23 +39,17 @@ namespace eval trim {
 
     # Named supply and temperature conditions
     variable conditions [dict create \
-        trim        {vdd 1.2    temp 27} \
-        hot         {vdd 1.32   temp 125} \
-        cold        {vdd 1.08   temp -40} \
-        lowv_hot    {vdd 1.08   temp 125} \
-        highv_cold  {vdd 1.32   temp -40}]
-
-    # Range points where the gap drifts most, read for clock leakage
-    variable range_points {lowv_hot highv_cold}
+        trim    {vdd 1.2    temp 27} \
+        hot     {vdd 1.32   temp 125} \
+        cold    {vdd 1.08   temp -40}]
 
     # Settle before the window (Design failures, section 9)
     variable settle [dict create \
         100e6   60n \
         250e6   60n]
 
-    # Figures of every main run and leakage reading so far, by run name
+    # Figures of every main run so far, by run name
     variable results [dict create]
-    variable leakage_results [dict create]
 }
 
 # Decks of each macro. The differential one keeps its pins and figures beside
@@ -329,68 +322,44 @@ proc trim::offset_read {conditions code folders} {
 # Clock leakage at the antenna port
 #-------------------------------------------------------------------------------
 
-# One run with no tone at all for each fs not read before. A receiver's
-# emissions are measured with no signal, so these runs are never shared with
-# a tone run.
-proc trim::leakage_decks {conditions code {frequencies {}}} {
+# One run with no tone at all for each fs. A receiver's emissions are
+# measured with no signal, so these runs are never shared with a tone run.
+proc trim::leakage_decks {conditions code} {
     variable fs_list
     variable leakage_deck
-    variable leakage_results
-    if {$frequencies eq {}} {
-        set frequencies $fs_list
-    }
     set runs {}
-    foreach fs $frequencies {
-        set name [run_name $conditions leakage $fs $code]
-        if {[dict exists $leakage_results $name]} {
-            continue
-        }
+    foreach fs $fs_list {
         set values [dict create fs $fs code $code settle [settle_of $fs] window "{2/fs}"]
-        lappend runs [list $name [deck $conditions $values $leakage_deck]]
+        lappend runs [list [run_name $conditions leakage $fs $code] \
+            [deck $conditions $values $leakage_deck]]
     }
     return $runs
 }
 
-# Every line k fs at the port for each fs, logged when first read, with the
-# worst line of each band
-proc trim::leakage_read {conditions code folders {frequencies {}}} {
+# Every line k fs at the port for each fs, logged, with the worst line of
+# each band
+proc trim::leakage_read {conditions code folders} {
     variable fs_list
-    variable leakage_results
-    if {$frequencies eq {}} {
-        set frequencies $fs_list
-    }
     set readings [dict create]
-    foreach fs $frequencies {
+    foreach fs $fs_list {
         set name [run_name $conditions leakage $fs $code]
-        if {![dict exists $leakage_results $name]} {
-            set folder [dict get $folders $name]
-            if {[catch {
-                bench::analyse_leakage [file join $folder leakage.dat] [list [file join $folder run.log]] \
-                    $fs [bench::spice_number [settle_of $fs]] [bench::window $fs] [vdd $conditions]
-            } reading options]} {
-                failed_run $name $reading $options
-            }
-            foreach {prefix part} [leakage_parts $reading] {
-                say "$prefix at code $code, fs = [expr {int($fs / 1e6)}] MHz, [describe $conditions]:"
-                say "  [bench::leakage_heading]"
-                foreach line [dict get $part lines] {
-                    say "  [bench::leakage_line $line]"
-                }
-            }
-            dict set leakage_results $name $reading
+        set folder [dict get $folders $name]
+        if {[catch {
+            bench::analyse_leakage [file join $folder leakage.dat] [list [file join $folder run.log]] \
+                $fs [bench::spice_number [settle_of $fs]] [bench::window $fs] [vdd $conditions]
+        } reading options]} {
+            failed_run $name $reading $options
         }
-        dict set readings $fs [dict get $leakage_results $name]
+        foreach {prefix part} [leakage_parts $reading] {
+            say "$prefix at code $code, fs = [expr {int($fs / 1e6)}] MHz, [describe $conditions]:"
+            say "  [bench::leakage_heading]"
+            foreach line [dict get $part lines] {
+                say "  [bench::leakage_line $line]"
+            }
+        }
+        dict set readings $fs $reading
     }
     return $readings
-}
-
-proc trim::leakage_runs {conditions code {frequencies {}}} {
-    set runs [leakage_decks $conditions $code $frequencies]
-    set folders [dict create]
-    if {[llength $runs] > 0} {
-        set folders [simulate $runs]
-    }
-    leakage_read $conditions $code $folders $frequencies
 }
 
 # Figures of the worst line against each limit, for each fs
@@ -453,48 +422,14 @@ proc trim::step_at_trim {code} {
         image_fs100 [expr {max([dict get $at100 image_low], [dict get $at100 image_high])}] \
         image_fs250 [expr {max([dict get $at250 image_low], [dict get $at250 image_high])}] \
         gaps_fs250 [dict get $at250 gaps]]
+    say_step $step
     return $step
 }
 
 proc trim::say_step {step} {
-    set line "not read"
-    if {[dict exists $step line_dbm]} {
-        set line [format %.2f [dict get $step line_dbm]]
-    }
-    say [format "%-5d %10.2f %10.2f %9.2f %9.2f %10.2f %10s" [dict get $step code] \
+    say [format "%-5d %10.2f %10.2f %9.2f %9.2f %10.2f" [dict get $step code] \
         [dict get $step rejection_fs100] [dict get $step rejection_fs250] \
-        [dict get $step loss_fs100] [dict get $step loss_fs250] [dict get $step s11_fs250] $line]
-}
-
-# The tester starts at the middle code and may step over the whole range
-proc trim::middle_code {} {
-    variable default_code
-    list [list $default_code] 0 15
-}
-
-# The port's 8 fs line in a run with no tone at the trim conditions. It is
-# read at fs = 250 MHz, where a gap is the largest part of the period. The
-# differential port is read on its common mode, which reaches the antenna
-# through the balun.
-proc trim::line_at_trim {code} {
-    variable line_fs
-    variable line_k
-    set reading [dict get [leakage_runs trim $code [list $line_fs]] $line_fs]
-    if {[dict exists $reading common]} {
-        set reading [dict get $reading common]
-    }
-    set dbm [line_of $reading $line_k]
-    say [format "code %d: %d fs line %.2f dBm at %d MHz" $code $line_k $dbm [expr {int($line_fs / 1e6)}]]
-    return $dbm
-}
-
-proc trim::line_of {reading k} {
-    foreach line [dict get $reading lines] {
-        if {[dict get $line k] == $k} {
-            return [dict get $line dbm]
-        }
-    }
-    error "trim: the leakage run read no line at $k fs"
+        [dict get $step loss_fs100] [dict get $step loss_fs250] [dict get $step s11_fs250]]
 }
 
 # A code at the hot and cold conditions. Returns its smallest rejection at fs.
@@ -528,28 +463,18 @@ proc trim::drift {code} {
     return $worst
 }
 
-# The tester reads the port's 8 fs line with no tone, from the start code
-# toward the least line until both its neighbours are read, and then runs
-# rejection, loss and S11 at the codes in order of their line. The first that
-# holds the target at both fs and loss and S11 at the trim conditions is the
-# least-line code among those that do, so codes further along are not run.
-# Should none of the codes read for the line hold, the others follow, nearest
-# the least line first.
-#
-# The guard then judges that code at the hot and cold conditions on the
-# part's own process and mismatch. While its rejection at fs there is under
-# the specification plus the margin, one code wider is taken, provided it
-# holds at the trim conditions, up to guard_most codes past the first. The
-# rule is the same at every corner and for every mismatch sample.
-#
-# A step runs a code at the trim conditions and returns its figures, a drift
-# returns the code's smallest rejection at fs at the hot and cold conditions,
-# a line returns its 8 fs line in dBm, and a start returns the codes to read
-# first with the lowest and highest code the line read may reach. All are
-# transistor runs unless other commands are given. Returns the kept code and
-# the list of steps.
-proc trim::search {{step_command trim::step_at_trim} {drift_command trim::drift}
-                   {line_command trim::line_at_trim} {start_command trim::middle_code}} {
+# The tester steps up from the smallest gap at the trim conditions, and the
+# first code with the target at both fs is then widened against drift by the
+# rule below, which is the same at every corner and for every mismatch sample.
+# The code is judged at the hot and cold conditions on the part's own process
+# and mismatch. While its rejection at fs there is under the specification
+# plus the margin, one code wider is taken, provided it meets the target, loss
+# and S11 at the trim conditions, up to guard_most codes past the first.
+# A step runs the code at the trim conditions and returns its figures, and a
+# drift returns the code's smallest rejection at fs at the hot and cold
+# conditions; both are transistor runs unless other commands are given.
+# Returns the kept code and the list of steps.
+proc trim::search {{step_command trim::step_at_trim} {drift_command trim::drift}} {
     variable target_db
     variable loss_max_db
     variable s11_max_db
@@ -559,48 +484,22 @@ proc trim::search {{step_command trim::step_at_trim} {drift_command trim::drift}
 
     set floor [expr {$floor_db + $margin_db}]
     say "trim at [describe trim], process [env SIGNOFF_PROCESS]"
-    lassign [{*}$start_command] first_codes lowest highest
-    set lines [dict create]
-    foreach code $first_codes {
-        dict set lines $code [{*}$line_command $code]
-    }
-    while {[set code [measure::next_line_code $lines $lowest $highest]] >= 0} {
-        dict set lines $code [{*}$line_command $code]
-    }
-    set order [measure::line_order $lines]
-    set least [lindex $order 0]
-    say "codes in order of the 8 fs line: [join $order {, }]"
-
-    set others {}
-    for {set code 0} {$code < 16} {incr code} {
-        if {![dict exists $lines $code]} {
-            lappend others [list $code [expr {abs($code - $least)}]]
-        }
-    }
-    say [format "%-5s %10s %10s %9s %9s %10s %10s" code rej100_dB rej250_dB loss100 loss250 s11_250 line_dBm]
+    say [format "%-5s %10s %10s %9s %9s %10s" code rej100_dB rej250_dB loss100 loss250 s11_250]
     set steps {}
     set first -1
-    foreach code [concat $order [lmap pair [lsort -integer -index 1 $others] {lindex $pair 0}]] {
-        set step [{*}$step_command $code]
-        if {[dict exists $lines $code]} {
-            dict set step line_dbm [dict get $lines $code]
-        }
-        say_step $step
-        lappend steps $step
-        if {[measure::step_holds $step $target_db $loss_max_db $s11_max_db]} {
-            set first $code
-            break
-        }
+    for {set code 0} {$code < 16 && $first < 0} {incr code} {
+        lappend steps [{*}$step_command $code]
+        set first [measure::pick_code $steps $target_db 0 $loss_max_db $s11_max_db]
     }
     if {$first < 0} {
-        say "no code reaches $target_db dB at both fs with loss and S11 in limits: the part fails trim"
+        say "no code reaches $target_db dB at both fs: the part fails trim"
         return [list -1 $steps]
     }
 
     say "guard rule: judge the code at [describe hot] and [describe cold]; while its\
         rejection at fs there is under $floor dB ($floor_db dB and $margin_db dB of margin),\
         take one code wider if it meets $target_db dB, $loss_max_db dB of loss and $s11_max_db dB\
-        of S11 at [describe trim], at most $guard_most codes past the least-line code $first\
+        of S11 at [describe trim], at most $guard_most codes past the first passing code $first\
         (one rule for every corner and mismatch sample)"
     set kept $first
     for {set extra 0} {1} {incr extra} {
@@ -618,22 +517,15 @@ proc trim::search {{step_command trim::step_at_trim} {drift_command trim::drift}
             say "guard: no code is wider than $kept"
             break
         }
-        set step [step_of $steps $wider]
-        if {$step eq {}} {
-            set step [{*}$step_command $wider]
-            if {[dict exists $lines $wider]} {
-                dict set step line_dbm [dict get $lines $wider]
-            }
-            say_step $step
-            lappend steps $step
-        }
+        set step [{*}$step_command $wider]
+        lappend steps $step
         if {![measure::step_holds $step $target_db $loss_max_db $s11_max_db]} {
             say "guard: code $wider misses the target, loss or S11 at [describe trim], so code $kept stays"
             break
         }
         set kept $wider
     }
-    say "kept code $kept, [expr {$kept - $first}] past the least-line code $first"
+    say "kept code $kept, [expr {$kept - $first}] past the first passing code $first"
     list $kept $steps
 }
 
@@ -656,7 +548,6 @@ proc trim::judge {kept} {
     variable fs_list
     variable blocker_dbm
     variable macro
-    variable range_points
 
     set conditions [own_name]
     say "judged at [describe own]"
@@ -670,17 +561,10 @@ proc trim::judge {kept} {
     }
     set runs [concat [main_decks $requests] [offset_decks $conditions $kept] \
                      [leakage_decks $conditions $kept]]
-    foreach point $range_points {
-        lappend runs {*}[leakage_decks $point $kept]
-    }
     set folders [simulate $runs]
     main_read $requests $folders
     set offsets [offset_read $conditions $kept $folders]
     set leakage [leakage_read $conditions $kept $folders]
-    set range [dict create]
-    foreach point $range_points {
-        dict set range $point [leakage_read $point $kept $folders]
-    }
 
     foreach fs $fs_list {
         set tag fs[expr {int($fs / 1e6)}]
@@ -708,37 +592,7 @@ proc trim::judge {kept} {
         }
     }
     print_leakage $leakage
-    print_range_leakage $range
     puts "code = $kept"
-}
-
-# The worst line of each band over the range points, for each fs
-proc trim::print_range_leakage {range} {
-    variable fs_list
-    foreach fs $fs_list {
-        set tag fs[expr {int($fs / 1e6)}]
-        set parts [dict create]
-        dict for {point readings} $range {
-            foreach {prefix reading} [leakage_parts [dict get $readings $fs]] {
-                foreach band {low high} {
-                    set line [dict get $reading $band]
-                    dict set line point $point
-                    set key ${prefix}_$band
-                    if {![dict exists $parts $key]
-                            || [dict get $line margin] < [dict get $parts $key margin]} {
-                        dict set parts $key $line
-                    }
-                }
-            }
-        }
-        dict for {key line} $parts {
-            say [format "%s: worst %s line over the range is %d fs at %.2f dBm at %s, margin %.2f dB" \
-                $tag [string map {leakage_ "" leakage "" _ " "} $key] [dict get $line k] [dict get $line dbm] \
-                [describe [dict get $line point]] [dict get $line margin]]
-            puts [format "range_%s_%s_dbm = %.3f" $key $tag [dict get $line dbm]]
-            puts [format "range_%s_%s_line = %d" $key $tag [dict get $line k]]
-        }
-    }
 }
 
 # The typical part's kept code at the hot and cold conditions. The guard has
@@ -772,7 +626,7 @@ proc trim::mixing {kept steps} {
 
     # Figures go out only once every run has been read
     set conditions [own_name]
-    set leakage [leakage_runs $conditions $kept]
+    set leakage [leakage_read $conditions $kept [simulate [leakage_decks $conditions $kept]]]
     puts [format "product_dbc = %.3f" $product]
     if {$macro eq "diff"} {
         set spread [measure::gap_spread [dict get $step gaps_fs250]]
@@ -815,30 +669,32 @@ proc trim::yield_figure {name value} {
     flush $figures
 }
 
-# One mismatch sample at the corner's own supply and temperature: the
-# production trim, then the notch pair and the tone-free run at the kept code
-# at both fs
-proc trim::yield_sample {} {
+# One mismatch sample at one code, fs = 250 MHz, at the corner's own supply
+# and temperature: the notch pair and the tone-free run, with no trim search
+proc trim::yield_sample {code} {
     variable fs_list
     variable figures
 
+    if {![string is integer -strict $code] || $code < 0 || $code > 15} {
+        error "trim: the code must be 0 to 15, not '$code'"
+    }
     set figures [open [file join [env SIGNOFF_DIR] figures.txt] w]
     yield_figure seed [sample_seed]
+    yield_figure code $code
+
+    set fs 250e6
+    set fs_list [list $fs]
     set conditions [own_name]
-    say "yield sample, [describe own]"
+    say "yield sample at code $code, fs = 250 MHz, [describe own]"
 
     if {[catch {
-        lassign [search] kept steps
-        if {$kept < 0} {
-            bench::void "the part fails trim"
-        }
-        set requests [lmap fs $fs_list {list $conditions step $fs $kept -20}]
-        set folders [simulate [concat [main_decks $requests] [leakage_decks $conditions $kept]]]
-        set mains [main_read $requests $folders]
-        set leakage [leakage_read $conditions $kept $folders]
+        set requests [list [list $conditions step $fs $code -20]]
+        set folders [simulate [concat [main_decks $requests] [leakage_decks $conditions $code]]]
+        set main [dict get [main_read $requests $folders] [run_name $conditions step $fs $code]]
+        set leakage [dict get [leakage_read $conditions $code $folders] $fs]
     } message options]} {
         if {[bench::is_void $options]} {
-            foreach name [list code {*}[figure_names yield]] {
+            foreach name [figure_names yield] {
                 puts $figures "$name = failed"
             }
         }
@@ -846,35 +702,25 @@ proc trim::yield_sample {} {
         return -options $options $message
     }
 
-    yield_figure code $kept
-    foreach fs $fs_list {
-        set tag fs[expr {int($fs / 1e6)}]
-        set main [dict get $mains [run_name $conditions step $fs $kept]]
-        yield_figure rejection_${tag}_db [format %.3f [dict get $main rejection]]
-        yield_figure loss_${tag}_db      [format %.3f [dict get $main loss]]
-        if {$fs == 250e6} {
-            yield_figure s11_${tag}_db    [format %.3f [dict get $main s11]]
-            yield_figure supply_power_mw  [format %.4f [dict get $main power_mw]]
-            set gaps [dict get $main gaps]
-        }
-    }
-
+    set gaps [dict get $main gaps]
     set spread [measure::gap_spread $gaps]
-    say "handover gaps 0-1 to 7-0 at 250 MHz, ps: [join [lmap gap $gaps {format %.2f [expr {1e12 * $gap}]}] { }]"
+    say "handover gaps 0-1 to 7-0, ps: [join [lmap gap $gaps {format %.2f [expr {1e12 * $gap}]}] { }]"
+
+    yield_figure rejection_fs250_db [format %.3f [dict get $main rejection]]
+    yield_figure loss_fs250_db      [format %.3f [dict get $main loss]]
+    yield_figure s11_fs250_db       [format %.3f [dict get $main s11]]
+    yield_figure supply_power_mw    [format %.4f [dict get $main power_mw]]
     foreach name [handover_names] gap $gaps {
         yield_figure $name [format %.2f [expr {1e12 * $gap}]]
     }
     yield_figure gap_min_ps    [format %.2f [expr {1e12 * [dict get $spread min]}]]
     yield_figure gap_max_ps    [format %.2f [expr {1e12 * [dict get $spread max]}]]
     yield_figure gap_spread_ps [format %.2f [expr {1e12 * [dict get $spread spread]}]]
-    foreach fs $fs_list {
-        set tag fs[expr {int($fs / 1e6)}]
-        foreach band {low high} {
-            set line [dict get [dict get $leakage $fs] $band]
-            yield_figure leakage_${band}_${tag}_dbm       [format %.3f [dict get $line dbm]]
-            yield_figure leakage_${band}_${tag}_margin_db [format %.3f [dict get $line margin]]
-            yield_figure leakage_${band}_${tag}_line      [dict get $line k]
-        }
+    foreach band {low high} {
+        set line [dict get $leakage $band]
+        yield_figure leakage_${band}_fs250_dbm       [format %.3f [dict get $line dbm]]
+        yield_figure leakage_${band}_fs250_margin_db [format %.3f [dict get $line margin]]
+        yield_figure leakage_${band}_fs250_line      [dict get $line k]
     }
     close $figures
 }
@@ -891,14 +737,11 @@ proc trim::figure_names {mode} {
         return [list {*}$names {*}[leakage_names] code]
     }
     if {$mode eq "yield"} {
-        set names {rejection_fs100_db loss_fs100_db rejection_fs250_db loss_fs250_db s11_fs250_db
-                   supply_power_mw}
+        set names {rejection_fs250_db loss_fs250_db s11_fs250_db supply_power_mw}
         lappend names {*}[handover_names] gap_min_ps gap_max_ps gap_spread_ps
-        foreach tag {fs100 fs250} {
-            foreach band {low high} {
-                lappend names leakage_${band}_${tag}_dbm leakage_${band}_${tag}_margin_db \
-                    leakage_${band}_${tag}_line
-            }
+        foreach band {low high} {
+            lappend names leakage_${band}_fs250_dbm leakage_${band}_fs250_margin_db \
+                leakage_${band}_fs250_line
         }
         return $names
     }
@@ -915,15 +758,7 @@ proc trim::figure_names {mode} {
             lappend names blocker_rejection_${tag}_db
         }
     }
-    lappend names {*}[leakage_names]
-    foreach tag {fs100 fs250} {
-        foreach prefix [expr {$macro eq "diff" ? {leakage leakage_common} : {leakage}}] {
-            foreach band {low high} {
-                lappend names range_${prefix}_${band}_${tag}_dbm range_${prefix}_${band}_${tag}_line
-            }
-        }
-    }
-    lappend names code
+    lappend names {*}[leakage_names] code
     if {[guard_corner]} {
         foreach name {hot cold} {
             lappend names guard_${name}_rejection_fs100_db guard_${name}_rejection_fs250_db \
@@ -945,7 +780,7 @@ proc trim::guard_corner {} {
     expr {[info exists ::env(SIGNOFF_CORNER)] && $::env(SIGNOFF_CORNER) eq "tt"}
 }
 
-proc trim::main {mode} {
+proc trim::main {mode {code {}}} {
     variable log
     variable jobs_at_once
     if {$mode ni {trim mixing yield}} {
@@ -960,7 +795,7 @@ proc trim::main {mode} {
     say "corner [env SIGNOFF_CORNER], seed $seed, $jobs_at_once runs at once"
 
     if {$mode eq "yield"} {
-        yield_sample
+        yield_sample $code
         close $log
         set log {}
         return

@@ -2,7 +2,7 @@
 # yield.tcl  Mismatch yield run, its records and datasheet
 #-------------------------------------------------------------------------------
 
-# Usage: tclsh scripts/yield.tcl run SAMPLES JOBS
+# Usage: tclsh scripts/yield.tcl run SAMPLES JOBS CODE
 #        tclsh scripts/yield.tcl report
 #
 # Sourced from another script, the file only defines the procedures.
@@ -24,13 +24,10 @@ namespace eval yield {
 
     # Rows held by the run: label, figure, sense, limit, unit
     variable rows {
-        {{Rejection at fs, 100 MHz}        rejection_fs100_db      min   18  dB}
-        {{Rejection at fs, 250 MHz}        rejection_fs250_db      min   18  dB}
-        {{Gap spread, 250 MHz}             gap_spread_ps           max   22  ps}
-        {{Worst line, k up to 9, 100 MHz}  leakage_low_fs100_dbm   max  -57  dBm}
-        {{Worst line, k from 10, 100 MHz}  leakage_high_fs100_dbm  max  -47  dBm}
-        {{Worst line, k up to 9, 250 MHz}  leakage_low_fs250_dbm   max  -57  dBm}
-        {{Worst line, k from 10, 250 MHz}  leakage_high_fs250_dbm  max  -47  dBm}
+        {{Rejection at fs}        rejection_fs250_db      min   18  dB}
+        {{Gap spread}             gap_spread_ps           max   22  ps}
+        {{Worst line, k up to 9}  leakage_low_fs250_dbm   max  -57  dBm}
+        {{Worst line, k from 10}  leakage_high_fs250_dbm  max  -47  dBm}
     }
 
     # Bins of the gap spread chart, in ps
@@ -48,9 +45,12 @@ proc yield::figure_names {} {
 
 # Lines of "name = value", each name once. Values stay as printed.
 proc yield::parse_figures {path} {
+    if {![file exists $path]} {
+        error "yield: $path is missing"
+    }
     set figures [dict create]
     set number 0
-    foreach line [split [bench::read_file $path "yield: $path is missing"] \n] {
+    foreach line [split [bench::read_file $path] \n] {
         incr number
         if {[string trim $line] eq ""} {
             continue
@@ -152,15 +152,20 @@ proc yield::write_records {path run samples} {
         lappend lines [list sample seed [dict get $sample seed] status [dict get $sample status] \
             reason [dict get $sample reason] {*}[dict get $sample figures]]
     }
-    bench::write_file $path "[join $lines \n]\n"
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
 }
 
 proc yield::read_records {path} {
+    if {![file exists $path]} {
+        error "yield: $path is missing"
+    }
     set run {}
     set samples {}
     set seeds {}
     set number 0
-    foreach line [split [bench::read_file $path "yield: $path is missing"] \n] {
+    foreach line [split [bench::read_file $path] \n] {
         incr number
         if {[string trim $line] eq "" || [string match "#*" $line]} {
             continue
@@ -174,7 +179,7 @@ proc yield::read_records {path} {
                 if {$run ne {}} {
                     error "yield: $path has a second run line at line $number"
                 }
-                foreach key {commit date command samples wall_s cpu_s signoff_exit folder} {
+                foreach key {commit date command samples code wall_s cpu_s signoff_exit folder} {
                     if {![dict exists $fields $key]} {
                         error "yield: the run line of $path has no $key"
                     }
@@ -356,7 +361,7 @@ proc yield::histogram {values low width bins} {
 #-------------------------------------------------------------------------------
 
 # Histogram outline of the gap spread with the limit
-proc yield::draw_chart {png samples} {
+proc yield::draw_chart {png samples code} {
     variable bin_ps
     variable rows
     set limit [lindex [lsearch -inline -index 1 $rows gap_spread_ps] 3]
@@ -379,7 +384,7 @@ proc yield::draw_chart {png samples} {
     set step [expr {max(1, int(ceil($top / 8.0)))}]
     set top [expr {$step * int(ceil($top / double($step)))}]
 
-    plot::chart $png [dict create title "Gap spread at tt after trim, fs = 250 MHz, [llength $values] samples (extracted core)" \
+    plot::chart $png [dict create title "Gap spread at tt, code $code, fs = 250 MHz, [llength $values] samples (extracted core)" \
         xlabel {Spread of the eight handover gaps (ps)} ylabel {Samples} \
         x [list 0 $high [expr {$high > 40 ? 4 : 2}]] y [list 0 $top $step] legend top_right] \
         [list [dict create label samples points $points style line] \
@@ -390,6 +395,29 @@ proc yield::draw_chart {png samples} {
 #-------------------------------------------------------------------------------
 # Document
 #-------------------------------------------------------------------------------
+
+# A simple reStructuredText table
+proc yield::table {headings lines} {
+    set widths [lmap heading $headings {string length $heading}]
+    foreach line $lines {
+        set column 0
+        foreach cell $line {
+            lset widths $column [expr {max([lindex $widths $column], [string length $cell])}]
+            incr column
+        }
+    }
+    set rule [join [lmap width $widths {string repeat = $width}] "  "]
+    set text [list $rule [format_row $headings $widths] $rule]
+    foreach line $lines {
+        lappend text [format_row $line $widths]
+    }
+    lappend text $rule
+    join $text \n
+}
+
+proc yield::format_row {cells widths} {
+    string trimright [join [lmap cell $cells width $widths {format %-*s $width $cell}] "  "]
+}
 
 proc yield::limit_text {sense limit unit} {
     expr {$sense eq "min" ? "at least $limit $unit" : "at most $limit $unit"}
@@ -404,6 +432,7 @@ proc yield::render {run samples png} {
     set count [llength $samples]
     set read [llength [read_ok $samples]]
     set failed [with_status $samples failed]
+    set code [dict get $run code]
     set seeds [lmap sample $samples {dict get $sample seed}]
 
     set text {}
@@ -415,12 +444,12 @@ proc yield::render {run samples png} {
     lappend text "1. Run" "======" ""
     lappend text [wrap "The whole circuit was simulated in $count fixed-seed mismatch samples at tt\
         (1.2 V, 27 C), with the core from Magic's extraction of its layout and every other block\
-        from its schematic. Each sample is trimmed by the production trim of the datasheet,\
-        section 4.2, on its own transistors at 1.2 V and 27 C, guard included. At its kept\
-        code it is then run at fs = 100 and 250 MHz once as the notch pair (a -20 dBm tone at fs\
-        at 0 and 180 degrees beside a -20 dBm tone at 1.5 fs) and once with no tone, which gives\
-        the clock lines at the antenna port. The handover gaps are read at 250 MHz, where they\
-        bind. The other corners, the offset tone and the blocker were not run."] ""
+        from its schematic. Each sample holds trim code $code and fs = 250 MHz. It is run once as\
+        the notch pair (a -20 dBm tone at fs at 0 and 180 degrees beside a -20 dBm tone at 1.5 fs)\
+        and once with no tone, which gives the clock lines at the antenna port. fs = 250 MHz alone\
+        is used because it is the fs at which the handover gaps and the leakage lines bind.\
+        No trim search is run. [code_sentence $code] The other corners, fs = 100 MHz, the offset\
+        tone and the blocker were not run."] ""
     lappend text [wrap "The samples carry the seeds [seed_range $seeds], which signoff gives them\
         through SIGNOFF_SEED and the .option seed line of each sample's header. Sign-off's five\
         mismatch samples carry seeds 1 to 5 as well, so at the same commit they are the same\
@@ -428,7 +457,7 @@ proc yield::render {run samples png} {
         made every figure of this document is listed in the table below. signoff sim exits with status 1\
         when a row is missed in any sample, so its status is recorded and not acted on. A\
         sample counts as failed only when its own run failed or could not be read."] ""
-    lappend text [bench::table {Item Value} [list \
+    lappend text [table {Item Value} [list \
         [list Commit [commit_text [dict get $run commit]]] \
         [list Date [dict get $run date]] \
         [list Command "``[dict get $run command]``"] \
@@ -461,7 +490,7 @@ proc yield::render {run samples png} {
         lappend lines [list $label [fixed [dict get $stats mean] 2] [fixed [dict get $stats sigma] 2] \
             [fixed [dict get $stats min] 2] [fixed [dict get $stats max] 2] $where $unit]
     }
-    lappend text [bench::table {Figure Mean Sigma Min Max Worst Unit} $lines] ""
+    lappend text [table {Figure Mean Sigma Min Max Worst Unit} $lines] ""
 
     # Misses
     lappend text "3. Samples that miss" "====================" ""
@@ -476,7 +505,7 @@ proc yield::render {run samples png} {
         lappend lines [list $label [limit_text $sense $limit $unit] [dict get $miss missed] \
             [dict get $miss failed] "[dict get $miss total] of $count"]
     }
-    lappend text [bench::table {Row Limit {Missed by figure} Failed {Misses}} $lines] ""
+    lappend text [table {Row Limit {Missed by figure} Failed {Misses}} $lines] ""
 
     # One gap
     lappend text "4. Handover gap" "===============" ""
@@ -486,10 +515,9 @@ proc yield::render {run samples png} {
         lappend text [wrap "The mean and sigma of one handover gap over the\
             [dict get $gaps count] gaps of the samples read are listed in the table below. The\
             sigma about each sample's own mean leaves out what moves all eight gaps of a sample\
-            together. That common part adds no spread, and the trim takes it out of the mean gap,\
-            which the clock lines at 8 fs and its multiples follow, to within a step of the\
-            DAC."] ""
-        lappend text [bench::table {Figure Value Unit} [list \
+            together. That common part adds no spread, but every sample keeps code 0, so it stays\
+            in the mean gap, which the clock lines at 8 fs and its multiples follow."] ""
+        lappend text [table {Figure Value Unit} [list \
             [list {Mean gap} [fixed [dict get $gaps mean] 2] ps] \
             [list {Sigma over every gap} [fixed [dict get $gaps sigma] 2] ps] \
             [list {Sigma about each sample's mean} [fixed [dict get $gaps within] 2] ps]]] ""
@@ -505,29 +533,27 @@ proc yield::render {run samples png} {
     } else {
         lappend text [wrap "The samples that failed or could not be read are listed in the table\
             below with their reason."] ""
-        lappend text [bench::table {Seed Reason} [lmap sample $failed {
+        lappend text [table {Seed Reason} [lmap sample $failed {
             list [dict get $sample seed] [dict get $sample reason]}]] ""
     }
 
     # Every sample
     lappend text "6. Samples" "==========" ""
     lappend text [wrap "The figures of every sample that was read are listed in the table below.\
-        Code is the kept trim code, rejection is at fs, loss and S11 at 1.5 fs, both at\
-        250 MHz, and k is the line of each band's worst clock line at 250 MHz. The worst line\
-        below 1 GHz at 100 MHz is given last."] ""
+        Rejection is at fs, loss and S11 at 1.5 fs, and k is the line of each band's worst\
+        clock line."] ""
     set lines {}
     foreach sample [read_ok $samples] {
         set figures [dict get $sample figures]
-        lappend lines [list [dict get $sample seed] [expr {int([dict get $figures code])}] \
+        lappend lines [list [dict get $sample seed] \
             [fixed [dict get $figures rejection_fs250_db] 2] [fixed [dict get $figures loss_fs250_db] 2] \
             [fixed [dict get $figures s11_fs250_db] 2] [fixed [dict get $figures supply_power_mw] 2] \
             [fixed [dict get $figures gap_min_ps] 1] [fixed [dict get $figures gap_spread_ps] 1] \
             [fixed [dict get $figures leakage_low_fs250_dbm] 1] [expr {int([dict get $figures leakage_low_fs250_line])}] \
-            [fixed [dict get $figures leakage_high_fs250_dbm] 1] [expr {int([dict get $figures leakage_high_fs250_line])}] \
-            [fixed [dict get $figures leakage_low_fs100_dbm] 1]]
+            [fixed [dict get $figures leakage_high_fs250_dbm] 1] [expr {int([dict get $figures leakage_high_fs250_line])}]]
     }
-    lappend text [bench::table {Seed Code {Rej., dB} {Loss, dB} {S11, dB} {Power, mW} {Gap min, ps}
-        {Spread, ps} {Low line, dBm} k {High line, dBm} k {100 MHz low, dBm}} $lines]
+    lappend text [table {Seed {Rej., dB} {Loss, dB} {S11, dB} {Power, mW} {Gap min, ps}
+        {Spread, ps} {Low line, dBm} k {High line, dBm} k} $lines]
     join $text \n
 }
 
@@ -536,6 +562,15 @@ proc yield::commit_text {commit} {
         return "[string range $commit 0 end-6], with changes not committed"
     }
     return $commit
+}
+
+proc yield::code_sentence {code} {
+    if {$code == 0} {
+        return "Code 0 is the code that the production trim keeps at tt and in all five\
+            mismatch samples of the CI run of commit 85c8c26."
+    }
+    return "Code $code is not the code 0 that the production trim keeps at tt in the CI run of\
+        commit 85c8c26."
 }
 
 proc yield::sample_of {samples seed} {
@@ -559,16 +594,38 @@ proc yield::seed_range {seeds} {
 
 # Paragraph filled to 76 columns
 proc yield::wrap {text} {
-    bench::fill $text 76
+    set lines {}
+    set line {}
+    foreach word [regexp -all -inline {\S+} $text] {
+        if {$line ne {} && [string length "$line $word"] > 76} {
+            lappend lines $line
+            set line $word
+        } elseif {$line eq {}} {
+            set line $word
+        } else {
+            append line " $word"
+        }
+    }
+    if {$line ne {}} {
+        lappend lines $line
+    }
+    join $lines \n
 }
 
 #-------------------------------------------------------------------------------
 # Run
 #-------------------------------------------------------------------------------
 
+proc yield::commit {} {
+    if {[catch {exec git -C $::root describe --always --dirty --abbrev=7} commit]} {
+        error "yield: no commit: $commit"
+    }
+    return $commit
+}
+
 # signoff sim under /usr/bin/time, whose exit status is kept and not acted on:
 # a sample that fails is read as failed from its folder
-proc yield::simulate {samples jobs} {
+proc yield::simulate {samples jobs code} {
     variable config
     variable folder
     cd $::root
@@ -577,7 +634,8 @@ proc yield::simulate {samples jobs} {
     set times [file join $folder time.txt]
     file mkdir $folder
     file delete $times
-    set command [list signoff sim $config yield --samples $samples -j $jobs --out $out]
+    set command [list signoff sim $config yield --samples $samples -j $jobs --out $out \
+        -D yield_code=$code]
 
     # One ngspice at a time in each sample, whatever the caller's setting
     unset -nocomplain ::env(DANTRAP_JOBS)
@@ -602,17 +660,20 @@ proc yield::simulate {samples jobs} {
         signoff_exit $status folder $out
 }
 
-proc yield::run {samples jobs} {
+proc yield::run {samples jobs code} {
     variable records
     foreach {name value least} [list samples $samples 2 jobs $jobs 1] {
         if {![string is integer -strict $value] || $value < $least} {
             error "yield: $name must be a whole number of at least $least, not '$value'"
         }
     }
-    set commit [bench::commit yield]
+    if {![string is integer -strict $code] || $code < 0 || $code > 15} {
+        error "yield: the code must be 0 to 15, not '$code'"
+    }
+    set commit [commit]
     set date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
-    set run [simulate $samples $jobs]
-    set run [dict merge [dict create commit $commit date $date samples $samples] $run]
+    set run [simulate $samples $jobs $code]
+    set run [dict merge [dict create commit $commit date $date samples $samples code $code] $run]
 
     set base [file join $::root [dict get $run folder] spec yield]
     set read {}
@@ -632,11 +693,13 @@ proc yield::report {} {
     lassign [read_records $records] run samples
     set failed [with_status $samples failed]
     if {[llength [read_ok $samples]] > 0} {
-        draw_chart $chart $samples
+        draw_chart $chart $samples [dict get $run code]
     } else {
         file delete $chart
     }
-    bench::write_file $document "[render $run $samples $chart]\n"
+    set channel [open $document w]
+    puts $channel [render $run $samples $chart]
+    close $channel
     puts "yield: [llength $samples] samples, [llength $failed] failed; $document"
     if {[llength $failed] > 0} {
         foreach sample $failed {
@@ -648,12 +711,12 @@ proc yield::report {} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set action [lindex $argv 0]
-    if {$action eq "run" && [llength $argv] == 3} {
+    if {$action eq "run" && [llength $argv] == 4} {
         set status [catch {yield::run {*}[lrange $argv 1 end]} message]
     } elseif {$action eq "report" && [llength $argv] == 1} {
         set status [catch {yield::report} message]
     } else {
-        puts stderr "usage: tclsh scripts/yield.tcl run SAMPLES JOBS | report"
+        puts stderr "usage: tclsh scripts/yield.tcl run SAMPLES JOBS CODE | report"
         exit 2
     }
     if {$status} {

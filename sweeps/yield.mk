@@ -3,6 +3,7 @@
 #-------------------------------------------------------------------------------
 
 YIELD_SAMPLES ?= 50
+YIELD_CODE    ?= 0
 
 .PHONY: yield yield-report
 
@@ -11,7 +12,7 @@ YIELD_SAMPLES ?= 50
 # names another.
 yield: JOBS = 8
 yield: layout
-	tclsh scripts/yield.tcl run $(YIELD_SAMPLES) $(JOBS)
+	tclsh scripts/yield.tcl run $(YIELD_SAMPLES) $(JOBS) $(YIELD_CODE)
 
 # The document and chart again from build/yield/records.txt
 yield-report:

@@ -173,8 +173,8 @@ test notch-misplaced {a centre at 1.1 fs reads the shallow figure and fails trim
     set step [dict create code 3 rejection_fs100 30.0 rejection_fs250 $rejection \
         loss_fs100 2.0 loss_fs250 2.0 s11_fs250 -12.0]
     list [near $rejection $expected 0.01] [expr {$rejection < 18.0}] \
-         [measure::step_holds $step 21.0 3.5 -10.0]
-} -result {1 1 0}
+         [measure::pick_code [list $step] 21.0 0 3.5 -10.0]
+} -result {1 1 -1}
 
 test notch-depth-halved {a tank giving 13 dB reads 13 dB and fails trim} -body {
     set r [expr {100.0 * pow(10.0, 13.0 / 20.0) - 100.0}]
@@ -183,8 +183,8 @@ test notch-depth-halved {a tank giving 13 dB reads 13 dB and fails trim} -body {
         [measure::tone $times $vout 100e6 0 $window] [measure::tone $times $vsource 100e6 0 $window]]]
     set step [dict create code 0 rejection_fs100 $rejection rejection_fs250 26.0 \
         loss_fs100 2.0 loss_fs250 2.0 s11_fs250 -12.0]
-    list [format %.2f $rejection] [measure::step_holds $step 21.0 3.5 -10.0]
-} -result {13.00 0}
+    list [format %.2f $rejection] [measure::pick_code [list $step] 21.0 0 3.5 -10.0]
+} -result {13.00 -1}
 
 test residue-feedthrough {clock feedthrough in the fs bin cancels between 0 and 180 degrees} -body {
     set feed 0.002
@@ -231,62 +231,27 @@ proc step {code r100 r250 {loss 2.5} {s11 -12.0}} {
         loss_fs100 $loss loss_fs250 $loss s11_fs250 $s11
 }
 
-test line-next-neighbours {both neighbours of the least line are read, the lower first} -body {
-    list [measure::next_line_code {8 -60.0} 0 15] \
-         [measure::next_line_code {8 -60.0 7 -58.0} 0 15] \
-         [measure::next_line_code {8 -60.0 7 -58.0 9 -59.0} 0 15]
-} -result {7 9 -1}
+test pick-first {the first code over 21 dB at both fs is kept} -body {
+    measure::pick_code [list [step 0 15 25] [step 1 22 20] [step 2 21.5 23] [step 3 28 29]] 21.0 0 3.5 -10.0
+} -result 2
 
-test line-descends {the read moves on while a neighbour of the least line is unread} -body {
-    list [measure::next_line_code {8 -55.0 7 -58.0 9 -50.0} 0 15] \
-         [measure::next_line_code {8 -55.0 7 -58.0 9 -50.0 6 -61.0} 0 15] \
-         [measure::next_line_code {8 -55.0 7 -50.0 9 -58.0} 0 15] \
-         [measure::next_line_code {8 -55.0 7 -50.0 9 -58.0 10 -61.0} 0 15]
-} -result {6 5 10 11}
+test pick-first-other-order {the rule reads both fs, whichever is lower} -body {
+    measure::pick_code [list [step 0 25 15] [step 1 20 22] [step 2 23 21.5] [step 3 29 28]] 21.0 0 3.5 -10.0
+} -result 2
 
-test line-ends {the ends of the range stop the read} -body {
-    list [measure::next_line_code {0 -60.0 1 -55.0} 0 15] \
-         [measure::next_line_code {15 -60.0 14 -55.0} 0 15] \
-         [measure::next_line_code {5 -60.0} 5 6] \
-         [measure::next_line_code {5 -60.0 6 -58.0} 5 6]
-} -result {-1 -1 6 -1}
+test pick-guard {the guard widens by one code while loss and S11 hold} -body {
+    list [measure::pick_code [list [step 0 15 25] [step 1 22 23] [step 2 24 25] [step 3 26 27]] 21.0 1 3.5 -10.0] \
+         [measure::pick_code [list [step 0 15 25] [step 1 22 23] [step 2 24 25 3.6] [step 3 26 27]] 21.0 1 3.5 -10.0] \
+         [measure::pick_code [list [step 0 15 25] [step 1 22 23] [step 2 24 25 2.5 -9.5]] 21.0 1 3.5 -10.0]
+} -result {2 1 1}
 
-test line-order {codes go least line first, equal lines by code} -body {
-    list [measure::line_order {8 -55.0 7 -58.0 9 -50.0}] \
-         [measure::line_order {9 -50.0 7 -58.0 8 -55.0}] \
-         [measure::line_order {9 -58.0 7 -58.0}]
-} -result {{7 8 9} {7 8 9} {7 9}}
+test pick-none {no qualifying code gives -1} -body {
+    measure::pick_code [list [step 0 15 25] [step 1 20.9 22]] 21.0 0 3.5 -10.0
+} -result -1
 
-test line-garbled {an unread line or no lines fail} -body {
-    list [catch {measure::line_order {8 -55.0 7 abc}}] [catch {measure::line_order {}}] \
-         [catch {measure::next_line_code {} 0 15}]
-} -result {1 1 1}
-
-test gap-search-steps {the search steps toward the target from below and above} -body {
-    list [measure::gap_search {8 -9.0} -5.0 0 15] [measure::gap_search {8 -1.0} -5.0 0 15] \
-         [measure::gap_search {8 -1.0 7 -3.0} -5.0 0 15]
-} -result {{next 9} {next 7} {next 6}}
-
-test gap-search-nearest {the nearer of the two flanking codes is kept, either way} -body {
-    list [measure::gap_search {8 -1.0 7 -3.0 6 -5.5} -5.0 0 15] \
-         [measure::gap_search {8 -1.0 7 -4.0 6 -6.5} -5.0 0 15] \
-         [measure::gap_search {8 -7.0 9 -5.2 10 -3.0} -5.0 0 15] \
-         [measure::gap_search {8 -7.0 9 -4.9} -5.0 0 15]
-} -result {{done 6} {done 7} {done 9} {done 9}}
-
-test gap-search-ends {a target past the range keeps its end code} -body {
-    list [measure::gap_search {0 2.0} -5.0 0 15] [measure::gap_search {15 -20.0} -5.0 0 15] \
-         [measure::gap_search {8 -1.0 4 2.0} -5.0 4 15]
-} -result {{done 0} {done 15} {done 4}}
-
-test gap-search-gap {read codes far apart are filled in between} -body {
-    measure::gap_search {4 -9.0 8 -1.0} -5.0 0 15
-} -result {next 5}
-
-test gap-search-garbled {a gap that falls with the code, an unread gap or none fail} -body {
-    list [catch {measure::gap_search {7 2.0 8 -9.0} -5.0 0 15}] \
-         [catch {measure::gap_search {8 abc} -5.0 0 15}] [catch {measure::gap_search {} -5.0 0 15}]
-} -result {1 1 1}
+test pick-garbled {a step without a number fails} -body {
+    measure::pick_code [list [step 0 15 25] [dict create code 1 rejection_fs100 abc]] 21.0 0 3.5 -10.0
+} -returnCodes error -match glob -result {*lacks a number*}
 
 test step-holds {a wider code holds only with the target, loss and S11 all met} -body {
     list [measure::step_holds [step 3 22 23] 21.0 3.5 -10.0] \

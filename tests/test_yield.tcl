@@ -121,12 +121,12 @@ test histogram-garbled {a value that is no number fails} -body {
 
 test chart-edge {a spread on a bin edge past the limit is drawn} -body {
     set png [file join $work spread.png]
-    yield::draw_chart $png [samples_of gap_spread_ps {1 24.0 2 9.5}]
+    yield::draw_chart $png [samples_of gap_spread_ps {1 24.0 2 9.5}] 0
     expr {[file size $png] > 1000}
 } -result 1
 
 test chart-none {no sample read gives no chart} -body {
-    yield::draw_chart [file join $work none.png] {}
+    yield::draw_chart [file join $work none.png] {} 0
 } -returnCodes error -result {yield: no gap spread to draw}
 
 #-------------------------------------------------------------------------------
@@ -136,11 +136,11 @@ test chart-none {no sample read gives no chart} -body {
 test figures-good {every line gives its figure} -body {
     set figures [yield::parse_figures [case yield_figures_good.txt]]
     list [dict size $figures] [dict get $figures seed] [dict get $figures gap_spread_ps]
-} -result {31 1 8.70}
+} -result {23 1 8.70}
 
 test figures-garbled {a line without its equals sign fails} -body {
     yield::parse_figures [case yield_figures_garbled.txt]
-} -returnCodes error -match glob -result {yield: unparsed line 19 of *: gap_spread_ps 8.70}
+} -returnCodes error -match glob -result {yield: unparsed line 17 of *: gap_spread_ps 8.70}
 
 test figures-missing {a missing file fails} -body {
     yield::parse_figures [case yield_figures_absent.txt]
@@ -176,7 +176,7 @@ test sample-void {a voided sample gives the reason from its trim log} -body {
 
 test sample-garbled {a garbled figures file is a failed record} -body {
     dict get [yield::read_sample [folder tt_sample_1 yield_figures_garbled.txt figures.txt] 1] reason
-} -match glob -result {yield: unparsed line 19 of *}
+} -match glob -result {yield: unparsed line 17 of *}
 
 test sample-nan {a figure that is no number is a failed record} -body {
     dict get [yield::read_sample [folder tt_sample_1 yield_figures_nan.txt figures.txt] 1] reason
@@ -234,24 +234,23 @@ test records-missing {missing records fail} -body {
 test render-counts {the document counts the misses of every row} -body {
     lassign [yield::read_records [case yield_records_good.txt]] run samples
     set text [yield::render $run $samples gap_spread.png]
-    lmap label {{Rejection at fs, 250 MHz} {Gap spread, 250 MHz} {Worst line, k up to 9, 250 MHz}
-                {Worst line, k from 10, 250 MHz} {Rejection at fs, 100 MHz} {Worst line, k up to 9, 100 MHz}} {
+    lmap label {{Rejection at fs} {Gap spread} {Worst line, k up to 9} {Worst line, k from 10}} {
         regexp -line -inline "^$label  +at \\S+ \\S+ \\S+ +(\\d+) +(\\d+) +(\\d+ of \\d+)\$" $text
     }
-} -match glob -result {{* 1 1 {2 of 3}} {* 1 1 {2 of 3}} {* 1 1 {2 of 3}} {* 0 1 {1 of 3}} {* 0 1 {1 of 3}} {* 0 1 {1 of 3}}}
+} -match glob -result {{* 1 1 {2 of 3}} {* 1 1 {2 of 3}} {* 1 1 {2 of 3}} {* 0 1 {1 of 3}}}
 
 test render-worst {the worst leakage line names its seed and k} -body {
     lassign [yield::read_records [case yield_records_good.txt]] run samples
-    regexp -line -inline {^Worst line, k up to 9, 250 MHz .*$} [yield::render $run $samples gap_spread.png]
+    regexp -line -inline {^Worst line, k up to 9 .*$} [yield::render $run $samples gap_spread.png]
 } -match glob -result {*-56.00 *seed 3, k = 3*}
 
 test run-samples {a run of fewer than two samples is refused before it starts} -body {
-    yield::run 1 2
+    yield::run 1 2 0
 } -returnCodes error -result {yield: samples must be a whole number of at least 2, not '1'}
 
-test run-jobs {a run of no jobs is refused before it starts} -body {
-    yield::run 50 0
-} -returnCodes error -result {yield: jobs must be a whole number of at least 1, not '0'}
+test run-code {a code outside 0 to 15 is refused before the run starts} -body {
+    yield::run 50 8 x
+} -returnCodes error -result {yield: the code must be 0 to 15, not 'x'}
 
 #-------------------------------------------------------------------------------
 # Seed of a sample
@@ -284,7 +283,7 @@ test handover-names {handovers run 0-1 to 7-0} -body {
 
 # The mode with its decks and runs stubbed, and main_read and leakage_read
 # replaced by the given bodies. Returns the lines of figures.txt and what went to standard output.
-proc yield_mode {main_body leakage_body {kept 5}} {
+proc yield_mode {main_body leakage_body} {
     global env work cases
     set env(SIGNOFF_DIR) [file join $work mode]
     file delete -force $env(SIGNOFF_DIR)
@@ -298,12 +297,11 @@ proc yield_mode {main_body leakage_body {kept 5}} {
     proc ::trim::simulate {runs} {dict create}
     proc ::trim::main_read {requests folders} $main_body
     proc ::trim::leakage_read {conditions code folders} $leakage_body
-    proc ::trim::search {} [list list $kept {}]
     set trim::log {}
     set output [file join $work mode.out]
     set channel [open $output w]
     set saved [dup_stdout $channel]
-    set status [catch {trim::yield_sample} message options]
+    set status [catch {trim::yield_sample 0} message options]
     restore_stdout $saved
     close $channel
     list $status [bench::read_file [file join $env(SIGNOFF_DIR) figures.txt]] [bench::read_file $output]
@@ -328,43 +326,35 @@ proc restore_stdout {saved} {
 }
 
 set main_known {
-    dict create trim_step_fs100_code05 [dict create rejection 25.1 loss 0.92 s11 -14.0 power_mw 2.10 \
-        gaps {-16e-12 -3e-12 -5e-12 -14e-12 -11e-12 -2e-12 -7e-12 -23.5e-12}] \
-                trim_step_fs250_code05 [dict create rejection 23.4 loss 1.32 s11 -12.7 power_mw 3.16 \
+    dict create trim_step_fs250_code00 [dict create rejection 23.4 loss 1.32 s11 -12.7 power_mw 3.16 \
         gaps {-16e-12 -3e-12 -5e-12 -14e-12 -11e-12 -2e-12 -7e-12 -23.5e-12}]
 }
 set leakage_known {
-    dict create 100e6 [dict create \
-        low  [dict create k 8 dbm -66.10 limit -57.0 margin 9.10] \
-        high [dict create k 40 dbm -60.00 limit -47.0 margin 13.00]] \
-                250e6 [dict create \
+    dict create 250e6 [dict create \
         low  [dict create k 6 dbm -54.95 limit -57.0 margin -2.05] \
         high [dict create k 24 dbm -51.28 limit -47.0 margin 4.28]]
 }
 
-test mode-figures {the mode prints the kept code, the gaps in ps, their spread and both fs} -body {
+test mode-figures {the mode prints the gaps in ps and their spread} -body {
     lassign [yield_mode $main_known $leakage_known] status figures output
     list $status [regexp -line -inline {^gap_70_ps = .*$} $figures] \
         [regexp -line -inline {^gap_spread_ps = .*$} $figures] \
-        [regexp -line -inline {^leakage_low_fs250_line = .*$} $figures] \
-        [regexp -line -inline {^leakage_high_fs100_dbm = .*$} $figures] \
-        [regexp -line -inline {^rejection_fs100_db = .*$} $figures] [expr {$figures eq $output}]
-} -result {0 {{gap_70_ps = -23.50}} {{gap_spread_ps = 21.50}} {{leakage_low_fs250_line = 6}} {{leakage_high_fs100_dbm = -60.000}} {{rejection_fs100_db = 25.100}} 1}
+        [regexp -line -inline {^leakage_low_fs250_line = .*$} $figures] [expr {$figures eq $output}]
+} -result {0 {{gap_70_ps = -23.50}} {{gap_spread_ps = 21.50}} {{leakage_low_fs250_line = 6}} 1}
 
-test mode-seed-first {the seed and the kept code lead the figures} -body {
+test mode-seed-first {the seed and code lead the figures} -body {
     lrange [split [lindex [yield_mode $main_known $leakage_known] 1] \n] 0 1
-} -result {{seed = 3} {code = 5}}
+} -result {{seed = 3} {code = 0}}
 
 test mode-void {a voided run leaves every figure failed} -body {
     lassign [yield_mode {bench::void "the phases are not one-hot"} $leakage_known] status figures
     list $status [llength [regexp -all -line -inline {^\S+ = failed$} $figures]] \
-        [expr {[llength [trim::figure_names yield]] + 1}]
-} -result {1 30 30}
+        [llength [trim::figure_names yield]]
+} -result {1 21 21}
 
-test mode-fails-trim {a part that fails trim leaves every figure failed} -body {
-    lassign [yield_mode $main_known $leakage_known -1] status figures
-    list $status [lindex [split $figures \n] 1] [llength [regexp -all -line -inline {^\S+ = failed$} $figures]]
-} -result {1 {code = failed} 30}
+test mode-bad-code {a code outside 0 to 15 fails} -body {
+    trim::yield_sample 16
+} -returnCodes error -result {trim: the code must be 0 to 15, not '16'}
 
 file delete -force $work
 cleanupTests
