@@ -21,7 +21,7 @@ ff_hot   fast                    1.32 V   125 C, best-case
 The rows of the specification at every corner, after trim, are listed in
 the table below. A dash marks a corner at which the specification does not
 ask for the row. Supply power is taken at fs = 250 MHz and the IIP3 with
-two tones 5 MHz apart at 1.5 fs.
+two tones 5 MHz apart at 1.5 fs at the default code 8, not the kept code.
 
 ==========================================  ===========  ======  =======  ======  ====
 Parameter                                   Limit        tt      ss_cold  ff_hot  Unit
